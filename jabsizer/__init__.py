@@ -1,0 +1,1 @@
+"""jabsizer: sizing, netlists and layout of class-AB op-amps on SKY130."""

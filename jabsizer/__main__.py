@@ -1,0 +1,5 @@
+import sys
+
+from jabsizer.cli import main
+
+sys.exit(main())

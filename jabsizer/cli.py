@@ -1,0 +1,54 @@
+"""Command line of jabsizer: `python -m jabsizer SUBCOMMAND ...` (architecture 4.5)."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from jabsizer import record as record_mod
+from jabsizer.kit import KitError
+from jabsizer.netlist import write_all
+from jabsizer.record import RecordError
+
+
+def _netlist(args):
+    for path in write_all(args.design, args.out):
+        print(f"wrote {path}")
+
+
+def _layout(args):
+    from jabsizer.layout import cells, export
+    rec = record_mod.load(args.design)
+    for cell in rec.cells:
+        path = export.write_gds(cells.generate(rec, cell.name).design, Path(args.out) / f"{cell.name}.gds",
+                                cell.name)
+        print(f"wrote {path}")
+
+
+def _render(args):
+    from jabsizer.layout import render
+    render.write_png(args.gds, args.png)
+    print(f"wrote {args.png}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="jabsizer", description=__doc__)
+    sub = parser.add_subparsers(dest="command", required=True)
+    p = sub.add_parser("netlist", help="write each cell's schematic from a sizing record")
+    p.add_argument("design")
+    p.add_argument("--out", default="cells")
+    p.set_defaults(run=_netlist)
+    p = sub.add_parser("layout", help="draw each cell of a sizing record to GDS")
+    p.add_argument("design")
+    p.add_argument("--out", default="build/gds")
+    p.set_defaults(run=_layout)
+    p = sub.add_parser("render", help="a PNG of a GDS layout, for the docs")
+    p.add_argument("gds")
+    p.add_argument("png")
+    p.set_defaults(run=_render)
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except (RecordError, KitError) as err:
+        print(f"jabsizer: {err}", file=sys.stderr)
+        return 2
+    return 0

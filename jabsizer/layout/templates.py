@@ -1,0 +1,302 @@
+"""Templates drawn by jabsizer's own code on its SKY130 technology (architecture 6.2).
+
+`nmos` and `pmos`: a unit of fingers on one diffusion, for abutment in a
+transistor row.  The unit's origin is its left source column, so units placed
+one after another on the placement grid share their end source columns.
+Sources and drains are strapped on met1 tracks that run over the diffusion,
+gates on met1 tracks above it; which track each terminal takes is a
+parameter, so that one net keeps one track across a row.  A dummy unit has
+both diffusion columns on its source track and its gate on the rail track.
+
+`ptap` and `ntap`: a straight row of tap under li and met1.  `guard_ring`:
+four such rows closed into a ring around a rectangle.
+
+Coordinates are nm.  Rule values come from the technology by name.
+"""
+
+from dataclasses import dataclass
+from functools import cached_property
+
+import numpy as np
+from laygo2.object.physical import Pin, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from .tech import rule, snap, box, centred, via_shapes, TRACK_PITCH, WIRE_W
+
+NMOS_TYPES = ("nfet_01v8", "nfet_01v8_lvt")
+PMOS_TYPES = ("pfet_01v8", "pfet_01v8_lvt")
+LVT_TYPES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+
+LICON = rule("licon.1")
+SD_HALF = LICON // 2 + rule("licon.11")          # half a contacted source/drain column
+Y_DIFF = 400                                       # diffusion bottom above the row origin
+POLY_LICON_UP = 250                                # poly licon above the diffusion (>= licon.14)
+GATE_TRACK_UP = 750                                # first gate track above the diffusion
+MIN_M1_LEN = -(-rule("m1.6") // WIRE_W["met1"] // 5) * 5  # a met1 piece of least area (m1.6)
+
+
+class TemplateError(ValueError):
+    """A template was asked for a size it can't draw."""
+
+
+@dataclass(frozen=True)
+class RowGeometry:
+    """The fixed geometry of a transistor row of finger width w and gate length l (nm)."""
+
+    w: int
+    l: int
+    gate_tracks: int = 3
+
+    def __post_init__(self):
+        if self.l < LICON + 2 * rule("licon.8"):
+            raise TemplateError(f"gate length {self.l} nm: the gate head holds its poly licon "
+                                f"only for L >= {LICON + 2 * rule('licon.8')} nm (licon.8)")
+        if self.w < LICON + 2 * rule("licon.5c"):
+            raise TemplateError(f"finger width {self.w} nm: a contact needs "
+                                f">= {LICON + 2 * rule('licon.5c')} nm (licon.5c)")
+        if self.w % 5 or self.l % 5:
+            raise TemplateError(f"w {self.w} nm and l {self.l} nm must lie on the 5 nm grid")
+
+    @cached_property
+    def pitch(self):
+        """Poly pitch: a gate and one contacted column (licon.1, licon.11 both sides)."""
+        return self.l + 2 * SD_HALF
+
+    @cached_property
+    def contacts(self):
+        """Licon centres (y, from the diffusion bottom) in one source/drain column."""
+        step = LICON + rule("licon.2")
+        n = (self.w - 2 * rule("licon.5c") + rule("licon.2")) // step
+        first = snap((self.w - (n * step - rule("licon.2"))) / 2) + LICON // 2
+        return [first + i * step for i in range(n)]
+
+    @cached_property
+    def li_span(self):
+        """y extent of a source/drain li column (li.5 beyond the end contacts)."""
+        c = self.contacts
+        return (c[0] - LICON // 2 - rule("li.5"), c[-1] + LICON // 2 + rule("li.5"))
+
+    @cached_property
+    def sd_tracks(self):
+        """Centres (y, from the row origin) of the met1 tracks over the diffusion."""
+        lo, hi = self.li_span
+        half = WIRE_W["met1"] // 2
+        ys, y = [], lo + half
+        while y + rule("ct.1") // 2 <= hi:
+            ys.append(Y_DIFF + y)
+            y += TRACK_PITCH
+        return ys
+
+    @cached_property
+    def g_tracks(self):
+        """Centres (y, from the row origin) of the gate met1 tracks above the diffusion."""
+        return [Y_DIFF + self.w + GATE_TRACK_UP + k * TRACK_PITCH for k in range(self.gate_tracks)]
+
+    @cached_property
+    def height(self):
+        """Row height: the placement grid's vertical pitch."""
+        top = self.g_tracks[-1] + WIRE_W["met1"] // 2 + rule("m1.2") + 60
+        return -(-top // 10) * 10
+
+
+def _m1_piece(x0, x1, y, net):
+    """A met1 track piece from x0 to x1 at y, lengthened to met1's least area (m1.6)."""
+    if x1 - x0 < MIN_M1_LEN:
+        mid = (x0 + x1) // 2
+        x0, x1 = mid - MIN_M1_LEN // 2, mid + MIN_M1_LEN // 2
+    return box(x0, y - WIRE_W["met1"] // 2, x1, y + WIRE_W["met1"] // 2, "met1", netname=net)
+
+
+def _mos_params(params, kinds):
+    p = dict(params)
+    if p["type"] not in kinds:
+        raise TemplateError(f"device type {p['type']!r} is not one of {kinds}")
+    if p["nf"] < 1 or (not p.get("dummy") and p["nf"] % 2):
+        raise TemplateError(f"fingers {p['nf']}: a device unit has an even number, a dummy one or more")
+    return p
+
+
+def _mos_shapes(p):
+    """All shapes and pins of one unit, in unit coordinates."""
+    g = RowGeometry(p["w"], p["l"], p.get("gate_tracks", 3))
+    nf, pitch, w = p["nf"], g.pitch, g.w
+    x_end = nf * pitch
+    pmos = p["type"] in PMOS_TYPES
+    y_s, y_d = g.sd_tracks[p["s_track"]], g.sd_tracks[p.get("d_track", p["s_track"])]
+    y_g = g.g_tracks[p["g_track"]]
+    shapes = [box(-SD_HALF, Y_DIFF, x_end + SD_HALF, Y_DIFF + w, "diff")]
+    implant = rule("psd.5a") if pmos else rule("nsd.5a")
+    shapes.append(box(-SD_HALF - implant, Y_DIFF - implant, x_end + SD_HALF + implant,
+                      Y_DIFF + w + implant, "psdm" if pmos else "nsdm"))
+    if pmos:
+        well = rule("difftap.8")
+        shapes.append(box(-SD_HALF - well, Y_DIFF - well, x_end + SD_HALF + well,
+                          Y_DIFF + w + well, "nwell"))
+    if p["type"] in LVT_TYPES:
+        m = rule("lvtn.4b")
+        shapes.append(box(-SD_HALF - m, Y_DIFF - m, x_end + SD_HALF + m, Y_DIFF + w + m, "lvtn"))
+    # Source/drain columns: licons, li, and an mcon onto the column's own track.
+    li0, li1 = g.li_span
+    for i in range(nf + 1):
+        x = i * pitch
+        on_source = p.get("dummy") or i % 2 == 0
+        shapes += [centred(x, Y_DIFF + y, LICON, LICON, "licon") for y in g.contacts]
+        shapes.append(box(x - LICON // 2, Y_DIFF + li0, x + LICON // 2, Y_DIFF + li1, "li"))
+        shapes.append(centred(x, y_s if on_source else y_d, rule("ct.1"), rule("ct.1"), "mcon"))
+    # Gates: poly with an end cap below (poly.8) and a contacted head above.
+    y_licon = Y_DIFF + w + POLY_LICON_UP
+    for k in range(nf):
+        x = k * pitch + pitch // 2
+        shapes.append(box(x - g.l // 2, Y_DIFF - rule("poly.8"), x + g.l // 2,
+                          y_licon + LICON + rule("licon.8a"), "poly"))
+        shapes.append(box(x - LICON // 2, y_licon, x + LICON // 2, y_licon + LICON, "licon"))
+        shapes.append(box(x - LICON // 2, y_licon - rule("li.5"), x + LICON // 2,
+                          y_g + rule("ct.1") // 2 + rule("li.5"), "li"))
+        shapes.append(centred(x, y_g, rule("ct.1"), rule("ct.1"), "mcon"))
+    npc = rule("licon.15")
+    shapes.append(box(0, y_licon - npc, x_end, y_licon + LICON + npc, "npc"))
+    # met1 pieces, one per terminal, which are also the unit's pins.
+    edge = rule("ct.1") // 2 + rule("m1.5")
+    pins = {"S": _m1_piece(-edge, x_end + edge, y_s, "S"),
+            "G": _m1_piece(pitch // 2 - edge, x_end - pitch // 2 + edge, y_g, "G")}
+    if not p.get("dummy"):
+        pins["D"] = _m1_piece(pitch - edge, x_end - pitch + edge, y_d, "D")
+    return g, shapes, pins
+
+
+def _mos_template(name, kinds):
+    def bbox(params):
+        p = _mos_params(params, kinds)
+        g = RowGeometry(p["w"], p["l"], p.get("gate_tracks", 3))
+        return np.array([[0, 0], [p["nf"] * g.pitch, g.height]])
+
+    def pins(params):
+        p = _mos_params(params, kinds)
+        return {n: Pin(xy=r.xy, layer=["met1", "pin"], netname=n, name=n)
+                for n, r in _mos_shapes(p)[2].items()}
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        p = _mos_params(params, kinds)
+        _, shapes, pin_rects = _mos_shapes(p)
+        elements = {f"s{i}": s for i, s in enumerate(shapes)}
+        elements.update({f"pin_{n}": r for n, r in pin_rects.items()})
+        b = bbox(params)
+        return VirtualInstance(name=name, libname="jabsizer", cellname=name or "mos",
+                               xy=np.array([0, 0]), native_elements=elements, shape=shape,
+                               pitch=pitch, transform=transform, unit_size=b[1] - b[0],
+                               pins=pins(params), params=p)
+
+    return UserDefinedTemplate(name=name, bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+# ---- taps and the guard ring ----
+
+TAP_W = LICON + 2 * rule("licon.5c")   # tap strip width across
+TAP_STEP = 400                           # contact pitch along a strip (licon.2, ct.2)
+TAP_END = 200                            # strip end to contact: licon.7 along the strip, and
+                                         # ct.2 to the crossing strip's contacts at a ring corner
+
+
+def _tap_strip(x0, y0, x1, y1, vertical, kind):
+    """One straight tap strip with licons, li and met1 along it; kind is 'ptap' or 'ntap'."""
+    shapes = [box(x0, y0, x1, y1, "tap")]
+    implant = rule("psd.5a") if kind == "ptap" else rule("nsd.5a")
+    shapes.append(box(x0 - implant, y0 - implant, x1 + implant, y1 + implant,
+                      "psdm" if kind == "ptap" else "nsdm"))
+    length = (y1 - y0) if vertical else (x1 - x0)
+    n = (length - 2 * TAP_END - LICON) // TAP_STEP + 1
+    if n < 1:
+        raise TemplateError(f"tap strip of {length} nm holds no contact (licon.7)")
+    start = snap((length - (n - 1) * TAP_STEP) / 2)
+    cx, cy = (x0 + x1) // 2, (y0 + y1) // 2
+    for i in range(n):
+        a = start + i * TAP_STEP
+        x, y = (cx, y0 + a) if vertical else (x0 + a, cy)
+        shapes.append(centred(x, y, LICON, LICON, "licon"))
+        shapes.append(centred(x, y, rule("ct.1"), rule("ct.1"), "mcon"))
+    li_half, m1_half = LICON // 2, rule("ct.1") // 2 + rule("m1.4")
+    if vertical:
+        shapes.append(box(cx - li_half, y0, cx + li_half, y1, "li"))
+        shapes.append(box(cx - m1_half, y0, cx + m1_half, y1, "met1"))
+    else:
+        shapes.append(box(x0, cy - li_half, x1, cy + li_half, "li"))
+        shapes.append(box(x0, cy - m1_half, x1, cy + m1_half, "met1"))
+    return shapes
+
+
+def _tap_row_template(kind):
+    """A horizontal row of tap, params: length (nm)."""
+    def bbox(params):
+        return np.array([[0, 0], [params["length"], TAP_W]])
+
+    def pins(params):
+        m1 = [s for s in _tap_strip(0, 0, params["length"], TAP_W, False, kind) if s.layer[0] == "met1"][0]
+        return {"T": Pin(xy=m1.xy, layer=["met1", "pin"], netname="T", name="T")}
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        shapes = _tap_strip(0, 0, params["length"], TAP_W, False, kind)
+        if kind == "ntap":
+            well = rule("difftap.10")
+            shapes.append(box(-well, -well, params["length"] + well, TAP_W + well, "nwell"))
+        b = bbox(params)
+        return VirtualInstance(name=name, libname="jabsizer", cellname=kind, xy=np.array([0, 0]),
+                               native_elements={f"s{i}": s for i, s in enumerate(shapes)},
+                               shape=shape, pitch=pitch, transform=transform,
+                               unit_size=b[1] - b[0], pins=pins(params), params=dict(params))
+
+    return UserDefinedTemplate(name=kind, bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+def ring_shapes(width, height, kind):
+    """A closed ring of tap under li and met1 whose inside is [0, width] x [0, height].
+
+    An ntap ring also draws the n-well over its whole outline, which holds
+    the devices it guards (difftap.10 beyond the tap).
+    """
+    t = TAP_W
+    shapes = (_tap_strip(-t, -t, width + t, 0, False, kind)
+              + _tap_strip(-t, height, width + t, height + t, False, kind)
+              + _tap_strip(-t, 0, 0, height, True, kind)
+              + _tap_strip(width, 0, width + t, height, True, kind))
+    # The side strips' li and met1 stop where the tap does; carry them on to
+    # the centre lines of the top and bottom strips, so that the ring is closed.
+    m1_half, li_half = rule("ct.1") // 2 + rule("m1.4"), LICON // 2
+    for cx in (-t // 2, width + t // 2):
+        shapes.append(box(cx - li_half, -t // 2, cx + li_half, height + t // 2, "li"))
+        shapes.append(box(cx - m1_half, -t // 2, cx + m1_half, height + t // 2, "met1"))
+    if kind == "ntap":
+        well = rule("difftap.10")
+        shapes.append(box(-t - well, -t - well, width + t + well, height + t + well, "nwell"))
+    return shapes
+
+
+def _guard_ring_template():
+    """params: width, height (nm, the inside), kind ('ptap' or 'ntap')."""
+    def bbox(params):
+        t = TAP_W
+        return np.array([[-t, -t], [params["width"] + t, params["height"] + t]])
+
+    def pins(params):
+        t, w = TAP_W, params["width"]
+        m1_half = rule("ct.1") // 2 + rule("m1.4")
+        xy = np.array([[-t // 2 - m1_half, -t], [-t // 2 + m1_half, params["height"] + t]])
+        return {"RING": Pin(xy=xy, layer=["met1", "pin"], netname="RING", name="RING")}
+
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
+        shapes = ring_shapes(params["width"], params["height"], params["kind"])
+        b = bbox(params)
+        return VirtualInstance(name=name, libname="jabsizer", cellname="guard_ring", xy=np.array([0, 0]),
+                               native_elements={f"s{i}": s for i, s in enumerate(shapes)},
+                               shape=shape, pitch=pitch, transform=transform,
+                               unit_size=b[1] - b[0], pins=pins(params), params=dict(params))
+
+    return UserDefinedTemplate(name="guard_ring", bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+TEMPLATES = {
+    "nmos": _mos_template("nmos", NMOS_TYPES),
+    "pmos": _mos_template("pmos", PMOS_TYPES),
+    "ptap": _tap_row_template("ptap"),
+    "ntap": _tap_row_template("ntap"),
+    "guard_ring": _guard_ring_template(),
+}

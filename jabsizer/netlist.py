@@ -1,0 +1,61 @@
+"""SPICE subcircuits of a sizing record's cells (cells/<cell>.spice).
+
+One subcircuit a cell, ports in the record's order, one line a device named
+X<device name>, terminals d g s b, sized in the kit's units (um): each finger is
+one device of the type's finger width and m counts the fingers. Dummies are drawn
+by the layout and have no line here. The record is checked and every cell
+rendered before any file is written, so a bad record writes nothing.
+"""
+
+from pathlib import Path
+
+import jinja2
+
+from jabsizer.record import Cell, Record, load
+
+
+def spice_number(value: float) -> str:
+    """The shortest text that reads back as exactly `value`: 1 for 1.0, 1.75, 0.15.
+
+    Not f"{value:g}": that keeps 6 digits and would change a size such as 1.2345678.
+    """
+    value = float(value)
+    return f"{int(value)}" if value.is_integer() else str(value)
+
+
+_TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "spice"),
+    undefined=jinja2.StrictUndefined,
+    trim_blocks=True,
+    lstrip_blocks=True,
+    keep_trailing_newline=True,
+)
+_TEMPLATES.filters["number"] = spice_number
+
+
+def _render(record: Record, cell: Cell) -> str:
+    return _TEMPLATES.get_template("cell.spice.j2").render(
+        cell=cell, source=record.path, model=record.kit.model
+    )
+
+
+def write_cell(record: Record, cell_name: str, out_path: str | Path) -> Path:
+    """Write the subcircuit of one cell of `record` to out_path (its folder must exist)."""
+    out_path = Path(out_path)
+    text = _render(record, record.cell(cell_name))
+    out_path.write_text(text)
+    return out_path
+
+
+def write_all(record_path: str | Path, out_dir: str | Path) -> list[Path]:
+    """Write every cell of the record at record_path to <out_dir>/<cell>.spice."""
+    record = load(record_path)
+    texts = {cell.name: _render(record, cell) for cell in record.cells}
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in texts.items():
+        out_path = out_dir / f"{name}.spice"
+        out_path.write_text(text)
+        written.append(out_path)
+    return written

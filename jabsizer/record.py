@@ -1,0 +1,237 @@
+"""The sizing record (designs/<block>.toml): its one schema, read by every step.
+
+A record names its kit, one finger width per device type ([finger_w_um]) and its
+cells. A cell has its ports in a fixed order, its placement rows of device letters
+(e.g. ABBA/BAAB), the fingers each letter in a row stands for, its guard ring and
+its devices. Sizes are in the kit's units (um). Dummies are drawn by the layout
+templates and are not part of the record.
+
+`load` checks the whole file and raises one RecordError naming the file and the
+key at the first fault.
+"""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from types import MappingProxyType
+from typing import Any, Mapping
+
+from jabsizer.kit import Kit, KitError, find_kit
+
+TOP_KEYS = ("kit", "finger_w_um", "cell")
+CELL_KEYS = ("ports", "rows", "fingers_per_unit", "ring", "device")
+RING_KEYS = ("tap", "net")
+DEVICE_KEYS = ("name", "letter", "type", "l_um", "fingers", "d", "g", "s", "b")
+TERMINALS = ("d", "g", "s", "b")
+
+
+class RecordError(Exception):
+    """A sizing record that does not follow the schema; the message names file and key."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    letter: str
+    type: str
+    l_um: float
+    fingers: int
+    w_um: float  # width of one finger, from [finger_w_um] of the device type
+    d: str
+    g: str
+    s: str
+    b: str
+
+    @property
+    def total_w_um(self) -> float:
+        return self.w_um * self.fingers
+
+
+@dataclass(frozen=True)
+class Ring:
+    tap: str
+    net: str
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    ports: tuple[str, ...]
+    rows: tuple[str, ...]
+    fingers_per_unit: int
+    ring: Ring
+    devices: tuple[Device, ...]
+
+
+@dataclass(frozen=True)
+class Record:
+    path: Path  # as given to load(); generated files name it
+    kit: Kit
+    finger_w_um: Mapping[str, float]
+    cells: tuple[Cell, ...]
+
+    def cell(self, name: str) -> Cell:
+        for cell in self.cells:
+            if cell.name == name:
+                return cell
+        raise RecordError(f"{self.path}: cell.{name}: no such cell (cells: {_names(self.cells)})")
+
+
+def load(path: str | Path) -> Record:
+    """Read and check the sizing record at `path`."""
+    path = Path(path)
+    try:
+        with path.open("rb") as stream:
+            raw = tomllib.load(stream)
+    except OSError as err:
+        raise RecordError(f"{path}: cannot read: {err.strerror}") from err
+    except tomllib.TOMLDecodeError as err:
+        raise RecordError(f"{path}: not valid TOML: {err}") from err
+    return _Reader(path).record(raw)
+
+
+def _names(items) -> str:
+    return ", ".join(item.name for item in items)
+
+
+class _Reader:
+    """Checks one record file; every fault names the file and the dotted key."""
+
+    def __init__(self, path: Path):
+        self.path = path
+
+    def fail(self, key: str, problem: str):
+        raise RecordError(f"{self.path}: {key}: {problem}")
+
+    def table(self, value: Any, key: str, keys: tuple[str, ...]) -> dict:
+        if not isinstance(value, dict):
+            self.fail(key, f"must be a table, got {type(value).__name__}")
+        for unknown in sorted(value.keys() - set(keys)):
+            self.fail(f"{key}.{unknown}" if key else unknown, f"unknown key (known: {', '.join(keys)})")
+        for required in keys:
+            if required not in value:
+                self.fail(f"{key}.{required}" if key else required, "missing key")
+        return value
+
+    def name(self, value: Any, key: str) -> str:
+        if not isinstance(value, str):
+            self.fail(key, f"must be a string, got {type(value).__name__}")
+        if not value or value.split() != [value]:
+            self.fail(key, f"must be a name without spaces, got {value!r}")
+        return value
+
+    def names(self, value: Any, key: str) -> tuple[str, ...]:
+        if not isinstance(value, list) or not value:
+            self.fail(key, f"must be a non-empty array of strings, got {value!r}")
+        return tuple(self.name(item, f"{key}[{i}]") for i, item in enumerate(value))
+
+    def positive(self, value: Any, key: str, kind: type) -> float | int:
+        # bool is an int in Python but never a size.
+        allowed = (int,) if kind is int else (int, float)
+        if isinstance(value, bool) or not isinstance(value, allowed):
+            self.fail(key, f"must be {'an integer' if kind is int else 'a number'}, got {value!r}")
+        if not value > 0:
+            self.fail(key, f"must be > 0, got {value!r}")
+        return kind(value)
+
+    def record(self, raw: dict) -> Record:
+        self.table(raw, "", TOP_KEYS)
+        kit_name = self.name(raw["kit"], "kit")
+        try:
+            kit = find_kit(kit_name)
+        except KitError as err:
+            self.fail("kit", str(err))
+
+        widths = raw["finger_w_um"]
+        if not isinstance(widths, dict):
+            self.fail("finger_w_um", f"must be a table, got {type(widths).__name__}")
+        for device_type, width in widths.items():
+            key = f"finger_w_um.{device_type}"
+            if device_type not in kit.device_types:
+                self.fail(key, f"not a device type of kit {kit.name} ({', '.join(kit.device_types)})")
+            self.positive(width, key, float)
+        finger_w_um = MappingProxyType({t: float(w) for t, w in widths.items()})
+
+        cells = raw["cell"]
+        if not isinstance(cells, dict) or not cells:
+            self.fail("cell", "must hold at least one [cell.NAME] table")
+        return Record(
+            path=self.path,
+            kit=kit,
+            finger_w_um=finger_w_um,
+            cells=tuple(self.cell(name, value, kit, finger_w_um) for name, value in cells.items()),
+        )
+
+    def cell(self, name: str, raw: Any, kit: Kit, finger_w_um: Mapping[str, float]) -> Cell:
+        key = f"cell.{name}"
+        self.name(name, key)
+        self.table(raw, key, CELL_KEYS)
+        ports = self.names(raw["ports"], f"{key}.ports")
+        if len(set(ports)) != len(ports):
+            self.fail(f"{key}.ports", f"names a net twice: {list(ports)}")
+        rows = self.names(raw["rows"], f"{key}.rows")
+        fingers_per_unit = self.positive(raw["fingers_per_unit"], f"{key}.fingers_per_unit", int)
+
+        ring_raw = self.table(raw["ring"], f"{key}.ring", RING_KEYS)
+        ring = Ring(
+            tap=self.name(ring_raw["tap"], f"{key}.ring.tap"),
+            net=self.name(ring_raw["net"], f"{key}.ring.net"),
+        )
+        if ring.net not in ports:
+            self.fail(f"{key}.ring.net", f"{ring.net!r} is not a port of {name} ({', '.join(ports)})")
+
+        devices_raw = raw["device"]
+        if not isinstance(devices_raw, list) or not devices_raw:
+            self.fail(f"{key}.device", "must hold at least one [[cell.NAME.device]] table")
+        devices = tuple(
+            self.device(value, f"{key}.device[{i}]", name, ports, rows, kit, finger_w_um)
+            for i, value in enumerate(devices_raw)
+        )
+        seen: set[str] = set()
+        for i, device in enumerate(devices):
+            if device.name in seen:
+                self.fail(f"{key}.device[{i}].name", f"{device.name!r} is used by an earlier device")
+            seen.add(device.name)
+        return Cell(name, ports, rows, fingers_per_unit, ring, devices)
+
+    def device(
+        self,
+        raw: Any,
+        key: str,
+        cell_name: str,
+        ports: tuple[str, ...],
+        rows: tuple[str, ...],
+        kit: Kit,
+        finger_w_um: Mapping[str, float],
+    ) -> Device:
+        self.table(raw, key, DEVICE_KEYS)
+        name = self.name(raw["name"], f"{key}.name")
+        letter = self.name(raw["letter"], f"{key}.letter")
+        if len(letter) != 1 or letter not in "".join(rows):
+            self.fail(f"{key}.letter", f"{letter!r} is not a letter of the rows {list(rows)}")
+
+        device_type = self.name(raw["type"], f"{key}.type")
+        if device_type not in kit.device_types:
+            self.fail(
+                f"{key}.type",
+                f"{device_type!r} is not a device type of kit {kit.name} ({', '.join(kit.device_types)})",
+            )
+        if device_type not in finger_w_um:
+            self.fail(f"{key}.type", f"{device_type!r} has no finger width in [finger_w_um]")
+
+        terminals = {}
+        for terminal in TERMINALS:
+            net = self.name(raw[terminal], f"{key}.{terminal}")
+            if net not in ports:
+                self.fail(f"{key}.{terminal}", f"{net!r} is not a port of {cell_name} ({', '.join(ports)})")
+            terminals[terminal] = net
+
+        return Device(
+            name=name,
+            letter=letter,
+            type=device_type,
+            l_um=self.positive(raw["l_um"], f"{key}.l_um", float),
+            fingers=self.positive(raw["fingers"], f"{key}.fingers", int),
+            w_um=finger_w_um[device_type],
+            **terminals,
+        )
