@@ -26,8 +26,11 @@ def _layout(args):
 
 def _render(args):
     from jabsizer.layout import render
-    render.write_png(args.gds, args.png)
-    print(f"wrote {args.png}")
+    rec = record_mod.load(args.design)
+    for cell in rec.cells:
+        png = Path(args.out) / f"{cell.name}.png"
+        render.write_png(rec, cell.name, Path(args.gds) / f"{cell.name}.gds", png)
+        print(f"wrote {png}")
 
 
 def main(argv=None):
@@ -41,9 +44,10 @@ def main(argv=None):
     p.add_argument("design")
     p.add_argument("--out", default="build/gds")
     p.set_defaults(run=_layout)
-    p = sub.add_parser("render", help="a PNG of a GDS layout, for the docs")
-    p.add_argument("gds")
-    p.add_argument("png")
+    p = sub.add_parser("render", help="a PNG of each cell's layout, for the docs")
+    p.add_argument("design")
+    p.add_argument("--gds", default="build/gds")
+    p.add_argument("--out", default="docs/img")
     p.set_defaults(run=_render)
     args = parser.parse_args(argv)
     try:

@@ -49,13 +49,6 @@ def test_netlist_keeps_ports_and_sizes(tmp_path):
             assert int(line["m"]) == device["fingers"]
 
 
-def test_committed_cells_are_the_writer_output(tmp_path, monkeypatch):
-    # cells/ is generated from designs/ and committed; a stale copy fails here.
-    monkeypatch.chdir(REPO)
-    for path in write_all(Path("designs") / "classab_amp.toml", tmp_path):
-        assert (REPO / "cells" / path.name).read_text() == path.read_text()
-
-
 @pytest.mark.parametrize(
     "case, key, detail",
     [

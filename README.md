@@ -1,0 +1,58 @@
+# jabsizer
+
+jabsizer is a Python 3.11 sizing tool for class-AB operational amplifiers on
+the SKY130 process's 1.8 V devices: a specification in, a sized, laid-out and
+signed-off block out.  It is proven on one amplifier, `classab_amp`: fully
+differential, two stages, a common-source class-AB output whose NMOS is driven
+through a source-follower level shifter with a CMFB fine drop, the output NMOS
+sized for flat Gm.  A Monticelli-biased version is its comparison and a
+bootstrapped sampling switch its neighbour.
+
+Today it holds its own SKY130 technology for laygo2 (`jabsizer/layout/tech/`),
+its own device, tap and guard-ring templates, the first-cut sizing record
+(`designs/classab_amp.toml`) and the amplifier's first central cells drawn from
+it: `input_pair` and `load_pair`, each in common centroid with dummies and a
+guard ring.  Everything else of the plan stands open on `signoff/pending`.
+
+## What it needs
+
+- `signoff`, the project's tested sign-off: `signoff run signoff/classab_amp.toml`
+  judges the lock, DRC, LVS, extraction and the specification's rows.  Only a
+  run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+  that all that failed is on `signoff/pending`.
+- ngspice, Magic, Netgen and KLayout on PATH, and the SKY130A kit under
+  `PDK_ROOT`.
+- Python 3.11 and the package registry: the set-up makes a venv in `.venv`
+  with the packages of `pyproject.toml` (numpy, scipy, optuna, jinja2, pytest,
+  laygo2, matplotlib and pyyaml, which laygo2 imports without declaring them,
+  and klayout).  Every package the plan names is served; none stands in for
+  another.
+
+## Two commands
+
+    make demo    # set up, then the main job on the embedded default record:
+                 # every layout and netlist from source, and `signoff run`
+    make test    # set up, then the tests
+
+`.ci/run` calls `make test` and `make signoff`, and prints `signoff/pending`.
+
+## Steps
+
+| Target | What it does |
+|---|---|
+| `make setup` | the venv, from the registry |
+| `make netlist` | `cells/`-style schematics of the record into `build/cells/` (jinja2 writer) |
+| `make cells` | the same into `cells/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
+| `make layout` | every cell of the record to `build/gds/` (laygo2, exported with klayout.db) |
+| `make images` | `docs/img/*.png`, a KLayout picture of each cell with its units' letters |
+| `make signoff` | `netlist`, `layout`, then `signoff run signoff/classab_amp.toml` |
+
+## Where things are
+
+    jabsizer/        record.py kit/ netlist.py spice/ layout/ (tech/, templates, cells, export, render) cli.py
+    designs/         sizing records
+    cells/           schematics, generated from designs/ and committed
+    signoff/         classab_amp.toml, the locked classab_amp.limits.toml, pending
+    tests/           pytest; cases/ own inputs
+    docs/            review table, run times, studies, pictures
+    benches/         ngspice decks (today one study)

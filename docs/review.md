@@ -1,0 +1,90 @@
+# Review table
+
+One row per finding of *Design review of the plan*. Each row gives the test or
+run that must show its fix, and the step of the plan's order of work
+(*jabsizer: architecture*, 12) that builds it. An open row stays on the
+pending list (*jabsizer: architecture*, 3.4) under its key.
+
+Steps: 1 skeleton, technology, templates, first cells; 2 tables; 3 spec file,
+DC level plan, equation sizing, netlist, binding benches and cmstep at
+schematic level, predictions; 4 optuna refinement; 5 whole-block layout,
+binding rows after extraction; 6 Gm matching and its faults; 7 layout faults
+and the guard-ring check; 8 Monticelli comparison; 9 views; 10 bootstrapped
+switch; 11 stretch rows.
+
+| Id | Finding | Test or run that covers it | Step | State |
+|---|---|---|---|---|
+| M1 | DC stack does not fit 1.8 V over temperature | `amp/levels.py` run printed at 5 corners x 3 temperatures; a test with a stack that cannot fit, which must be refused | 3 DC level plan (tables from 2) | open, `jabsizer:review:M1` |
+| O1 / L1 | fine-drop sign reversed, follower unbiased | `.op` of `level_shifter` alone: dV(G)/dIp > 0; a 20 mV step on vcm moves the output common mode the same way | 3 netlist and benches at schematic level | open, `jabsizer:review:O1_L1` |
+| O2 | no bench saw the CM loop | `cmstep` on the extracted netlist and `cm_pm_deg` (Tian probe in vctrl) at schematic level, checked against each other, in the datasheet with runs named | 3 cmstep at schematic level; 5 extracted; 9 datasheet | open, `jabsizer:review:O2` |
+| O3 / B2 | 1 GOhm across Cf holds a 250 us time constant | ideal-amplifier (VCVS) run of `step` settles within 0.08 mV; `op` agrees with `.op` within 2 % | 3 binding benches | open, `jabsizer:review:O3_B2` |
+| O4 / L2 | iqdev unreadable after extraction, blind to common faults | `iqdev` on the extracted netlist at tt prints; a test with a wrong finger count and one with a railed output print nothing | 3 iqdev bench; 5 extracted netlist | open, `jabsizer:review:O4_L2` |
+| O5 / B1 | Gm matching planned where Gm has no effect | gm-match run (2.5 kOhm differential load or open loop, signed IM3 phasor); IM3 floor run on a linear model | 6 Gm matching | open, `jabsizer:review:O5_B1` |
+| B3 | tool's unity-gain frequency was GBW | `jabsizer check-predictions` at 5 corners, \|A\| = 1 and GBW apart, gain in V/V | 3 predictions against ngspice | open, `jabsizer:review:B3` |
+| B4 / L3 | planted faults may not leave their rows | fault figures predicted at every corner before each entry; signoff's faults check, an uncaught entry listed under `classab_amp:faults:NAME` | 3 predictions; 5, 6, 7 fault entries with their parts | open, `jabsizer:review:B4_L3` |
+| B5 | first-cut input pair missed noise and offset | predicted noise and offset sigma printed beside measured | 3 equation sizing; 11 noise and offset rows | open, `jabsizer:review:B5` |
+| L4 | refinement on schematic limits; grids returning their edges | refine run record with measured guard bands; a test with the optimum on a search bound, refused; Wn grid edge an error | 4 refinement; 6 Wn grid | open, `jabsizer:review:L4` |
+| L5 | offset and settling could read well on a wrong signal | tests: a known 5 mV offset source; a stuck output; a clipped step; a three-pole loop at -20 deg; a loop with two crossings | 3 benches and their measuring code; 11 offset row | open, `jabsizer:review:L5` |
+| B6 | sign-off run time on 2 cores not measured | the measured `signoff run` times of this step, written with the run in docs/runtimes.md; each step that adds a bench adds its time there | 1 `signoff run` in CI; then each step that adds a bench | covered |
+
+## Second review of the plan
+
+Two cases of a second review of the plan, read from the plan and the specification. A case may be wrong, so each
+was to be checked by the shortest simulation that would show it.
+
+### Case 1: power-up lock with both outputs at 0 V
+
+The case: at ff, 85 C, the amplifier can power up and stay with both outputs
+at 0 V. The input pair is off, the first-stage outputs sit near vdd, and the
+output PMOS are off. The CMFB sees the output common mode far below vcm and
+cuts Ip to 0, so the output NMOS stay on and hold the outputs at 0 V. A slow
+supply ramp gives nothing that would kick it out. Read against the plan
+(*jabsizer: architecture*, 2.1 and 3.2), the state is self-consistent. The
+reset switches tie the summing nodes to the outputs during the ramp. With the
+outputs at 0 V, the pair's gates are at 0 V and the pair stays off. Each link
+in the case's chain then holds the next, and nothing in the plan breaks the
+loop.
+
+Simulation: none. `classab_amp` is not built, so there is nothing to power
+up.
+
+Rule now carried: a start-up circuit that forces first-stage current while
+the output common mode is near vss, and lets go once it rises. It is tested
+by a power-up bench at all 15 points (five corners x -40, 27, 85 C) with a slow
+vdd ramp, the outputs and summing nodes starting at 0 V and the input sources
+static. The bench must end with the output common mode at vcm. Pending:
+`jabsizer:review:second_1_startup` (not built yet, listed).
+
+### Case 2: the switch's p-well on its source destroys the held sample
+
+The case: the plan puts the bootstrapped switch in an isolated p-well with
+its bulk on its source (*jabsizer: architecture*, 9). Sample 0 V and turn the
+switch off. When the input then moves to 1.2 V, the well goes with it, and
+the well to held n+ junction conducts and pulls the sample up.
+
+Run: `benches/studies/bootswitch_well_hold.sp`, in
+build/studies/bootswitch_well_hold, by
+`ngspice -b ../../../benches/studies/bootswitch_well_hold.sp > run.log` (tt,
+27 C, one `nfet_01v8` W = 10 um, L = 0.15 um, gate at 0 V, ideal 1 pF hold).
+The figures and what they mean are in *Study: the sampling switch's p-well
+in hold*.
+
+| Figure | Value |
+|---|---|
+| `droop_well_to_input_mv` (sample 0 V, input to 1.2 V, body on input) | +697.118 mV |
+| `droop_well_to_vss_mv` (the same, body on vss) | +0.000362 mV |
+| `droop_reverse_mv` (sample 1.2 V, input to 0 V, body on input) | -2.003 mV |
+
+The case holds. The junction, not the channel, charges the hold capacitor
+(0.705 pC through the body lead, 0.003 pC through the channel), and a 0 V
+sample reads 0.70 V after 1 us. The reverse direction moves the sample by
+2.0 mV at the input edge, through the held terminal's capacitance to the
+swinging well. With the body on vss, both directions stay below 0.001 mV.
+
+Rule now carried for `bootswitch`: the p-well is on the input only while the
+switch tracks, and on vss in hold. It goes to vss before the gate falls, and
+back to the input only once the gate is on. A hold test runs both ways
+(sample 0 V with the input to 1.2 V, sample 1.2 V with the input to 0 V) at
+every corner and temperature, with a droop limit of 0.1 mV over a 1 us hold.
+Pending: `jabsizer:review:second_2_switch_well` and
+`jabsizer:switch:hold_droop` (bootswitch not built yet).
