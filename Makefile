@@ -5,6 +5,8 @@ PYTHON_BOOT ?= $(shell command -v python3.11 || command -v python3)
 VENV        := .venv
 PY          := $(VENV)/bin/python
 DESIGN      := designs/classab_amp.toml
+# Every sizing record: the amplifier's and the template test cells'.
+RECORDS     := $(DESIGN) designs/templates.toml
 SIGNOFF_CFG := signoff/classab_amp.toml
 GDS_DIR     := build/gds
 NETLIST_DIR ?= build/cells
@@ -22,14 +24,14 @@ $(VENV)/.installed: pyproject.toml
 # committed copies in cells/ are what signoff's LVS reads; its [[rebuilt]]
 # check holds them equal to a fresh build/cells/.
 netlist: setup
-	$(PY) -m jabsizer netlist $(DESIGN) --out $(NETLIST_DIR)
+	for r in $(RECORDS); do $(PY) -m jabsizer netlist $$r --out $(NETLIST_DIR) || exit 1; done
 
 # Regenerate the committed schematics after the record changes.
 cells:
 	$(MAKE) netlist NETLIST_DIR=cells
 
 layout: setup
-	$(PY) -m jabsizer layout $(DESIGN) --out $(GDS_DIR)
+	for r in $(RECORDS); do $(PY) -m jabsizer layout $$r --out $(GDS_DIR) || exit 1; done
 
 # The layout pictures of docs/img (committed).
 images: layout

@@ -13,7 +13,8 @@ from laygo2.object.physical import Rect, Pin, Text, Instance, VirtualInstance
 
 from .tech import LAYERS
 
-TRANSFORMS = {"R0": kdb.Trans.R0, "R180": kdb.Trans.R180, "MX": kdb.Trans.M0, "MY": kdb.Trans.M90}
+TRANSFORMS = {"R0": kdb.Trans.R0, "R90": kdb.Trans.R90, "R180": kdb.Trans.R180, "R270": kdb.Trans.R270,
+              "MX": kdb.Trans.M0, "MY": kdb.Trans.M90}
 
 
 class ExportError(ValueError):

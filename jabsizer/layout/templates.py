@@ -191,53 +191,50 @@ def _mos_template(name, kinds):
 
 # ---- taps and the guard ring ----
 
-TAP_W = LICON + 2 * rule("licon.5c")   # tap strip width across
-TAP_STEP = 400                           # contact pitch along a strip (licon.2, ct.2)
-TAP_END = 200                            # strip end to contact: licon.7 along the strip, and
-                                         # ct.2 to the crossing strip's contacts at a ring corner
+TAP_W = LICON + 2 * rule("licon.5c")   # tap row width across
+TAP_STEP = 400                           # contact pitch along a row (licon.2, ct.2)
+TAP_END = 200                            # row end to its first contact (>= licon.7)
+M1_HALF = rule("ct.1") // 2 + rule("m1.4")
 
 
-def _tap_strip(x0, y0, x1, y1, vertical, kind):
-    """One straight tap strip with licons, li and met1 along it; kind is 'ptap' or 'ntap'."""
-    shapes = [box(x0, y0, x1, y1, "tap")]
+def _tap_shapes(length, kind, end_clear):
+    """A horizontal row of tap, [0, length] x [0, TAP_W], contacted under li and met1.
+
+    Contacts keep end_clear from both ends; an ntap row draws its n-well
+    (difftap.10 beyond the tap, and at least nwell.1 wide).
+    """
+    shapes = [box(0, 0, length, TAP_W, "tap")]
     implant = rule("psd.5a") if kind == "ptap" else rule("nsd.5a")
-    shapes.append(box(x0 - implant, y0 - implant, x1 + implant, y1 + implant,
+    shapes.append(box(-implant, -implant, length + implant, TAP_W + implant,
                       "psdm" if kind == "ptap" else "nsdm"))
-    length = (y1 - y0) if vertical else (x1 - x0)
-    n = (length - 2 * TAP_END - LICON) // TAP_STEP + 1
+    n = (length - 2 * end_clear - LICON) // TAP_STEP + 1
     if n < 1:
-        raise TemplateError(f"tap strip of {length} nm holds no contact (licon.7)")
+        raise TemplateError(f"tap row of {length} nm holds no contact {end_clear} nm from its ends (licon.7)")
     start = snap((length - (n - 1) * TAP_STEP) / 2)
-    cx, cy = (x0 + x1) // 2, (y0 + y1) // 2
+    cy = TAP_W // 2
     for i in range(n):
-        a = start + i * TAP_STEP
-        x, y = (cx, y0 + a) if vertical else (x0 + a, cy)
-        shapes.append(centred(x, y, LICON, LICON, "licon"))
-        shapes.append(centred(x, y, rule("ct.1"), rule("ct.1"), "mcon"))
-    li_half, m1_half = LICON // 2, rule("ct.1") // 2 + rule("m1.4")
-    if vertical:
-        shapes.append(box(cx - li_half, y0, cx + li_half, y1, "li"))
-        shapes.append(box(cx - m1_half, y0, cx + m1_half, y1, "met1"))
-    else:
-        shapes.append(box(x0, cy - li_half, x1, cy + li_half, "li"))
-        shapes.append(box(x0, cy - m1_half, x1, cy + m1_half, "met1"))
+        shapes.append(centred(start + i * TAP_STEP, cy, LICON, LICON, "licon"))
+        shapes.append(centred(start + i * TAP_STEP, cy, rule("ct.1"), rule("ct.1"), "mcon"))
+    shapes.append(box(0, cy - LICON // 2, length, cy + LICON // 2, "li"))
+    shapes.append(box(0, cy - M1_HALF, length, cy + M1_HALF, "met1"))
+    if kind == "ntap":
+        across = max(TAP_W + 2 * rule("difftap.10"), rule("nwell.1"))
+        edge = (across - TAP_W) // 2
+        shapes.append(box(-rule("difftap.10"), -edge, length + rule("difftap.10"), TAP_W + edge, "nwell"))
     return shapes
 
 
 def _tap_row_template(kind):
-    """A horizontal row of tap, params: length (nm)."""
+    """A row of ptap or ntap; params: length (nm), optional end_clear (nm)."""
     def bbox(params):
         return np.array([[0, 0], [params["length"], TAP_W]])
 
     def pins(params):
-        m1 = [s for s in _tap_strip(0, 0, params["length"], TAP_W, False, kind) if s.layer[0] == "met1"][0]
-        return {"T": Pin(xy=m1.xy, layer=["met1", "pin"], netname="T", name="T")}
+        xy = np.array([[0, TAP_W // 2 - M1_HALF], [params["length"], TAP_W // 2 + M1_HALF]])
+        return {"T": Pin(xy=xy, layer=["met1", "pin"], netname="T", name="T")}
 
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        shapes = _tap_strip(0, 0, params["length"], TAP_W, False, kind)
-        if kind == "ntap":
-            well = rule("difftap.10")
-            shapes.append(box(-well, -well, params["length"] + well, TAP_W + well, "nwell"))
+        shapes = _tap_shapes(params["length"], kind, params.get("end_clear", TAP_END))
         b = bbox(params)
         return VirtualInstance(name=name, libname="jabsizer", cellname=kind, xy=np.array([0, 0]),
                                native_elements={f"s{i}": s for i, s in enumerate(shapes)},
@@ -247,47 +244,41 @@ def _tap_row_template(kind):
     return UserDefinedTemplate(name=kind, bbox_func=bbox, pins_func=pins, generate_func=generate)
 
 
-def ring_shapes(width, height, kind):
-    """A closed ring of tap under li and met1 whose inside is [0, width] x [0, height].
+def _guard_ring_template():
+    """Four tap rows closed into a ring whose inside is [0, width] x [0, height].
 
-    An ntap ring also draws the n-well over its whole outline, which holds
-    the devices it guards (difftap.10 beyond the tap).
+    params: width, height (nm), kind ('ptap' or 'ntap').  The top and bottom
+    rows span the outside width; the side rows, turned, span the outside
+    height and cross them at the corners, where only the top and bottom rows
+    hold contacts (ct.2, licon.2).  An ntap ring draws the n-well over its
+    whole outline, which holds the devices it guards.
     """
     t = TAP_W
-    shapes = (_tap_strip(-t, -t, width + t, 0, False, kind)
-              + _tap_strip(-t, height, width + t, height + t, False, kind)
-              + _tap_strip(-t, 0, 0, height, True, kind)
-              + _tap_strip(width, 0, width + t, height, True, kind))
-    # The side strips' li and met1 stop where the tap does; carry them on to
-    # the centre lines of the top and bottom strips, so that the ring is closed.
-    m1_half, li_half = rule("ct.1") // 2 + rule("m1.4"), LICON // 2
-    for cx in (-t // 2, width + t // 2):
-        shapes.append(box(cx - li_half, -t // 2, cx + li_half, height + t // 2, "li"))
-        shapes.append(box(cx - m1_half, -t // 2, cx + m1_half, height + t // 2, "met1"))
-    if kind == "ntap":
-        well = rule("difftap.10")
-        shapes.append(box(-t - well, -t - well, width + t + well, height + t + well, "nwell"))
-    return shapes
 
-
-def _guard_ring_template():
-    """params: width, height (nm, the inside), kind ('ptap' or 'ntap')."""
     def bbox(params):
-        t = TAP_W
         return np.array([[-t, -t], [params["width"] + t, params["height"] + t]])
 
     def pins(params):
-        t, w = TAP_W, params["width"]
-        m1_half = rule("ct.1") // 2 + rule("m1.4")
-        xy = np.array([[-t // 2 - m1_half, -t], [-t // 2 + m1_half, params["height"] + t]])
+        xy = np.array([[-t // 2 - M1_HALF, -t], [-t // 2 + M1_HALF, params["height"] + t]])
         return {"RING": Pin(xy=xy, layer=["met1", "pin"], netname="RING", name="RING")}
 
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        shapes = ring_shapes(params["width"], params["height"], params["kind"])
+        w, h, kind = params["width"], params["height"], params["kind"]
+        row = TEMPLATES[kind]
+        across, along = {"length": w + 2 * t}, {"length": h + 2 * t, "end_clear": t + TAP_END}
+        sides = [("bottom", across, "R0", (-t, -t)), ("top", across, "R0", (-t, h)),
+                 ("left", along, "R90", (0, -t)), ("right", along, "R90", (w + t, -t))]
+        elements = {}
+        for side, p, tr, xy in sides:
+            inst = row.generate(name=f"{name}_{side}", params=p, transform=tr)
+            inst.xy = np.array(xy)
+            elements[side] = inst
+        if kind == "ntap":
+            well = rule("difftap.10")
+            elements["well"] = box(-t - well, -t - well, w + t + well, h + t + well, "nwell")
         b = bbox(params)
         return VirtualInstance(name=name, libname="jabsizer", cellname="guard_ring", xy=np.array([0, 0]),
-                               native_elements={f"s{i}": s for i, s in enumerate(shapes)},
-                               shape=shape, pitch=pitch, transform=transform,
+                               native_elements=elements, shape=shape, pitch=pitch, transform=transform,
                                unit_size=b[1] - b[0], pins=pins(params), params=dict(params))
 
     return UserDefinedTemplate(name="guard_ring", bbox_func=bbox, pins_func=pins, generate_func=generate)
