@@ -17,12 +17,15 @@ import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.physical import Pin
 
-from .tech import placement_grid, routing_grid, box, TRACK_PITCH, WIRE_W, rule
-from .templates import TEMPLATES, RowGeometry, NMOS_TYPES, TAP_W
+from .tech import placement_grid, routing_grid, box, via_pad, TRACK_PITCH, WIRE_W
+from .templates import TEMPLATES, RowGeometry, NMOS_TYPES, TAP_W, M1_HALF
 
 NM_PER_UM = 1000
+LINE_CLEAR = 800    # a row's end column to the first met2 line beside it
+RING_CLEAR = 400    # the outermost via pad to the ring's tap (m1.2 to its met1, with room)
+ROW_CLEAR = 100     # the rows' bounds to the ring's tap, above and below
 EXIT = 600          # met2 beyond the ring's outer edge, to the port
-LINE_CLEAR = 800    # first met2 line beside a row's end column
+PIN_LEN = 400       # length of a port's pin shape
 
 
 class CellError(ValueError):
@@ -86,10 +89,13 @@ class PairLayout:
             raise CellError(f"{cell.name}: {first.type} wants a {want_tap} ring, the record has {cell.ring.tap}")
         self.type, self.rail = first.type, cell.ring.net
         self.rows = placement(cell)
-        self.sd_nets = _unique([first.s] + [d.d for d in devs])
-        # Dummy gates sit on the shared source net, so a dummy has all its
-        # terminals on one net and drops out of the netlist.
-        self.g_nets = _unique([first.s] + [d.g for d in devs])
+        # Tracks from the bottom: A's net, the shared source, B's net, so each
+        # drain (and each gate) has the source's track beside it and the two
+        # halves see alike wiring.  Dummy gates sit on the source net too: a
+        # dummy has all its terminals on one net and drops out of the netlist.
+        by_letter = sorted(devs, key=lambda d: d.letter)
+        self.sd_nets = _unique([by_letter[0].d, first.s] + [d.d for d in by_letter[1:]])
+        self.g_nets = _unique([by_letter[0].g, first.s] + [d.g for d in by_letter[1:]])
         self.geom = RowGeometry(_nm(first.w_um), _nm(first.l_um), len(self.g_nets))
         if len(self.sd_nets) > len(self.geom.sd_tracks):
             raise CellError(f"{cell.name}: {len(self.sd_nets)} source/drain nets need as many tracks; "
@@ -101,7 +107,6 @@ class PairLayout:
         self.design = Design(name=cell.name, libname="jabsizer")
         self._draw()
 
-    # ---- geometry helpers ----
     def _tracks(self):
         """(net, y within a row) of every met1 track a row uses."""
         g = self.geom
@@ -114,12 +119,13 @@ class PairLayout:
         template = TEMPLATES["nmos" if self.type in NMOS_TYPES else "pmos"]
         pgrid = placement_grid(f"{cell.name}_place", g.pitch, g.height)
         devs = {d.letter: d for d in cell.devices}
+        source = cell.devices[0].s
         for row in self.rows:
             for u in row:
                 params = {"type": self.type, "w": g.w, "l": g.l, "nf": u.fingers,
-                          "gate_tracks": len(self.g_nets), "s_track": 0}
+                          "gate_tracks": len(self.g_nets), "s_track": self.sd_nets.index(source)}
                 if u.kind == "dummy":
-                    params.update(dummy=True, g_track=0)
+                    params.update(dummy=True, g_track=self.g_nets.index(source))
                 else:
                     d = devs[u.kind]
                     params.update(d_track=self.sd_nets.index(d.d), g_track=self.g_nets.index(d.g))
@@ -145,15 +151,14 @@ class PairLayout:
         m_row_left = -1
         m_row_right = -(-width // TRACK_PITCH) + 1
         n_per_row = len(tracks)
-        # The ring's inside, clear of the outermost via pads on met1 (m1.2).
-        pad = WIRE_W["met1"] // 2 + rule("via.5a") - rule("via.4a")
+        # The ring's inside: clear of the outermost via pads, and of the rows.
+        pad = via_pad("via_m1_m2", "met1")[0] // 2
         m_out_l = min([m for v in lines.values() for s, m in v.items() if s == "L"], default=m_row_left)
         m_out_r = max([m for v in lines.values() for s, m in v.items() if s == "R"], default=m_row_right)
-        xi0 = m_out_l * TRACK_PITCH - pad - 400
-        xi1 = m_out_r * TRACK_PITCH + pad + 400
-        yi0 = -100
-        yi1 = len(self.rows) * g.height + 100
-        self.inside = (xi0, yi0, xi1, yi1)
+        xi0 = m_out_l * TRACK_PITCH - pad - RING_CLEAR
+        xi1 = m_out_r * TRACK_PITCH + pad + RING_CLEAR
+        yi0 = -ROW_CLEAR
+        yi1 = len(self.rows) * g.height + ROW_CLEAR
 
         met2_span = {}
         for r in range(len(self.rows)):
@@ -177,7 +182,7 @@ class PairLayout:
         t = TAP_W
         bottom, top = yi0 - t - EXIT, yi1 + t + EXIT
         half = WIRE_W["met2"] // 2
-        v_ext = WIRE_W["met1"] // 2 + rule("m2.5") - rule("m2.4")
+        v_ext = via_pad("via_m1_m2", "met2")[1] // 2
         for (net, side), points in met2_span.items():
             m = points[0][0]
             x = m * TRACK_PITCH
@@ -185,7 +190,7 @@ class PairLayout:
             gate = net not in self.sd_nets
             y0, y1 = (min(ys) - v_ext, top) if gate else (bottom, max(ys) + v_ext)
             dsn.append(box(x - half, y0, x + half, y1, "met2", netname=net))
-            py0, py1 = (top - 400, top) if gate else (bottom, bottom + 400)
+            py0, py1 = (top - PIN_LEN, top) if gate else (bottom, bottom + PIN_LEN)
             dsn.append(Pin(xy=np.array([[x - half, py0], [x + half, py1]]), layer=["met2", "pin"],
                            netname=net, name=f"{net}_{side}"))
         # The guard ring, tied to the rail, labelled on its left side.
@@ -193,9 +198,8 @@ class PairLayout:
             name="ring", params={"width": xi1 - xi0, "height": yi1 - yi0, "kind": cell.ring.tap})
         ring.xy = np.array([xi0, yi0])
         dsn.append(ring)
-        m1_half = rule("ct.1") // 2 + rule("m1.4")
         cx = xi0 - t // 2
-        dsn.append(Pin(xy=np.array([[cx - m1_half, yi0], [cx + m1_half, yi0 + 400]]), layer=["met1", "pin"],
+        dsn.append(Pin(xy=np.array([[cx - M1_HALF, yi0], [cx + M1_HALF, yi0 + PIN_LEN]]), layer=["met1", "pin"],
                        netname=self.rail, name=self.rail))
 
 

@@ -21,7 +21,7 @@ import numpy as np
 from laygo2.object.physical import Pin, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from .tech import rule, snap, box, centred, via_shapes, TRACK_PITCH, WIRE_W
+from .tech import rule, snap, box, centred, TRACK_PITCH, WIRE_W
 
 NMOS_TYPES = ("nfet_01v8", "nfet_01v8_lvt")
 PMOS_TYPES = ("pfet_01v8", "pfet_01v8_lvt")
@@ -29,9 +29,15 @@ LVT_TYPES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 
 LICON = rule("licon.1")
 SD_HALF = LICON // 2 + rule("licon.11")          # half a contacted source/drain column
-Y_DIFF = 400                                       # diffusion bottom above the row origin
-POLY_LICON_UP = 250                                # poly licon above the diffusion (>= licon.14)
-GATE_TRACK_UP = 750                                # first gate track above the diffusion
+# Diffusion bottom above the row origin: room for the gate end cap (poly.8)
+# and the implant (nsd.5a, psd.5a) inside the row.
+Y_DIFF = 400
+# Poly licon bottom above the diffusion: licon.14 (190), and its npc band
+# (licon.15) ends 150 nm above the diffusion, clear of the gates.
+POLY_LICON_UP = 250
+# First gate track above the diffusion: over the poly head (licon top at 420,
+# npc to 520), so that the gate mcons stand on li, not on the licons.
+GATE_TRACK_UP = 750
 MIN_M1_LEN = -(-rule("m1.6") // WIRE_W["met1"] // 5) * 5  # a met1 piece of least area (m1.6)
 
 
@@ -95,7 +101,7 @@ class RowGeometry:
     @cached_property
     def height(self):
         """Row height: the placement grid's vertical pitch."""
-        top = self.g_tracks[-1] + WIRE_W["met1"] // 2 + rule("m1.2") + 60
+        top = self.g_tracks[-1] + WIRE_W["met1"] // 2 + rule("m1.2")
         return -(-top // 10) * 10
 
 

@@ -7,5 +7,5 @@ with via templates.  Coordinates are integers in nm.
 
 from .layers import LAYERS, DBU_NM
 from .rules import RULES, rule, MANUFACTURING_GRID
-from .grids import (TRACK_PITCH, WIRE_W, VIAS, via_shapes, placement_grid, routing_grid,
+from .grids import (TRACK_PITCH, WIRE_W, VIAS, via_shapes, via_pad, placement_grid, routing_grid,
                     snap, box, centred)

@@ -62,7 +62,7 @@ def via_shapes(kind, cx=0, cy=0):
             centred(cx, cy, *upper_pad, upper)]
 
 
-def _pad(kind, layer):
+def via_pad(kind, layer):
     """The (x, y) pad that a via draws on one of its metals."""
     _, _, lower, lower_pad, upper, upper_pad = VIA_SHAPES[kind]
     return {lower: lower_pad, upper: upper_pad}[layer]
@@ -122,8 +122,8 @@ def routing_grid(name, y_tracks=None, y_period=None):
     vw, hw = WIRE_W[vlayer], WIRE_W[hlayer]
     vias = VIAS[via]
     # A wire ends where its via's pad on that layer ends.
-    vext = _pad(via, vlayer)[1] // 2
-    hext = _pad(via, hlayer)[0] // 2
+    vext = via_pad(via, vlayer)[1] // 2
+    hext = via_pad(via, hlayer)[0] // 2
     return lgrid.RoutingGrid(
         name=name, vgrid=gx, hgrid=gy,
         vwidth=CircularMapping([vw]), hwidth=CircularMapping([hw] * n),
