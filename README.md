@@ -12,7 +12,9 @@ Today it holds its own SKY130 technology for laygo2 (`jabsizer/layout/tech/`),
 its own device, tap and guard-ring templates, the first-cut sizing record
 (`designs/classab_amp.toml`) and the amplifier's first central cells drawn from
 it: `input_pair` and `load_pair`, each in common centroid with dummies and a
-guard ring.  Everything else of the plan stands open on `signoff/pending`.
+guard ring, and a test cell of each device template (`designs/templates.toml`).
+docs/cells.md shows them with their figures.  Everything else of the plan
+stands open on `signoff/pending`.
 
 ## What it needs
 
@@ -41,10 +43,10 @@ guard ring.  Everything else of the plan stands open on `signoff/pending`.
 | Target | What it does |
 |---|---|
 | `make setup` | the venv, from the registry |
-| `make netlist` | `cells/`-style schematics of the record into `build/cells/` (jinja2 writer) |
+| `make netlist` | the schematic of every cell of the records into `build/cells/` (jinja2 writer) |
 | `make cells` | the same into `cells/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
-| `make layout` | every cell of the record to `build/gds/` (laygo2, exported with klayout.db) |
-| `make images` | `docs/img/*.png`, a KLayout picture of each cell with its units' letters |
+| `make layout` | every cell of the records to `build/gds/` (laygo2, exported with klayout.db) |
+| `make images` | `docs/img/*.png`, a KLayout picture of each classab_amp cell with its units' letters |
 | `make signoff` | `netlist`, `layout`, then `signoff run signoff/classab_amp.toml` |
 
 ## Where things are
@@ -54,5 +56,5 @@ guard ring.  Everything else of the plan stands open on `signoff/pending`.
     cells/           schematics, generated from designs/ and committed
     signoff/         classab_amp.toml, the locked classab_amp.limits.toml, pending
     tests/           pytest; cases/ own inputs
-    docs/            review table, run times, studies, pictures
+    docs/            cells, review table, run times, studies, pictures
     benches/         ngspice decks (today one study)

@@ -45,7 +45,11 @@ All nine come from the one run above.
 
 - The case holds. With the body on the input, the p-well to held-terminal
   junction is forward biased by 1.2 V once the input moves. It charges the
-  1 pF to 0.70 V by 1 us: a 0 V sample reads as 0.7 V. The body lead carries
+  1 pF to 0.70 V by 1 us: a 0 V sample reads as 0.7 V.  The case's own
+  estimate was about 0.6 V (the well's 1.2 V less a junction drop
+  of about 0.6 V); the run's 0.70 V leaves the junction about 0.5 V at the
+  small current that still flows at 1 us, which agrees with it well inside
+  a factor of 2. The body lead carries
   0.705 pC, the channel 0.003 pC, so the charge comes through the junction,
   not through channel leakage. The model's junction conducts even with the
   kit's default of zero junction area, and the drawn junctions change the
