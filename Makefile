@@ -35,7 +35,7 @@ layout: setup
 
 # The layout pictures of docs/img (committed).
 images: layout
-	$(PY) -m jabsizer render $(DESIGN) --gds $(GDS_DIR) --out docs/img
+	for r in $(RECORDS); do $(PY) -m jabsizer render $$r --gds $(GDS_DIR) --out docs/img || exit 1; done
 
 signoff: netlist layout
 	signoff run $(SIGNOFF_CFG)

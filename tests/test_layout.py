@@ -109,10 +109,19 @@ def test_shape_on_unmapped_layer_fails_and_writes_nothing(tmp_path):
     assert not out.exists()
 
 
-def test_template_refuses_sizes_it_cannot_draw():
+def test_template_sizes_at_and_just_past_their_limits():
+    RowGeometry(1000, 270)           # the least gate whose head holds its licon (licon.8)
     with pytest.raises(TemplateError, match="licon.8"):
-        RowGeometry(1000, 150)       # gate too short for its contacted head
+        RowGeometry(1000, 265)
+    RowGeometry(290, 500)            # the least finger that holds a contact (licon.5c)
     with pytest.raises(TemplateError, match="licon.5c"):
-        RowGeometry(200, 500)        # finger too narrow for a contact
+        RowGeometry(285, 500)
     with pytest.raises(TemplateError, match="5 nm grid"):
         RowGeometry(1752, 500)
+
+
+def test_render_of_a_missing_layout_fails(rec, tmp_path):
+    from jabsizer.layout import render
+    with pytest.raises(FileNotFoundError, match="no layout"):
+        render.write_png(rec, "input_pair", tmp_path / "absent.gds", tmp_path / "absent.png")
+    assert not (tmp_path / "absent.png").exists()

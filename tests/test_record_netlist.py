@@ -57,6 +57,7 @@ def test_netlist_keeps_ports_and_sizes(tmp_path):
         ("unknown_type.toml", "cell.input_pair.device[0].type", "nfet_99v9"),
         ("nokit.toml", "kit", "nokit"),
         ("gate_not_port.toml", "cell.input_pair.device[0].g", "vin"),
+        ("zero_fingers.toml", "cell.input_pair.device[0].fingers", "must be > 0, got 0"),
     ],
 )
 def test_bad_record_names_key_and_writes_nothing(tmp_path, case, key, detail):
@@ -75,3 +76,10 @@ def test_bad_record_names_key_and_writes_nothing(tmp_path, case, key, detail):
         write_all(record_path, kept)
     assert (kept / "input_pair.spice").read_text() == "earlier netlist\n"
     assert not (kept / "load_pair.spice").exists()
+
+
+def test_garbled_record_fails_and_writes_nothing(tmp_path):
+    record_path = CASES / "garbled.toml"
+    with pytest.raises(RecordError, match="not valid TOML"):
+        write_all(record_path, tmp_path / "out")
+    assert not (tmp_path / "out").exists()

@@ -201,13 +201,15 @@ TAP_W = LICON + 2 * rule("licon.5c")   # tap row width across
 TAP_STEP = 400                           # contact pitch along a row (licon.2, ct.2)
 TAP_END = 200                            # row end to its first contact (>= licon.7)
 M1_HALF = rule("ct.1") // 2 + rule("m1.4")
+# n-well beyond an ntap row: difftap.10, and wide enough across for nwell.1.
+NTAP_WELL = max(rule("difftap.10"), snap((rule("nwell.1") - TAP_W) / 2 + 2))
 
 
 def _tap_shapes(length, kind, end_clear):
     """A horizontal row of tap, [0, length] x [0, TAP_W], contacted under li and met1.
 
     Contacts keep end_clear from both ends; an ntap row draws its n-well
-    (difftap.10 beyond the tap, and at least nwell.1 wide).
+    (NTAP_WELL beyond the tap).
     """
     shapes = [box(0, 0, length, TAP_W, "tap")]
     implant = rule("psd.5a") if kind == "ptap" else rule("nsd.5a")
@@ -224,9 +226,7 @@ def _tap_shapes(length, kind, end_clear):
     shapes.append(box(0, cy - LICON // 2, length, cy + LICON // 2, "li"))
     shapes.append(box(0, cy - M1_HALF, length, cy + M1_HALF, "met1"))
     if kind == "ntap":
-        across = max(TAP_W + 2 * rule("difftap.10"), rule("nwell.1"))
-        edge = (across - TAP_W) // 2
-        shapes.append(box(-rule("difftap.10"), -edge, length + rule("difftap.10"), TAP_W + edge, "nwell"))
+        shapes.append(box(-NTAP_WELL, -NTAP_WELL, length + NTAP_WELL, TAP_W + NTAP_WELL, "nwell"))
     return shapes
 
 
@@ -280,8 +280,7 @@ def _guard_ring_template():
             inst.xy = np.array(xy)
             elements[side] = inst
         if kind == "ntap":
-            well = rule("difftap.10")
-            elements["well"] = box(-t - well, -t - well, w + t + well, h + t + well, "nwell")
+            elements["well"] = box(-t - NTAP_WELL, -t - NTAP_WELL, w + t + NTAP_WELL, h + t + NTAP_WELL, "nwell")
         b = bbox(params)
         return VirtualInstance(name=name, libname="jabsizer", cellname="guard_ring", xy=np.array([0, 0]),
                                native_elements=elements, shape=shape, pitch=pitch, transform=transform,

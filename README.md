@@ -46,7 +46,7 @@ stands open on `signoff/pending`.
 | `make netlist` | the schematic of every cell of the records into `build/cells/` (jinja2 writer) |
 | `make cells` | the same into `cells/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
 | `make layout` | every cell of the records to `build/gds/` (laygo2, exported with klayout.db) |
-| `make images` | `docs/img/*.png`, a KLayout picture of each classab_amp cell with its units' letters |
+| `make images` | `docs/img/*.png`, a KLayout picture of each cell with its units' letters |
 | `make signoff` | `netlist`, `layout`, then `signoff run signoff/classab_amp.toml` |
 
 ## Where things are

@@ -34,6 +34,13 @@ n+ ring tied to vdd, which also takes the sources and the dummies.
 
 ![load_pair](img/load_pair.png)
 
+The template test cells, each unit of two fingers between its dummies in its
+ring:
+
+![tpl_nmos](img/tpl_nmos.png)
+![tpl_pmos](img/tpl_pmos.png)
+![tpl_pmos_lvt](img/tpl_pmos_lvt.png)
+
 The pictures are `make images` (KLayout in batch, the kit's layer colours),
 with each unit's letter from the generator's placement data.
 
