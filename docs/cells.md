@@ -3,7 +3,7 @@
 The amplifier's first central cells and the template test cells, drawn by
 `make layout` from the sizing records (`designs/classab_amp.toml`,
 `designs/templates.toml`) and judged by `signoff run signoff/classab_amp.toml`.
-Figures below come from that run at commit 11265fb (SIGNOFF OPEN: drc, lvs,
+Figures below come from that run at commit e97f8e2 (SIGNOFF OPEN: drc, lvs,
 pex, lock and rebuilt passed; the spec rows open, no bench yet).
 
 | Cell | Devices (per device) | drc | lvs | area, um2 | wiring, fF |
