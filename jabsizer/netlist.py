@@ -39,14 +39,6 @@ def _render(record: Record, cell: Cell) -> str:
     )
 
 
-def write_cell(record: Record, cell_name: str, out_path: str | Path) -> Path:
-    """Write the subcircuit of one cell of `record` to out_path (its folder must exist)."""
-    out_path = Path(out_path)
-    text = _render(record, record.cell(cell_name))
-    out_path.write_text(text)
-    return out_path
-
-
 def write_all(record_path: str | Path, out_dir: str | Path) -> list[Path]:
     """Write every cell of the record at record_path to <out_dir>/<cell>.spice."""
     record = load(record_path)

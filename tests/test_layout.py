@@ -18,13 +18,16 @@ PAIRS = ("input_pair", "load_pair")
 def placed_order(pair):
     """Each row's units left to right, as letters, read back from the placed laygo2 instances."""
     drain_letter = {d.d: d.letter for d in pair.cell.devices}
+    h = pair.geom.height
     rows = {}
     for inst in pair.design.virtual_instances.values():
         p = inst.params or {}
         if "nf" not in p:
             continue  # vias and the guard ring
-        letter = "D" if p.get("dummy") else drain_letter[pair.sd_nets[p["d_track"]]]
-        row = int(inst.xy[1]) // pair.geom.height
+        # A mirrored row is placed at its top edge.
+        row = (int(inst.xy[1]) - (h if inst.transform == "MX" else 0)) // h
+        sd_nets, _ = pair.row_nets(row)
+        letter = "D" if p.get("dummy") else drain_letter[sd_nets[p["d_track"]]]
         rows.setdefault(row, []).append((int(inst.xy[0]), letter, p["nf"]))
     return [sorted(rows[r]) for r in sorted(rows)]
 
@@ -125,3 +128,22 @@ def test_render_of_a_missing_layout_fails(rec, tmp_path):
     with pytest.raises(FileNotFoundError, match="no layout"):
         render.write_png(rec, "input_pair", tmp_path / "absent.gds", tmp_path / "absent.png")
     assert not (tmp_path / "absent.png").exists()
+
+
+@pytest.mark.parametrize("grid_name, layers", [
+    ("route_li_m1", {(67, 20), (67, 44), (68, 20)}),
+    ("route_m1_m2", {(68, 20), (68, 44), (69, 20)}),
+    ("route_m2_m3", {(69, 20), (69, 44), (70, 20)}),
+])
+def test_routing_grids_route_with_their_vias(grid_name, layers, tmp_path):
+    from jabsizer.layout.tech import routing_grid
+    grid = routing_grid(grid_name)
+    dsn = Design(name="route", libname="jabsizer")
+    dsn.route(grid=grid, mn=[[0, 0], [4, 0]], via_tag=[True, True])    # horizontal, vias at both ends
+    dsn.route(grid=grid, mn=[[4, 0], [4, 3]], via_tag=[False, True])   # vertical
+    path = export.write_gds(dsn, tmp_path / "route.gds")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    used = {(info.layer, info.datatype) for info in layout.layer_infos()
+            if not layout.top_cell().shapes(layout.layer(info)).is_empty()}
+    assert used == layers

@@ -3,12 +3,13 @@
 A pair cell holds two devices, A and B, of one type and gate length, whose
 sources share a net.  Each row of the record (e.g. ABBA, BAAB) becomes a row
 of units on one diffusion, a dummy at each end; every letter is a unit of
-`fingers_per_unit` fingers.  In a row each net keeps one met1 track; vertical
-met2 lines join the rows' tracks beside them, A's nets on the left, B's on
-the right and the shared nets on both sides, so the halves are routed alike.
-The dummies' gates sit on the shared source net; the ring's net meets the
-guard ring on met1.  Gate nets leave the cell at the top on met2, source and drain nets at
-the bottom, each labelled there.
+`fingers_per_unit` fingers; every other row is mirrored, so that the rows'
+gates face each other.  In a row each net keeps one met1 track; vertical met2
+lines join the rows' tracks beside them, A's nets on the left, B's on the
+right and the shared nets on both sides, so the halves are routed alike.  The
+dummies' gates sit on the shared source net; the ring's net meets the guard
+ring on met1.  Gate nets leave the cell at the top on met2, source and drain
+nets at the bottom, each labelled there.
 """
 
 from dataclasses import dataclass
@@ -89,13 +90,8 @@ class PairLayout:
             raise CellError(f"{cell.name}: {first.type} wants a {want_tap} ring, the record has {cell.ring.tap}")
         self.type, self.rail = first.type, cell.ring.net
         self.rows = placement(cell)
-        # Tracks from the bottom: A's net, the shared source, B's net, so each
-        # drain (and each gate) has the source's track beside it and the two
-        # halves see alike wiring.  Dummy gates sit on the source net too: a
-        # dummy has all its terminals on one net and drops out of the netlist.
-        by_letter = sorted(devs, key=lambda d: d.letter)
-        self.sd_nets = _unique([by_letter[0].d, first.s] + [d.d for d in by_letter[1:]])
-        self.g_nets = _unique([by_letter[0].g, first.s] + [d.g for d in by_letter[1:]])
+        self.source = first.s
+        self.sd_nets, self.g_nets = self.row_nets(0)
         self.geom = RowGeometry(_nm(first.w_um), _nm(first.l_um), len(self.g_nets))
         if len(self.sd_nets) > len(self.geom.sd_tracks):
             raise CellError(f"{cell.name}: {len(self.sd_nets)} source/drain nets need as many tracks; "
@@ -107,11 +103,38 @@ class PairLayout:
         self.design = Design(name=cell.name, libname="jabsizer")
         self._draw()
 
-    def _tracks(self):
-        """(net, y within a row) of every met1 track a row uses."""
+    def row_nets(self, r):
+        """The source/drain and the gate nets of row r, in track order from its diffusion outward.
+
+        A's net, the shared source, B's net: each drain (and each gate) has
+        the source's track beside it.  Odd rows are mirrored and take B's net
+        first, so that A's and B's tracks lie alike over the whole stack, and
+        each half sees the same wiring.  Dummy gates sit on the source net: a
+        dummy has all its terminals on one net and drops out of the netlist.
+        """
+        devs = sorted(self.cell.devices, key=lambda d: d.letter)
+        if r % 2:
+            devs = devs[::-1]
+        sd = _unique([devs[0].d, self.source] + [d.d for d in devs[1:]])
+        gates = _unique([devs[0].g, self.source] + [d.g for d in devs[1:]])
+        return sd, gates
+
+    def row_origin(self, r):
+        """(y of the row's placement point, transform): odd rows are mirrored about their middle."""
+        h = self.geom.height
+        return ((r + 1) * h, "MX") if r % 2 else (r * h, "R0")
+
+    def row_y(self, r, y):
+        """The cell's y of a height y within row r."""
+        y0, transform = self.row_origin(r)
+        return y0 - y if transform == "MX" else y0 + y
+
+    def _tracks(self, r):
+        """(net, the cell's y) of every met1 track row r uses."""
         g = self.geom
-        return ([(n, g.sd_tracks[i]) for i, n in enumerate(self.sd_nets)]
-                + [(n, g.g_tracks[i]) for i, n in enumerate(self.g_nets)])
+        sd, gates = self.row_nets(r)
+        return ([(n, self.row_y(r, g.sd_tracks[i])) for i, n in enumerate(sd)]
+                + [(n, self.row_y(r, g.g_tracks[i])) for i, n in enumerate(gates)])
 
     def _draw(self):
         g, cell = self.geom, self.cell
@@ -119,28 +142,31 @@ class PairLayout:
         template = TEMPLATES["nmos" if self.type in NMOS_TYPES else "pmos"]
         pgrid = placement_grid(f"{cell.name}_place", g.pitch, g.height)
         devs = {d.letter: d for d in cell.devices}
-        source = cell.devices[0].s
         for row in self.rows:
+            sd, gates = self.row_nets(row[0].row)
+            y0, transform = self.row_origin(row[0].row)
             for u in row:
                 params = {"type": self.type, "w": g.w, "l": g.l, "nf": u.fingers,
-                          "gate_tracks": len(self.g_nets), "s_track": self.sd_nets.index(source)}
+                          "gate_tracks": len(gates), "s_track": sd.index(self.source)}
                 if u.kind == "dummy":
-                    params.update(dummy=True, g_track=self.g_nets.index(source))
+                    params.update(dummy=True, g_track=gates.index(self.source))
                 else:
                     d = devs[u.kind]
-                    params.update(d_track=self.sd_nets.index(d.d), g_track=self.g_nets.index(d.g))
-                inst = template.generate(name=f"{u.kind}_r{u.row}_f{u.finger}", params=params)
-                dsn.place(inst=inst, grid=pgrid, mn=[u.finger, u.row])
+                    params.update(d_track=sd.index(d.d), g_track=gates.index(d.g))
+                inst = template.generate(name=f"{u.kind}_r{u.row}_f{u.finger}", params=params,
+                                         transform=transform)
+                dsn.place(inst=inst, grid=pgrid, mn=[u.finger, y0 // g.height])
 
         width = max(u.finger + u.fingers for u in self.rows[0]) * g.pitch
-        tracks = self._tracks()
-        y_tracks = [y for _, y in tracks]
-        rgrid = routing_grid("route_m1_m2", y_tracks=y_tracks, y_period=g.height)
-        # met2 line columns (grid index m, 400 nm apart), A's side and B's side.
+        tracks = [self._tracks(r) for r in range(len(self.rows))]
+        # One routing grid over the whole stack: its tracks are every row's.
+        y_tracks = sorted(y for row in tracks for _, y in row)
+        rgrid = routing_grid("route_m1_m2", y_tracks=y_tracks, y_period=len(self.rows) * g.height)
+        # met2 line columns (grid index m, 400 nm apart), A's side and B's
+        # side: the shared nets nearest the rows, so that the sides mirror.
+        nets = _unique(n for n, _ in tracks[0] if n != self.rail)
         lines, left, right = {}, [], []
-        for net, _ in tracks:
-            if net == self.rail or net in lines:
-                continue
+        for net in sorted(nets, key=lambda n: len(self.sides[n]) == 1):
             lines[net] = {}
             if "L" in self.sides[net]:
                 left.append(net)
@@ -150,7 +176,6 @@ class PairLayout:
                 lines[net]["R"] = -(-(width + LINE_CLEAR) // TRACK_PITCH) + len(right) - 1
         m_row_left = -1
         m_row_right = -(-width // TRACK_PITCH) + 1
-        n_per_row = len(tracks)
         # The ring's inside: clear of the outermost via pads, and of the rows.
         pad = via_pad("via_m1_m2", "met1")[0] // 2
         m_out_l = min([m for v in lines.values() for s, m in v.items() if s == "L"], default=m_row_left)
@@ -161,10 +186,9 @@ class PairLayout:
         yi1 = len(self.rows) * g.height + ROW_CLEAR
 
         met2_span = {}
-        for r in range(len(self.rows)):
-            for j, (net, y) in enumerate(tracks):
-                n = r * n_per_row + j
-                y_abs = r * g.height + y
+        for row in tracks:
+            for net, y_abs in row:
+                n = y_tracks.index(y_abs)
                 if net == self.rail:
                     # Rail tracks run into the ring's met1 on both sides.
                     dsn.append(box(xi0 - TAP_W // 2, y_abs - WIRE_W["met1"] // 2,

@@ -44,7 +44,7 @@ def write_png(record, cell_name, gds, png):
             letter = font.text("D" if u.kind == "dummy" else u.kind, layout.dbu, size_um)
             box = letter.bbox()
             x = (u.finger + u.fingers / 2) * g.pitch - box.center().x
-            y = u.row * g.height + g.sd_tracks[0] - box.center().y
+            y = pair.row_y(u.row, g.sd_tracks[0]) - box.center().y
             top.shapes(notes).insert(letter.moved(int(x), int(y)))
     props = lay.LayerPropertiesNode()
     props.source = f"{NOTE_LAYER[0]}/{NOTE_LAYER[1]}@1"

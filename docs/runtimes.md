@@ -28,6 +28,19 @@ Three runs each; the table gives the middle one.
 | whole run, wall | 3.36 | 4.14 | the checks overlap, so this is less than their sum |
 | whole run, max RSS | 412 MB | 412 MB | |
 
+## `.ci/run`
+
+On a clean clone beside ../shared, with an empty HOME, pinned to two cores:
+
+    git clone /work/main CLONE && cd CLONE
+    time taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run
+
+32.3 s wall at commit e97f8e2 (`nproc` printed 2), ending SIGNOFF OPEN with
+lock, drc, lvs, pex and rebuilt passed.  Most of it is the venv's install
+from the registry; the tests took 2.0 s and `signoff run` about 4 s.
+
+## Budget
+
 The plan's budget (*jabsizer: architecture*, 10) gives `signoff run` with
 its faults 25 minutes on 2 cores; today's run takes 4 s of it.  No bench and
 no fault runs yet: each step that adds one measures it on the extracted
