@@ -3,13 +3,13 @@
 The amplifier's first central cells and the template test cells, drawn by
 `make layout` from the sizing records (`designs/classab_amp.toml`,
 `designs/templates.toml`) and judged by `signoff run signoff/classab_amp.toml`.
-Figures below come from that run at commit e97f8e2 (SIGNOFF OPEN: drc, lvs,
+Figures below come from that run at commit f52505a (SIGNOFF OPEN: drc, lvs,
 pex, lock and rebuilt passed; the spec rows open, no bench yet).
 
 | Cell | Devices (per device) | drc | lvs | area, um2 | wiring, fF |
 |---|---|---|---|---|---|
-| input_pair | 2 x nfet_01v8, 8 fingers of W = 1.75 um, L = 1 um (W x L = 14 um2) | pass | pass | 178.06 | 36.40 |
-| load_pair | 2 x pfet_01v8_lvt, 8 fingers of W = 2 um, L = 1 um | pass | pass | 167.87 | 47.36 |
+| input_pair | 2 x nfet_01v8, 8 fingers of W = 1.75 um, L = 1 um (W x L = 14 um2) | pass | pass | 178.06 | 36.91 |
+| load_pair | 2 x pfet_01v8_lvt, 8 fingers of W = 2 um, L = 1 um | pass | pass | 167.87 | 48.09 |
 | tpl_nmos | 1 x nfet_01v8, 2 fingers of 1.75 um, L = 0.5 um | pass | pass | 39.68 | 5.12 |
 | tpl_pmos | 1 x pfet_01v8, 2 fingers of 2 um, L = 0.5 um | pass | pass | 43.21 | 11.31 |
 | tpl_pmos_lvt | 1 x pfet_01v8_lvt, 2 fingers of 2 um, L = 0.5 um | pass | pass | 43.21 | 11.31 |
@@ -19,16 +19,20 @@ capacitance only: parasitics = "c").
 
 ## input_pair and load_pair
 
-Two rows, ABBA below and BAAB above, each a unit of two fingers, one
+Two rows, ABBA below and BAAB above, each letter a unit of two fingers, one
 diffusion a row with a dummy at each end (D); A and B have one centroid.  A
 dummy has gate, source and drain on the pair's source net, so it drops out
-of the netlist.  Each net keeps one met1 track along a row: A's drain, the
-source, B's drain over the diffusion; A's gate, the source (dummy gates),
-B's gate above it.  met2 lines beside the rows join the two rows' tracks, A's
-nets on the left, B's on the right, the source on both sides, and leave the
-ring to the ports: gates at the top, drains and source at the bottom.  The
-input pair sits in a p+ ring tied to vss; the load pair in its n-well in an
-n+ ring tied to vdd, which also takes the sources and the dummies.
+of the netlist.  The upper row is mirrored, so that the two rows' gates face
+each other.  Each net keeps one met1 track along a row: over the diffusion
+A's drain, the source and B's drain, and beside it A's gate, the source
+(dummy gates) and B's gate, counted from the diffusion outward; the mirrored
+row takes B's nets first, so over the whole stack A's and B's tracks lie
+alike.  met2 lines beside the rows join the rows' tracks, the source nearest
+the rows on both sides, then A's nets on the left and B's on the right, and
+leave the ring to the ports: gates at the top, drains and source at the
+bottom.  The input pair sits in a p+ ring tied to vss; the load pair in its
+n-well in an n+ ring tied to vdd, which also takes the sources and the
+dummies.
 
 ![input_pair](img/input_pair.png)
 
@@ -51,20 +55,20 @@ From the extracted netlists of the same run
 
 | Coupling | A side | B side |
 |---|---|---|
-| input_pair: drain to tail | da 4.85 | db 5.07 |
-| input_pair: drain to own gate | da-ga 0.68 | db-gb 1.06 |
-| input_pair: drain to the other gate | da-gb 0.94 | db-ga 1.14 |
-| input_pair: drain to vss | da 1.32 | db 0.57 |
-| input_pair: gate to tail | ga 5.04 | gb 4.43 |
-| input_pair: gate to vss | ga 2.86 | gb 4.56 |
-| load_pair: drain to vdd | da 6.55 | db 5.09 |
-| load_pair: drain to gate | da-g 1.11 | db-g 2.28 |
+| input_pair: drain to tail | da 5.13 | db 5.14 |
+| input_pair: drain to own gate | da-ga 1.24 | db-gb 1.25 |
+| input_pair: drain to the other gate | da-gb 0.65 | db-ga 0.65 |
+| input_pair: drain to vss | da 1.44 | db 1.49 |
+| input_pair: gate to tail | ga 4.43 | gb 4.40 |
+| input_pair: gate to vss | ga 3.13 | gb 3.07 |
+| load_pair: drain to vdd | da 6.09 | db 6.14 |
+| load_pair: drain to gate | da-g 1.88 | db-g 1.97 |
 
-Each drain's total is within 1 % of the other's in the input pair (8.03 and
-8.08 fF) and within 4 % in the load pair (8.11 and 7.81 fF); da to db is
-0.24 fF.  What remains unequal comes from the rows' order in height: A's
-drain track is the lowest, next to the ring, and B's gate track the
-highest.  Mirroring the upper row would make the stack symmetric top to
-bottom; it is not done yet.  The load pair's and the pmos test cells'
-`untied_substrate` node is the p-substrate around their n-well, which the
-cell alone does not tie; in the block it is vss.
+Each drain's total wiring capacitance is within 1 % of the other's in the
+input pair (8.68 and 8.75 fF) and within 2 % in the load pair (8.48 and
+8.64 fF); da to db is 0.22 fF.  Before the upper row was mirrored and the
+shared met2 lines moved nearest the rows (commit e97f8e2), the same run gave
+da to vss 1.32 against db 0.57 fF and ga to vss 2.86 against gb 4.56 fF.
+The load pair's and the pmos test cells' `untied_substrate` node is the
+p-substrate around their n-well, which the cell alone does not tie; in the
+block it is vss.

@@ -1,6 +1,6 @@
 # Run times
 
-Measured on this machine (`nproc`: 8), at commit e97f8e2, on the layouts and
+Measured on this machine (`nproc`: 8), at commit f52505a, on the layouts and
 netlists that `make netlist layout` had just built: five cells (`input_pair`,
 `load_pair`, `tpl_nmos`, `tpl_pmos`, `tpl_pmos_lvt`).  Design review B6 asks
 for the sign-off run's time on 2 cores: the 2-core column pins the whole run
@@ -19,13 +19,13 @@ Three runs each; the table gives the middle one.
 | Check | 8 cores, s | 2 cores, s | What it ran |
 |---|---|---|---|
 | lock | 0.0 | 0.0 | the locked limits against ../shared/lock |
-| drc | 2.8 | 3.7 | Magic full rules and the kit's KLayout deck, five cells |
-| lvs | 0.5 | 1.8 | Magic extraction and netgen, five cells |
-| pex | 0.5 | 1.8 | the extracted netlists, five cells (shares lvs's extraction) |
+| drc | 3.0 | 3.5 | Magic full rules and the kit's KLayout deck, five cells |
+| lvs | 0.6 | 1.8 | Magic extraction and netgen, five cells |
+| pex | 0.6 | 1.8 | the extracted netlists, five cells (shares lvs's extraction) |
 | spec | 0.0 | 0.0 | no bench yet: six binding rows open, four stretch rows noted |
 | rebuilt | 0.0 | 0.0 | cells/*.spice against build/cells/*.spice |
 | lef, goals, faults | 0.0 | 0.0 | nothing to judge yet (N/A) |
-| whole run, wall | 3.36 | 4.14 | the checks overlap, so this is less than their sum |
+| whole run, wall | 3.65 | 3.99 | the checks overlap, so this is less than their sum |
 | whole run, max RSS | 412 MB | 412 MB | |
 
 ## `.ci/run`
