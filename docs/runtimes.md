@@ -35,9 +35,9 @@ On a clean clone beside ../shared, with an empty HOME, pinned to two cores:
     git clone /work/main CLONE && cd CLONE
     time taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run
 
-32.3 s wall at commit e97f8e2 (`nproc` printed 2), ending SIGNOFF OPEN with
+31.8 s wall at commit a1bcaa1 (`nproc` printed 2), ending SIGNOFF OPEN with
 lock, drc, lvs, pex and rebuilt passed.  Most of it is the venv's install
-from the registry; the tests took 2.0 s and `signoff run` about 4 s.
+from the registry; the tests took 1.9 s and `signoff run` about 4 s.
 
 ## Budget
 
