@@ -6,7 +6,8 @@ one after another on the placement grid share their end source columns.
 Sources and drains are strapped on met1 tracks that run over the diffusion,
 gates on met1 tracks above it; which track each terminal takes is a
 parameter, so that one net keeps one track across a row.  A dummy unit has
-both diffusion columns on its source track and its gate on the rail track.
+both diffusion columns on its source track and its gate on the gate track it
+is given.
 
 `ptap` and `ntap`: a straight row of tap under li and met1.  `guard_ring`:
 four such rows closed into a ring around a rectangle.
@@ -167,7 +168,7 @@ def _mos_shapes(p):
             "G": _m1_piece(pitch // 2 - edge, x_end - pitch // 2 + edge, y_g, "G")}
     if not p.get("dummy"):
         pins["D"] = _m1_piece(pitch - edge, x_end - pitch + edge, y_d, "D")
-    return g, shapes, pins
+    return shapes, pins
 
 
 def _mos_template(name, kinds):
@@ -179,11 +180,11 @@ def _mos_template(name, kinds):
     def pins(params):
         p = _mos_params(params, kinds)
         return {n: Pin(xy=r.xy, layer=["met1", "pin"], netname=n, name=n)
-                for n, r in _mos_shapes(p)[2].items()}
+                for n, r in _mos_shapes(p)[1].items()}
 
     def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
         p = _mos_params(params, kinds)
-        _, shapes, pin_rects = _mos_shapes(p)
+        shapes, pin_rects = _mos_shapes(p)
         elements = {f"s{i}": s for i, s in enumerate(shapes)}
         elements.update({f"pin_{n}": r for n, r in pin_rects.items()})
         b = bbox(params)
