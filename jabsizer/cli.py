@@ -6,6 +6,9 @@ from pathlib import Path
 
 from jabsizer import record as record_mod
 from jabsizer.kit import KitError
+from jabsizer.layout.cells import CellError
+from jabsizer.layout.export import ExportError
+from jabsizer.layout.templates import TemplateError
 from jabsizer.netlist import write_all
 from jabsizer.record import RecordError
 
@@ -18,9 +21,9 @@ def _netlist(args):
 def _layout(args):
     from jabsizer.layout import cells, export
     rec = record_mod.load(args.design)
-    for cell in rec.cells:
-        path = export.write_gds(cells.generate(rec, cell.name).design, Path(args.out) / f"{cell.name}.gds",
-                                cell.name)
+    # Every cell is drawn before any is written, so a fault writes nothing.
+    designs = {c.name: cells.generate(rec, c.name).design for c in rec.cells}
+    for path in export.write_gds(designs, args.out):
         print(f"wrote {path}")
 
 
@@ -52,7 +55,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (RecordError, KitError) as err:
+    except (RecordError, KitError, CellError, TemplateError, ExportError, FileNotFoundError) as err:
         print(f"jabsizer: {err}", file=sys.stderr)
         return 2
     return 0

@@ -94,7 +94,7 @@ def test_dummies_at_both_ends_of_every_row(rec):
 
 @pytest.mark.parametrize("name", PAIRS)
 def test_gds_holds_only_mapped_layers(rec, name, tmp_path):
-    path = export.write_gds(cells.generate(rec, name).design, tmp_path / f"{name}.gds", name)
+    [path] = export.write_gds({name: cells.generate(rec, name).design}, tmp_path)
     layout = kdb.Layout()
     layout.read(str(path))
     used = {(info.layer, info.datatype) for info in layout.layer_infos()}
@@ -106,10 +106,11 @@ def test_shape_on_unmapped_layer_fails_and_writes_nothing(tmp_path):
     dsn = Design(name="bad", libname="jabsizer")
     dsn.append(Rect(xy=np.array([[0, 0], [500, 500]]), layer=["met1", "drawing"]))
     dsn.append(Rect(xy=np.array([[0, 0], [500, 500]]), layer=["met9", "drawing"]))
-    out = tmp_path / "bad.gds"
+    good = Design(name="good", libname="jabsizer")
+    good.append(Rect(xy=np.array([[0, 0], [500, 500]]), layer=["met1", "drawing"]))
     with pytest.raises(export.ExportError, match="met9/drawing is not in the layer map"):
-        export.write_gds(dsn, out)
-    assert not out.exists()
+        export.write_gds({"good": good, "bad": dsn}, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
 
 
 def test_template_sizes_at_and_just_past_their_limits():
@@ -141,7 +142,7 @@ def test_routing_grids_route_with_their_vias(grid_name, layers, tmp_path):
     dsn = Design(name="route", libname="jabsizer")
     dsn.route(grid=grid, mn=[[0, 0], [4, 0]], via_tag=[True, True])    # horizontal, vias at both ends
     dsn.route(grid=grid, mn=[[4, 0], [4, 3]], via_tag=[False, True])   # vertical
-    path = export.write_gds(dsn, tmp_path / "route.gds")
+    [path] = export.write_gds({"route": dsn}, tmp_path)
     layout = kdb.Layout()
     layout.read(str(path))
     used = {(info.layer, info.datatype) for info in layout.layer_infos()

@@ -60,13 +60,13 @@ def _collect(objects, trans, regions, labels):
             raise ExportError(f"object {obj!r} can't be exported")
 
 
-def to_layout(design, cell_name=None):
+def to_layout(design, cell_name):
     """A klayout.db Layout holding the design flat in one top cell."""
     regions, labels = {}, []
     _collect(list(design.elements.values()), kdb.Trans(), regions, labels)
     layout = kdb.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell(cell_name or design.cellname)
+    top = layout.create_cell(cell_name)
     for (layer, datatype), region in sorted(regions.items()):
         top.shapes(layout.layer(layer, datatype)).insert(region.merged())
     for (layer, datatype), text, point in labels:
@@ -74,10 +74,18 @@ def to_layout(design, cell_name=None):
     return layout
 
 
-def write_gds(design, path, cell_name=None):
-    """Write the design to a GDS file; raises ExportError (and writes nothing) on a bad shape."""
-    layout = to_layout(design, cell_name)
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return path
+def write_gds(designs, out_dir):
+    """Write each design of {cell name: Design} to <out_dir>/<cell>.gds.
+
+    Every design is converted before any file is written, so a bad shape in
+    any of them raises ExportError and writes nothing.
+    """
+    layouts = {name: to_layout(design, name) for name, design in designs.items()}
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, layout in layouts.items():
+        path = out_dir / f"{name}.gds"
+        layout.write(str(path))
+        paths.append(path)
+    return paths
