@@ -18,7 +18,7 @@ Three runs each; the table gives the middle one.
 
 | Check | 8 cores, s | 2 cores, s | What it ran |
 |---|---|---|---|
-| lock | 0.0 | 0.0 | the locked limits against ../shared/lock |
+| lock | 0.0 | 0.0 | the project's copy of the locked limits against the lock |
 | drc | 3.0 | 3.5 | Magic full rules and the kit's KLayout deck, five cells |
 | lvs | 0.6 | 1.8 | Magic extraction and netgen, five cells |
 | pex | 0.6 | 1.8 | the extracted netlists, five cells (shares lvs's extraction) |
@@ -30,9 +30,9 @@ Three runs each; the table gives the middle one.
 
 ## `.ci/run`
 
-On a clean clone beside ../shared, with an empty HOME, pinned to two cores:
+On a clean clone where signoff finds the lock, with an empty HOME, pinned to two cores:
 
-    git clone /work/main CLONE && cd CLONE
+    git clone REPOSITORY CLONE && cd CLONE
     time taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run
 
 31.8 s wall at commit a1bcaa1 (`nproc` printed 2), ending SIGNOFF OPEN with
