@@ -6,6 +6,7 @@ from pathlib import Path
 
 from jabsizer import record as record_mod
 from jabsizer.kit import KitError
+from jabsizer.layout import cells, export, render
 from jabsizer.layout.cells import CellError
 from jabsizer.layout.export import ExportError
 from jabsizer.layout.templates import TemplateError
@@ -19,7 +20,6 @@ def _netlist(args):
 
 
 def _layout(args):
-    from jabsizer.layout import cells, export
     rec = record_mod.load(args.design)
     # Every cell is drawn before any is written, so a fault writes nothing.
     designs = {c.name: cells.generate(rec, c.name).design for c in rec.cells}
@@ -28,7 +28,6 @@ def _layout(args):
 
 
 def _render(args):
-    from jabsizer.layout import render
     rec = record_mod.load(args.design)
     for cell in rec.cells:
         png = Path(args.out) / f"{cell.name}.png"

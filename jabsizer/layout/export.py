@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as kdb
 from laygo2.object.physical import Rect, Pin, Text, Instance, VirtualInstance
 
-from .tech import LAYERS
+from .tech import LAYERS, DBU_NM
 
 TRANSFORMS = {"R0": kdb.Trans.R0, "R90": kdb.Trans.R90, "R180": kdb.Trans.R180, "R270": kdb.Trans.R270,
               "MX": kdb.Trans.M0, "MY": kdb.Trans.M90}
@@ -65,7 +65,7 @@ def to_layout(design, cell_name):
     regions, labels = {}, []
     _collect(list(design.elements.values()), kdb.Trans(), regions, labels)
     layout = kdb.Layout()
-    layout.dbu = 0.001
+    layout.dbu = DBU_NM / 1000  # in um
     top = layout.create_cell(cell_name)
     for (layer, datatype), region in sorted(regions.items()):
         top.shapes(layout.layer(layer, datatype)).insert(region.merged())

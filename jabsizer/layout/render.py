@@ -6,7 +6,6 @@ dummies and the ring.  The colours come from the kit's KLayout layer
 properties, read where the kit lies; nothing of the kit is copied.
 """
 
-import os
 from pathlib import Path
 
 import klayout.db as kdb
@@ -18,10 +17,10 @@ PIXELS = (1600, 1000)
 NOTE_LAYER = (1000, 0)  # in the picture only, never in a GDS
 
 
-def layer_properties():
-    path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+def layer_properties(kit):
+    path = kit.root / "libs.tech/klayout/tech" / f"{kit.name}.lyp"
     if not path.is_file():
-        raise FileNotFoundError(f"no KLayout layer properties at {path} (is PDK_ROOT set?)")
+        raise FileNotFoundError(f"no KLayout layer properties at {path}")
     return path
 
 
@@ -33,12 +32,12 @@ def write_png(record, cell_name, gds, png):
     g = pair.geom
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
-    view.load_layer_props(str(layer_properties()))
+    view.load_layer_props(str(layer_properties(record.kit)))
     layout = view.cellview(0).layout()
     top = layout.top_cell()
     notes = layout.layer(*NOTE_LAYER)
     font = kdb.TextGenerator.default_generator()
-    size_um = g.w * 0.5 / 1000
+    size_um = g.w / 2 * layout.dbu  # letters half a finger high
     for row in pair.rows:
         for u in row:
             letter = font.text("D" if u.kind == "dummy" else u.kind, layout.dbu, size_um)

@@ -22,7 +22,7 @@ import numpy as np
 from laygo2.object.physical import Pin, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
-from .tech import rule, snap, box, centred, TRACK_PITCH, WIRE_W
+from .tech import rule, snap, snap_up, box, centred, TRACK_PITCH, WIRE_W
 
 NMOS_TYPES = ("nfet_01v8", "nfet_01v8_lvt")
 PMOS_TYPES = ("pfet_01v8", "pfet_01v8_lvt")
@@ -39,7 +39,7 @@ POLY_LICON_UP = 250
 # First gate track above the diffusion: over the poly head (licon top at 420,
 # npc to 520), so that the gate mcons stand on li, not on the licons.
 GATE_TRACK_UP = 750
-MIN_M1_LEN = -(-rule("m1.6") // WIRE_W["met1"] // 5) * 5  # a met1 piece of least area (m1.6)
+MIN_M1_LEN = snap_up(rule("m1.6") / WIRE_W["met1"])  # a met1 piece of least area (m1.6)
 
 
 class TemplateError(ValueError):
@@ -203,7 +203,7 @@ TAP_STEP = 400                           # contact pitch along a row (licon.2, c
 TAP_END = 200                            # row end to its first contact (>= licon.7)
 M1_HALF = rule("ct.1") // 2 + rule("m1.4")
 # n-well beyond an ntap row: difftap.10, and wide enough across for nwell.1.
-NTAP_WELL = max(rule("difftap.10"), snap((rule("nwell.1") - TAP_W) / 2 + 2))
+NTAP_WELL = max(rule("difftap.10"), snap_up((rule("nwell.1") - TAP_W) / 2))
 
 
 def _tap_shapes(length, kind, end_clear):

@@ -8,4 +8,4 @@ with via templates.  Coordinates are integers in nm.
 from .layers import LAYERS, DBU_NM
 from .rules import RULES, rule, MANUFACTURING_GRID
 from .grids import (TRACK_PITCH, WIRE_W, VIAS, via_shapes, via_pad, placement_grid, routing_grid,
-                    snap, box, centred)
+                    snap, snap_up, box, centred)

@@ -29,6 +29,11 @@ def snap(value):
     return int(round(value / MANUFACTURING_GRID)) * MANUFACTURING_GRID
 
 
+def snap_up(value):
+    """A length in nm rounded up to the kit's manufacturing grid, for a least size."""
+    return -int(-value // MANUFACTURING_GRID) * MANUFACTURING_GRID
+
+
 def box(x0, y0, x1, y1, layer, netname=None):
     """A laygo2 rectangle from two corners in nm, on a layer name (drawing purpose)."""
     return Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"], netname=netname)
