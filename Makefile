@@ -10,8 +10,11 @@ RECORDS     := $(DESIGN) designs/templates.toml
 SIGNOFF_CFG := signoff/classab_amp.toml
 GDS_DIR     := build/gds
 NETLIST_DIR ?= build/cells
+# ngspice runs at a time while the tables build; empty is one a core.
+LUT_JOBS    ?=
+LUT_FLAGS   := $(if $(LUT_JOBS),--jobs $(LUT_JOBS))
 
-.PHONY: setup netlist cells layout images signoff test demo clean
+.PHONY: setup lut lut-coarse stack gmid-plot netlist cells layout images signoff test demo clean
 
 setup: $(VENV)/.installed
 
@@ -19,6 +22,22 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON_BOOT) -m venv $(VENV)
 	$(PY) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 	touch $@
+
+# Device tables into build/lut/: the full grid, and the coarse one that the
+# tests read.  A current table is reused.
+lut: setup
+	$(PY) -m jabsizer lut $(DESIGN) $(LUT_FLAGS)
+
+lut-coarse: setup
+	$(PY) -m jabsizer lut $(DESIGN) --coarse $(LUT_FLAGS)
+
+# The output stage's DC stack at the 15 points, from the full tables.
+stack: setup
+	$(PY) -m jabsizer lut $(DESIGN) --stack $(LUT_FLAGS)
+
+# docs/img/gmid.png (committed), from the full tables.
+gmid-plot: setup
+	$(PY) -m jabsizer lut $(DESIGN) --plot docs/img/gmid.png $(LUT_FLAGS)
 
 # Schematics of the record's cells, written apart from the layout.  The
 # committed copies in cells/ are what signoff's LVS reads; its [[rebuilt]]
@@ -40,7 +59,7 @@ images: layout
 signoff: netlist layout
 	signoff run $(SIGNOFF_CFG)
 
-test: setup
+test: setup lut-coarse
 	$(PY) -m pytest -q
 
 # The main job on the embedded default record: today, every layout and

@@ -4,6 +4,7 @@ Only sky130A is supported. A kit is accepted only if its models library exists,
 defines every corner and its FET models define every supported device type.
 """
 
+import hashlib
 import os
 import re
 from dataclasses import dataclass
@@ -38,6 +39,76 @@ class Kit:
                 f"(known: {', '.join(self.device_types)})"
             )
         return MODEL_PREFIX + device_type
+
+    def model_files(self, corner: str) -> list[Path]:
+        """Every file that `.lib MODELS_LIB corner` reads, in reading order."""
+        if corner not in self.corners:
+            raise KitError(f"kit {self.name}: no corner {corner!r} (known: {', '.join(self.corners)})")
+        files: list[Path] = []
+        _follow(self.models_lib, corner, files, f"corner {corner}")
+        return files
+
+    def models_hash(self, corners: tuple[str, ...]) -> str:
+        """A hash of the contents of every model file that the corners read."""
+        digest = hashlib.sha256()
+        seen = set()
+        for corner in corners:
+            for path in self.model_files(corner):
+                if path in seen:
+                    continue
+                seen.add(path)
+                digest.update(str(path.relative_to(self.root)).encode())
+                digest.update(path.read_bytes())
+        return digest.hexdigest()
+
+    def length_range(self, device_type: str, w_um: float) -> tuple[float, float]:
+        """The least and greatest L (um) that the model bins of a device type cover at width w_um."""
+        model = self.model(device_type)
+        text = (self.root / FET_MODELS).read_text()
+        found = re.search(
+            rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE
+        )
+        if not found:
+            raise KitError(f"kit {self.name}: {FET_MODELS} defines no {model}")
+        lengths = []
+        for card in re.split(r"^\.model\s+", found.group(0), flags=re.MULTILINE)[1:]:
+            limits = {}
+            for key in ("lmin", "lmax", "wmin", "wmax"):
+                value = re.search(rf"\b{key}\s*=\s*([-+0-9.eE]+)", card)
+                if value:
+                    limits[key] = float(value.group(1)) * 1e6
+            if len(limits) == 4 and limits["wmin"] <= w_um * (1 + 1e-9) and w_um <= limits["wmax"] * (1 + 1e-9):
+                lengths += [limits["lmin"], limits["lmax"]]
+        if not lengths:
+            raise KitError(f"kit {self.name}: no model bin of {model} covers W = {w_um} um")
+        return round(min(lengths), 6), round(max(lengths), 6)
+
+
+def _follow(path: Path, section: str | None, files: list[Path], reason: str):
+    """Add `path` and what it includes to `files`; only the named section of a library file."""
+    path = Path(os.path.normpath(path))
+    if not path.is_file():
+        raise KitError(f"model file {path} ({reason}) does not exist")
+    if path not in files:
+        files.append(path)
+    inside = section is None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        head = words[0].lower()
+        if section is not None and head == ".lib" and len(words) == 2:
+            inside = words[1] == section
+            continue
+        if section is not None and head == ".endl":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if head == ".include" and len(words) >= 2:
+            _follow(path.parent / words[1].strip("\"'"), None, files, f"included from {path}")
+        elif head == ".lib" and len(words) >= 3:
+            _follow(path.parent / words[1].strip("\"'"), words[2], files, f"library section {words[2]} of {path}")
 
 
 def find_kit(name: str) -> Kit:
