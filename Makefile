@@ -14,7 +14,7 @@ NETLIST_DIR ?= build/cells
 LUT_JOBS    ?=
 LUT_FLAGS   := $(if $(LUT_JOBS),--jobs $(LUT_JOBS))
 
-.PHONY: setup lut lut-coarse stack gmid-plot netlist cells layout images signoff test demo clean
+.PHONY: setup lut lut-coarse lut-check stack gmid-plot netlist cells layout images signoff test demo clean
 
 setup: $(VENV)/.installed
 
@@ -31,9 +31,14 @@ lut: setup
 lut-coarse: setup
 	$(PY) -m jabsizer lut $(DESIGN) --coarse $(LUT_FLAGS)
 
-# The output stage's DC stack at the 15 points, from the full tables.
+# The full tables against direct simulations, on and half a step off the grid.
+lut-check: setup
+	$(PY) -m jabsizer lut $(DESIGN) --check $(LUT_FLAGS)
+
+# The output stage's DC stack at the 15 points, from the full tables and
+# again from direct sweeps (docs/levels.md).
 stack: setup
-	$(PY) -m jabsizer lut $(DESIGN) --stack $(LUT_FLAGS)
+	$(PY) -m jabsizer lut $(DESIGN) --stack --direct $(LUT_FLAGS)
 
 # docs/img/gmid.png (committed), from the full tables.
 gmid-plot: setup

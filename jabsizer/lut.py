@@ -18,7 +18,7 @@ from jabsizer.kit import CORNERS, Kit, KitError
 from jabsizer.netlist import spice_number
 from jabsizer.record import Record
 
-FORMAT = 2
+FORMAT = 3
 LUT_DIR = Path("build/lut")
 BASE_TYPES = ("nfet_01v8", "pfet_01v8")
 NOISE_HZ = 1e6
@@ -46,7 +46,7 @@ NOISE_QUANTITIES = ("sth_w", "sfl_w")
 RATIOS = {"gm_id": "gm_w", "gds_id": "gds_w", "gmb_id": "gmb_w"}
 # Interpolated as a logarithm where every neighbour is positive: they change by
 # decades across the weak-inversion part of the VGS axis.
-LOG_QUANTITIES = ("id_w", "sth_w", "sfl_w")
+LOG_QUANTITIES = ("id_w", "gm_w", "gds_w", "gmb_w", "sth_w", "sfl_w")
 AXES = ("l_um", "vsb", "vds", "vgs")
 
 
@@ -238,12 +238,13 @@ def _sweep(kit: Kit, plan: _Plan, grid: Grid, corner: str, temp: int, run_dir: P
     gm, gds, gmb = raw["gm"], raw["gds"], raw["gmbs"]
     degeneration = 1 + (gm + gds + gmb) * r_s + gds * r_d
     # The drain junction, with ngspice's gmin across it, adds its current and
-    # conductance at the drain terminal; it shows in deep weak inversion only.
+    # conductance at the drain terminal; it shows in deep weak inversion only,
+    # where it can make gmb at the drain negative.
     arrays = {
         "id_w": (current - raw["ibd"]) / w,
         "gm_w": gm / degeneration / w,
         "gds_w": (gds / degeneration + raw["gbd"]) / w,
-        "gmb_w": gmb / degeneration / w,
+        "gmb_w": (gmb / degeneration - raw["gbd"]) / w,
         # The model's cgs and cgd are derivatives of the gate charge, so negative;
         # the overlap capacitances come on top.
         "cgg_w": (raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"]) / w,
@@ -295,7 +296,7 @@ def _header(kit: Kit, plan: _Plan, grid: Grid, models_hash: str) -> dict:
         "on the coarser noise grid (noise_vgs, noise_vds)",
         "small_signal": "gm, gds and gmb are at the terminals: the model's values divided by "
         "1 + (gm + gds + gmb) Rs + gds Rd, with Rs and Rd (r_s, r_d) read from its inner node voltages; "
-        "id and gds include the drain junction's current and conductance",
+        "id, gds and gmb include the drain junction's current and conductance",
         "key": plan.key,
     }
 
@@ -477,6 +478,12 @@ class Table:
             raise LutError(f"no quantity {quantity!r} in the tables (known: {', '.join(UNITS)})")
         axes = self.noise_axes if quantity in NOISE_QUANTITIES else self.axes
         point = {"l_um": l_um, "vsb": vsb, "vds": vds, "vgs": vgs}
+        lengths = axes["l_um"]
+        if not (isinstance(l_um, (int, float)) and np.any(np.isclose(lengths, l_um, rtol=0, atol=1e-9))):
+            raise LutError(
+                f"{self._where()}: l_um = {l_um} is not a length of the table "
+                f"({', '.join(f'{l:g}' for l in lengths)}); lengths are not interpolated"
+            )
         for axis, value in point.items():
             low, high = axes[axis][0], axes[axis][-1]
             if not (isinstance(value, (int, float)) and math.isfinite(value)) or not low - 1e-12 <= value <= high + 1e-12:
@@ -646,3 +653,35 @@ def disagreements(rows: list[dict]) -> list[str]:
         for r in rows
         if not abs(r["error"]) <= TOLERANCE[r["quantity"]]
     ]
+
+
+def _on(axis: tuple[float, ...], target: float) -> float:
+    return min(axis, key=lambda v: abs(v - target))
+
+
+def check_points(grid: Grid, device_type: str, lengths: tuple[float, ...]) -> dict[str, list[BiasPoint]]:
+    """Bias points on the grid and half a step off it in VGS, VDS and VSB, for `lutcheck`."""
+    half = {a: (getattr(grid, a)[1] - getattr(grid, a)[0]) / 2 for a in ("vgs", "vds", "vsb")}
+    on, off = [], []
+    for l_um, vgs, vds, vsb in ((0.5, 0.8, 0.9, 0.0), (0.5, 1.0, 0.6, 0.2), (2.0, 0.7, 1.0, 0.4), (1.0, 1.2, 0.1, 0.0)):
+        l_um = _on(lengths, l_um)
+        point = (_on(grid.vgs, vgs), _on(grid.vds, vds), _on(grid.vsb, vsb))
+        on.append(BiasPoint(device_type, l_um, *point))
+        off.append(
+            BiasPoint(device_type, l_um, point[0] + half["vgs"], point[1] + half["vds"], point[2] + half["vsb"])
+        )
+    return {"on the grid": on, "half a step off": off}
+
+
+def format_check(rows: list[dict], title: str) -> str:
+    worst = {}
+    for row in rows:
+        key = (row["point"].device_type, row["quantity"])
+        if key not in worst or abs(row["error"]) > abs(worst[key]["error"]):
+            worst[key] = row
+    types = list(dict.fromkeys(t for t, _ in worst))
+    quantities = list(dict.fromkeys(q for _, q in worst))
+    lines = [f"{title}:", "| Type | " + " | ".join(quantities) + " |", "|---" * (len(quantities) + 1) + "|"]
+    for t in types:
+        lines.append(f"| {t} | " + " | ".join(f"{100 * worst[(t, q)]['error']:+.2f} %" for q in quantities) + " |")
+    return "\n".join(lines)

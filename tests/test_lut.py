@@ -135,8 +135,9 @@ def test_gm_id_above_greatest_fails(coarse):
 @pytest.mark.parametrize(
     "point, message",
     [
-        ({"l_um": 5.0}, "l_um = 5.0 is outside"),
-        ({"l_um": 0.1}, "l_um = 0.1 is outside"),
+        ({"l_um": 5.0}, "l_um = 5.0 is not a length of the table"),
+        ({"l_um": 0.1}, "l_um = 0.1 is not a length of the table"),
+        ({"l_um": 0.75}, "l_um = 0.75 is not a length of the table"),
         ({"vgs": 1.9}, "vgs = 1.9 is outside"),
         ({"vds": -0.1}, "vds = -0.1 is outside"),
         ({"vsb": 1.3}, "vsb = 1.3 is outside"),
@@ -150,7 +151,7 @@ def test_point_off_the_grid_names_axis_and_value(coarse, point, message):
 
 def test_lvt_table_starts_at_its_least_length(coarse):
     assert coarse("pfet_01v8_lvt", "tt", 27).axes["l_um"][0] == 0.35
-    with pytest.raises(LutError, match="l_um = 0.15 is outside"):
+    with pytest.raises(LutError, match="l_um = 0.15 is not a length of the table"):
         coarse.value("pfet_01v8_lvt", "tt", 27, "gm_w", 0.15, 0.9, 0.9, 0.0)
 
 
