@@ -10,12 +10,11 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from jabsizer import ngspice
 from jabsizer.kit import CORNERS, Kit, KitError
-from jabsizer.netlist import spice_number
+from jabsizer.decks import render
 from jabsizer.record import Record
 
 FORMAT = 3
@@ -24,7 +23,9 @@ BASE_TYPES = ("nfet_01v8", "pfet_01v8")
 NOISE_HZ = 1e6
 
 # Quantities read from the model at each DC point, and what the table keeps.
-OP_QUANTITIES = ("id", "ibd", "gm", "gds", "gbd", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat", "vgs", "vds")
+OP_QUANTITIES = (
+    "id", "ibd", "gm", "gds", "gbd", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo", "vth", "vdsat", "vgs", "vds"
+)
 UNITS = {
     "id_w": "A/um",
     "gm_w": "S/um",
@@ -98,7 +99,6 @@ COARSE = Grid(
     corners=CORNERS,
     temps_c=(27,),
 )
-GRIDS = {grid.name: grid for grid in (FULL, COARSE)}
 
 
 def _check_grid(grid: Grid):
@@ -112,16 +112,6 @@ def _check_grid(grid: Grid):
             raise LutError(f"grid {grid.name}: {axis} must rise strictly, got {values}")
     if not grid.corners or not grid.temps_c:
         raise LutError(f"grid {grid.name}: no corner or no temperature")
-
-
-_TEMPLATES = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(Path(__file__).parent / "spice"),
-    undefined=jinja2.StrictUndefined,
-    trim_blocks=True,
-    lstrip_blocks=True,
-    keep_trailing_newline=True,
-)
-_TEMPLATES.filters["number"] = spice_number
 
 
 def device_types(record: Record) -> tuple[str, ...]:
@@ -171,7 +161,8 @@ def _deck(kit: Kit, plan: _Plan, grid: Grid, corner: str, temp: int) -> str:
         for j in range(len(grid.vsb))
     ]
     noise_points = [{"vds": vds, "vgs": vgs} for vds in grid.noise_vds for vgs in grid.noise_vgs]
-    return _TEMPLATES.get_template("lut_sweep.sp.j2").render(
+    return render(
+        "lut_sweep.sp.j2",
         device_type=plan.device_type,
         corner=corner,
         temp=temp,
@@ -219,7 +210,9 @@ def _sweep(kit: Kit, plan: _Plan, grid: Grid, corner: str, temp: int, run_dir: P
     sign = _sign(plan.device_type)
     vg = sign * dc["v(g)"].reshape(n_d, n_g)
     vd = sign * dc["v(d)"].reshape(n_d, n_g)
-    if not (np.allclose(vg, np.array(grid.vgs)[None, :], atol=1e-6) and np.allclose(vd, np.array(grid.vds)[:, None], atol=1e-6)):
+    on_grid = np.allclose(vg, np.array(grid.vgs)[None, :], atol=1e-6)
+    on_grid &= np.allclose(vd, np.array(grid.vds)[:, None], atol=1e-6)
+    if not on_grid:
         raise LutError(f"{where}: the swept gate and drain voltages are not the grid's")
 
     raw = {}
@@ -620,8 +613,8 @@ def second_simulation(
         }
         for i, p in enumerate(points)
     ]
-    deck = _TEMPLATES.get_template("lut_check.sp.j2").render(
-        corner=corner, temp=temp, models_lib=kit.models_lib, points=rendered
+    deck = render(
+        "lut_check.sp.j2", corner=corner, temp=temp, models_lib=kit.models_lib, points=rendered
     )
     log = ngspice.run(deck, run_dir, executable)
     names = [f"{name}_{i}" for i in range(len(points)) for name in CHECKED.values()]
@@ -671,6 +664,28 @@ def check_points(grid: Grid, device_type: str, lengths: tuple[float, ...]) -> di
             BiasPoint(device_type, l_um, point[0] + half["vgs"], point[1] + half["vds"], point[2] + half["vsb"])
         )
     return {"on the grid": on, "half a step off": off}
+
+
+def check_tables(tables: Tables, record: Record, grid: Grid, run_dir: Path, jobs: int) -> list[str]:
+    """The second simulation at check_points, every corner and temperature, one table each."""
+    tasks = []
+    for corner in grid.corners:
+        for temp in grid.temps_c:
+            sets = {}
+            for device_type, header in tables.headers.items():
+                for name, points in check_points(grid, device_type, tuple(header["l_um"])).items():
+                    sets.setdefault(name, []).extend(points)
+            tasks += [(corner, temp, name, points) for name, points in sets.items()]
+
+    def run(task):
+        corner, temp, name, points = task
+        folder = Path(run_dir) / f"{corner}_{temp}_{name.replace(' ', '_')}"
+        rows = second_simulation(tables, record, corner, temp, points, folder)
+        print(f"lut check: {corner} {temp} C {name} done", flush=True)
+        return format_check(rows, f"{corner}, {temp} C, {name}")
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(run, tasks))
 
 
 def format_check(rows: list[dict], title: str) -> str:

@@ -9,34 +9,12 @@ rendered before any file is written, so a bad record writes nothing.
 
 from pathlib import Path
 
-import jinja2
-
+from jabsizer.decks import render
 from jabsizer.record import Cell, Record, load
 
 
-def spice_number(value: float) -> str:
-    """The shortest text that reads back as exactly `value`: 1 for 1.0, 1.75, 0.15.
-
-    Not f"{value:g}": that keeps 6 digits and would change a size such as 1.2345678.
-    """
-    value = float(value)
-    return f"{int(value)}" if value.is_integer() else str(value)
-
-
-_TEMPLATES = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(Path(__file__).parent / "spice"),
-    undefined=jinja2.StrictUndefined,
-    trim_blocks=True,
-    lstrip_blocks=True,
-    keep_trailing_newline=True,
-)
-_TEMPLATES.filters["number"] = spice_number
-
-
 def _render(record: Record, cell: Cell) -> str:
-    return _TEMPLATES.get_template("cell.spice.j2").render(
-        cell=cell, source=record.path, model=record.kit.model
-    )
+    return render("cell.spice.j2", cell=cell, source=record.path, model=record.kit.model)
 
 
 def write_all(record_path: str | Path, out_dir: str | Path) -> list[Path]:

@@ -23,6 +23,8 @@ FAILURE = re.compile(
     re.IGNORECASE,
 )
 
+HEADER_KEYS = ("Title", "Date", "Command", "Plotname", "Flags", "No. Variables", "No. Points", "Variables")
+
 _count_lock = threading.Lock()
 _runs = 0
 
@@ -124,7 +126,7 @@ def _read_plot(path: Path, blob: bytes, at: int) -> tuple[Plot, int]:
             variables.append(name)
             continue
         key, colon, value = line.partition(":")
-        if not colon or key not in ("Title", "Date", "Command", "Plotname", "Flags", "No. Variables", "No. Points", "Variables"):
+        if not colon or key not in HEADER_KEYS:
             fail(f"unreadable header line {line!r}")
         header[key] = value.strip()
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 from jabsizer import ngspice
 from jabsizer.kit import Kit
-from jabsizer.lut import _TEMPLATES, Tables
+from jabsizer.decks import render
+from jabsizer.lut import Tables
 
 SUPPLY_V = 1.8
 L_UM = 0.5
@@ -43,7 +44,8 @@ def stack_point(tables: Tables, corner: str, temp: int) -> StackPoint:
 
 def direct_point(kit: Kit, corner: str, temp: int, widths: dict[str, float], run_dir: Path) -> StackPoint:
     """The same stack from a direct DC sweep of one device of each type at its width, in 1 mV steps."""
-    deck = _TEMPLATES.get_template("stack_check.sp.j2").render(
+    deck = render(
+        "stack_check.sp.j2",
         corner=corner,
         temp=temp,
         models_lib=kit.models_lib,

@@ -8,7 +8,10 @@ import pytest
 from jabsizer import ngspice
 from jabsizer.ngspice import SimError
 
-HEADER = b"Title: t\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tv(v-sweep)\tvoltage\n\t1\ti(@m.x0.m1[id])\tcurrent\nBinary:\n"
+HEADER = (
+    b"Title: t\nPlotname: DC transfer characteristic\nFlags: real\nNo. Variables: 2\nNo. Points: 2\n"
+    b"Variables:\n\t0\tv(v-sweep)\tvoltage\n\t1\ti(@m.x0.m1[id])\tcurrent\nBinary:\n"
+)
 
 
 def write(tmp_path, blob):

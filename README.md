@@ -8,13 +8,17 @@ through a source-follower level shifter with a CMFB fine drop, the output NMOS
 sized for flat Gm.  A Monticelli-biased version is its comparison and a
 bootstrapped sampling switch its neighbour.
 
-Today it holds its own SKY130 technology for laygo2 (`jabsizer/layout/tech/`),
-its own device, tap and guard-ring templates, the first-cut sizing record
-(`designs/classab_amp.toml`) and the amplifier's first central cells drawn from
-it: `input_pair` and `load_pair`, each in common centroid with dummies and a
-guard ring, and a test cell of each device template (`designs/templates.toml`).
-docs/cells.md shows them with their figures.  Everything else of the plan
-stands open on `signoff/pending`.
+Today it builds its own device tables from ngspice sweeps of the kit's models
+(gm/ID, gds, capacitances and noise of `nfet_01v8`, `pfet_01v8` and
+`pfet_01v8_lvt` at five corners and three temperatures; see *Device tables*
+in docs/), and from them the output stage's DC stack at the 15 points (*The
+output stage's DC stack*).  It holds its own SKY130 technology for laygo2
+(`jabsizer/layout/tech/`), its own device, tap and guard-ring templates, the
+first-cut sizing record (`designs/classab_amp.toml`) and the amplifier's first
+central cells drawn from it: `input_pair` and `load_pair`, each in common
+centroid with dummies and a guard ring, and a test cell of each device
+template (`designs/templates.toml`).  docs/cells.md shows them with their
+figures.  Everything else of the plan stands open on `signoff/pending`.
 
 ## What it needs
 
@@ -34,7 +38,7 @@ stands open on `signoff/pending`.
 
     make demo    # set up, then the main job on the embedded default record:
                  # every layout and netlist from source, and `signoff run`
-    make test    # set up, then the tests
+    make test    # set up, build the coarse device tables, then the tests
 
 `.ci/run` calls `make test` and `make signoff`, and prints `signoff/pending`.
 
@@ -43,6 +47,11 @@ stands open on `signoff/pending`.
 | Target | What it does |
 |---|---|
 | `make setup` | the venv, from the registry |
+| `make lut` | the device tables on the full grid into `build/lut/full/` (`LUT_JOBS=N` runs N ngspice at a time) |
+| `make lut-coarse` | the same on the coarse grid that the tests read |
+| `make lut-check` | the full tables against direct simulations of the same devices |
+| `make stack` | the output stage's DC stack at the 15 points, from the tables and from direct sweeps |
+| `make gmid-plot` | `docs/img/gmid.png`, gm/ID against ID/W at L = 0.5 um |
 | `make netlist` | the schematic of every cell of the records into `build/cells/` (jinja2 writer) |
 | `make cells` | the same into `cells/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
 | `make layout` | every cell of the records to `build/gds/` (laygo2, exported with klayout.db) |
@@ -51,10 +60,11 @@ stands open on `signoff/pending`.
 
 ## Where things are
 
-    jabsizer/        record.py kit/ netlist.py spice/ layout/ (tech/, templates, cells, export, render) cli.py
+    jabsizer/        record.py kit/ lut.py ngspice.py stack.py plots.py netlist.py spice/
+                     layout/ (tech/, templates, cells, export, render) cli.py
     designs/         sizing records
     cells/           schematics, generated from designs/ and committed
     signoff/         classab_amp.toml, the locked classab_amp.limits.toml, pending
-    tests/           pytest; cases/ own inputs
-    docs/            cells, review table, run times, studies, pictures
+    tests/           pytest; cases/ own inputs (records, stand-ins for ngspice)
+    docs/            device tables, DC stack, cells, review table, run times, studies, pictures
     benches/         ngspice decks (today one study)

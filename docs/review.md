@@ -14,7 +14,7 @@ switch; 11 stretch rows.
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
-| M1 | DC stack does not fit 1.8 V over temperature | `amp/levels.py` run printed at 5 corners x 3 temperatures; a test with a stack that cannot fit, which must be refused | 3 DC level plan (tables from 2) | open, `jabsizer:review:M1` |
+| M1 | DC stack does not fit 1.8 V over temperature | first run: the stack recomputed from the device tables at the 15 points, beside direct sweeps and the plan's figures, in *The output stage's DC stack* (`make stack`); then `amp/levels.py` run printed at 5 corners x 3 temperatures, and a test with a stack that cannot fit, which must be refused | 2 tables (first run); 3 DC level plan | open, `jabsizer:review:M1` |
 | O1 / L1 | fine-drop sign reversed, follower unbiased | `.op` of `level_shifter` alone: dV(G)/dIp > 0; a 20 mV step on vcm moves the output common mode the same way | 3 netlist and benches at schematic level | open, `jabsizer:review:O1_L1` |
 | O2 | no bench saw the CM loop | `cmstep` on the extracted netlist and `cm_pm_deg` (Tian probe in vctrl) at schematic level, checked against each other, in the datasheet with runs named | 3 cmstep at schematic level; 5 extracted; 9 datasheet | open, `jabsizer:review:O2` |
 | O3 / B2 | 1 GOhm across Cf holds a 250 us time constant | ideal-amplifier (VCVS) run of `step` settles within 0.08 mV; `op` agrees with `.op` within 2 % | 3 binding benches | open, `jabsizer:review:O3_B2` |

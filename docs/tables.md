@@ -6,7 +6,8 @@ sizing, the Gm-matching prediction and the switch.
 
     make lut          # the full grid, build/lut/full/
     make lut-coarse   # the coarse grid that the tests read, build/lut/coarse/
-    make stack        # the output stage's DC stack at the 15 points (docs/levels.md)
+    make lut-check    # the full tables against direct simulations
+    make stack        # the output stage's DC stack at the 15 points
     make gmid-plot    # docs/img/gmid.png
 
 `make lut LUT_JOBS=2` limits the ngspice runs at a time, to share the cores
@@ -38,9 +39,9 @@ resistances of source and drain (about 40 Ω a finger for `nfet_01v8` at
 Rs and Rd read from the model's inner node voltages, so that they hold what
 the terminals see; at moderate inversion on L = 0.5 um this is about 1 % of
 gm.  The drain junction's current and conductance, with ngspice's gmin across
-it, are added to `id_w` and `gds_w`.  They matter only in deep weak
-inversion, where a channel conductance of tens of pS meets the junction's
-1 pS.  The model reports the intrinsic gate-charge derivatives cgs and cgd
+it, are added to `id_w`, `gds_w` and `gmb_w`.  They matter only in deep
+weak inversion, where a channel conductance of tens of pS meets the
+junction's 1 pS, and there `gmb_w` can be negative.  The model reports the intrinsic gate-charge derivatives cgs and cgd
 with a negative sign and its overlap capacitances apart, so the tables flip
 the sign and add the overlap terms.
 
@@ -99,11 +100,14 @@ nfet.vgs_for_gm_id(12, l_um=0.5, vds=0.9, vsb=0.0)
 nfet.id_w_for_gm_id(12, l_um=0.5, vds=0.9, vsb=0.0)
 ```
 
-Values between grid points are interpolated linearly in L, VSB, VDS and VGS.
-`id_w` and the noise densities are interpolated as logarithms where all of a
-point's neighbours are positive, because they change by decades across weak
-inversion.  Corner and temperature are never interpolated.  A point outside
-the grid is an error that names the axis and the value.  The ratios are
+Values between grid points are interpolated linearly in VSB, VDS and VGS.
+The current, the conductances and the noise densities are interpolated as
+logarithms where all of a point's neighbours are positive, because they
+change by decades across weak inversion.  L, corner and temperature are never
+interpolated: a length that is not one of the table's is an error, because
+halfway between two lengths the current of `pfet_01v8` was found 10 % off and
+its gds 30 % off.  A point outside the grid is an error that names the axis
+and the value.  The ratios are
 undefined where the drain current is zero (VDS = 0), and asking for one there
 is an error.
 
@@ -128,9 +132,29 @@ on the coarse grid that CI builds (`tests/test_lut.py`):
 - The output stage's stack from the tables agrees with direct sweeps of single
   devices in 1 mV steps within 5 mV at every corner.
 
-Between grid points the error is that of linear interpolation on the grids
-above.  That error was not measured on its own, and the checks above sit on
-grid points.
+`make lut-check` runs the same direct simulation on the full tables at every
+corner and temperature, at four bias points for each type on the grid and at
+the same four moved half a grid step up in VGS, VDS and VSB at once (L = 0.5,
+0.5, 2 and 1 um, from weak inversion in saturation to triode).  The worst
+disagreement over the 15 points, in percent, from that run at commit
+f203bb8:
+
+| Type | | id_w | gm_w | gds_w | gmb_w | cgg_w |
+|---|---|---|---|---|---|---|
+| nfet_01v8 | on the grid | 0.00 | 0.00 | 0.00 | 0.00 | +1.00 |
+| nfet_01v8 | half a step off | -2.08 | -2.45 | -2.33 | -2.28 | +1.00 |
+| pfet_01v8 | on the grid | 0.00 | 0.00 | 0.00 | 0.00 | +0.36 |
+| pfet_01v8 | half a step off | +9.74 | -6.10 | -9.14 | +341 | +0.92 |
+| pfet_01v8_lvt | on the grid | 0.00 | 0.00 | 0.00 | 0.00 | +1.73 |
+| pfet_01v8_lvt | half a step off | -2.20 | -2.19 | -1.41 | -2.27 | +1.80 |
+
+Between grid points `nfet_01v8` and `pfet_01v8_lvt` stay within 2.5 %.
+`pfet_01v8` is off by up to 10 % in current and gds, at -40 C in weak
+inversion and in triode, and its gmb, which changes sign there, by several
+times.  The amplifier does not use `pfet_01v8`; a design that does should
+keep its bias on the grid's points or build a finer grid.  The gate
+capacitance, the sum of the model's reported capacitances, reads 1 to 2 %
+above the `.ac` figure on the grid as well; the cause was not looked into.
 
 ## Two facts of the kit
 
