@@ -28,6 +28,40 @@ Three runs each; the table gives the middle one.
 | whole run, wall | 3.65 | 3.99 | the checks overlap, so this is less than their sum |
 | whole run, max RSS | 412 MB | 412 MB | |
 
+## Device tables
+
+Measured at commit 77f6442, each into an empty output folder, so that every
+sweep ran.  The 2-core rows pin the whole process to two cores with
+`taskset -c 0,1` and run two sweeps at a time (`--jobs 2`); the 8-core rows
+run eight.  Wall time and the largest resident memory of any one process
+(the Python process, which holds two to eight sweeps' arrays at once; each
+ngspice run peaks at about 170 MB) come from
+`/usr/bin/time -f "%e s wall, %M KB max RSS"`.  One run each.
+
+    /usr/bin/time -f "%e s wall, %M KB max RSS" taskset -c 0,1 .venv/bin/python -m jabsizer lut --jobs 2 --out DIR
+    /usr/bin/time -f "%e s wall, %M KB max RSS" .venv/bin/python -m jabsizer lut --out DIR
+    (the same with --coarse)
+
+| Set | Sweeps | 2 cores, s | 8 cores, s | max RSS, 2 cores | max RSS, 8 cores |
+|---|---|---|---|---|---|
+| full (`make lut`) | 45 | 294 | 76 | 853 MB | 1160 MB |
+| coarse (`make lut-coarse`) | 15 | 38 | 12 | 174 MB | 208 MB |
+
+One full sweep (one device type, corner and temperature: 77 devices, 2701 DC
+points, 133 noise points) takes 14 s on one core, of which about 5 s is
+ngspice reading the kit's models.  An earlier run of the full set on two
+cores, at commit b1cfa8d with the same sweeps, took 321 s, and the coarse set
+50 s, so allow about 10 % between runs.  The plan's budgets are 10 minutes for
+the full set and 2 minutes for the coarse set, both on 2 cores.
+
+The steps that read the full tables, pinned to two cores:
+
+| Step | 2 cores, s | 8 cores, s |
+|---|---|---|
+| `make stack` (tables, then 30 direct sweeps) | 66 | 32 |
+| `make lut-check` (30 direct simulations) | not run on 2 cores | 87 |
+| the tests on the coarse set, `pytest -q tests/` | 46 | 28 |
+
 ## `.ci/run`
 
 On a clean clone where signoff finds the lock, with an empty HOME, pinned to two cores:
