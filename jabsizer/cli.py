@@ -1,7 +1,6 @@
 """Command line of jabsizer: `python -m jabsizer SUBCOMMAND ...` (architecture 4.5)."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ from jabsizer.layout.export import ExportError
 from jabsizer.layout.templates import TemplateError
 from jabsizer.lut import LutError
 from jabsizer.netlist import write_all
-from jabsizer.ngspice import SimError
+from jabsizer.ngspice import SimError, cores
 from jabsizer.record import RecordError
 
 
@@ -43,7 +42,7 @@ def _lut(args):
     rec = record_mod.load(args.design)
     grid = lut_mod.COARSE if args.coarse else lut_mod.FULL
     out = Path(args.out)
-    jobs = args.jobs or os.cpu_count() or 1
+    jobs = args.jobs or cores()
     report = lut_mod.build(rec, grid, out, jobs=jobs)
     print(
         f"lut: grid {grid.name}: built {len(report.built)}, reused {len(report.reused)}, "

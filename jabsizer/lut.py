@@ -3,7 +3,6 @@
 import hashlib
 import json
 import math
-import os
 import shutil
 import time
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
@@ -330,7 +329,7 @@ def build(
     for device_type in reused:
         print(f"lut: {device_type} on grid {grid.name} is current: {folders[device_type]}", flush=True)
     if todo:
-        _build(kit, todo, grid, out_dir, models_hash, jobs or os.cpu_count() or 1, executable)
+        _build(kit, todo, grid, out_dir, models_hash, jobs or ngspice.cores(), executable)
     return BuildReport(folders, tuple(p.device_type for p in todo), reused, ngspice.runs() - runs_before)
 
 

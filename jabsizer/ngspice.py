@@ -33,6 +33,11 @@ class SimError(Exception):
     """An ngspice run that failed or wrote something that cannot be read."""
 
 
+def cores() -> int:
+    """The cores this process may run on, as `nproc` counts them."""
+    return len(os.sched_getaffinity(0))
+
+
 def runs() -> int:
     """How many ngspice processes this Python process has started."""
     return _runs

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jabsizer import lut, record
+from jabsizer import lut, ngspice, record
 from jabsizer.cli import main
 from jabsizer.kit import CORNERS
 from jabsizer.lut import BiasPoint, LutError
@@ -46,7 +46,7 @@ def second(coarse, rec, tmp_path_factory):
     """The second simulation at every corner, 27 C, for every device type."""
     base = tmp_path_factory.mktemp("second")
     points = [p for t in TYPES for p in check_points(t)]
-    with ThreadPoolExecutor(max_workers=os.cpu_count()) as pool:
+    with ThreadPoolExecutor(max_workers=ngspice.cores()) as pool:
         futures = {
             corner: pool.submit(lut.second_simulation, coarse, rec, corner, 27, points, base / corner)
             for corner in CORNERS
@@ -241,7 +241,7 @@ def test_stack_agrees_with_direct_sweeps(coarse, rec, tmp_path):
     from jabsizer import stack
 
     tables = stack.stack_table(coarse, CORNERS, (27,))
-    direct = stack.direct_table(rec.kit, CORNERS, (27,), dict(rec.finger_w_um), tmp_path, os.cpu_count())
+    direct = stack.direct_table(rec.kit, CORNERS, (27,), dict(rec.finger_w_um), tmp_path, ngspice.cores())
     for t, d in zip(tables, direct):
         for pfet in stack.PFETS:
             print(f"{t.corner}: {pfet} excess {t.excess(pfet):+.4f} V tables, {d.excess(pfet):+.4f} V direct")
