@@ -1,4 +1,4 @@
-"""Command line of jabsizer: `python -m jabsizer SUBCOMMAND ...` (architecture 4.5)."""
+"""Command line of jabsizer: `python -m jabsizer SUBCOMMAND ...`."""
 
 import argparse
 import sys

@@ -1,4 +1,4 @@
-"""Common-centroid device pairs from the sizing record (architecture 6.3).
+"""Common-centroid device pairs from the sizing record.
 
 A pair cell holds two devices, A and B, of one type and gate length, whose
 sources share a net.  Each row of the record (e.g. ABBA, BAAB) becomes a row

@@ -1,4 +1,4 @@
-"""GDS export of a laygo2 Design through klayout.db (architecture 6.3).
+"""GDS export of a laygo2 Design through klayout.db.
 
 The design is written flat into one top cell, shapes merged per layer.  Only
 the technology's layer map is written: a shape on any other layer is an

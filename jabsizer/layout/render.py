@@ -1,4 +1,4 @@
-"""A PNG of each cell's layout, drawn in batch by KLayout (architecture 6.3).
+"""A PNG of each cell's layout, drawn in batch by KLayout.
 
 Over the GDS the picture writes each unit's letter (A, B, or D for a dummy)
 from the generator's own placement data, so a reader sees the centroid, the

@@ -1,4 +1,4 @@
-"""Templates drawn by jabsizer's own code on its SKY130 technology (architecture 6.2).
+"""Templates drawn by jabsizer's own code on its SKY130 technology.
 
 `nmos` and `pmos`: a unit of fingers on one diffusion, for abutment in a
 transistor row.  The unit's origin is its left source column, so units placed

@@ -1,4 +1,4 @@
-"""jabsizer's own SKY130 technology for laygo2 (architecture 6.1).
+"""jabsizer's own SKY130 technology for laygo2.
 
 Layer map, the named design rules the templates draw to, the placement grid
 (a poly pitch by a transistor row) and routing grids on li and met1 to met3
