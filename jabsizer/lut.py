@@ -43,6 +43,9 @@ UNITS = {
 }
 DC_QUANTITIES = ("id_w", "gm_w", "gds_w", "gmb_w", "cgg_w", "cgs_w", "cgd_w", "vth", "vdsat")
 NOISE_QUANTITIES = ("sth_w", "sfl_w")
+# Noise is interpolated as thermal noise over gm and flicker noise over gm
+# squared, which vary far less with bias, times gm from the finer DC grid.
+NOISE_OVER_GM = {"sth_w": ("sth_per_gm", 1), "sfl_w": ("sfl_per_gm2", 2)}
 RATIOS = {"gm_id": "gm_w", "gds_id": "gds_w", "gmb_id": "gmb_w"}
 # Interpolated as a logarithm where every neighbour is positive: they change by
 # decades across the weak-inversion part of the VGS axis.
@@ -109,6 +112,11 @@ def _check_grid(grid: Grid):
         values = getattr(grid, axis)
         if not values or list(values) != sorted(set(values)):
             raise LutError(f"grid {grid.name}: {axis} must rise strictly, got {values}")
+    for axis in ("vgs", "vds"):
+        dc = np.array(getattr(grid, axis))
+        for value in getattr(grid, f"noise_{axis}"):
+            if not np.any(np.isclose(dc, value, rtol=0, atol=1e-9)):
+                raise LutError(f"grid {grid.name}: noise_{axis} {value} is not a point of {axis}")
     if not grid.corners or not grid.temps_c:
         raise LutError(f"grid {grid.name}: no corner or no temperature")
 
@@ -177,6 +185,7 @@ def _deck(kit: Kit, plan: _Plan, grid: Grid, corner: str, temp: int) -> str:
         vgs_step=grid.vgs[1] - grid.vgs[0],
         vds_stop=grid.vds[-1],
         vds_step=grid.vds[1] - grid.vds[0],
+        noise_hz=NOISE_HZ,
     )
 
 
@@ -445,6 +454,16 @@ class Table:
         self.arrays["id_w"] = current
         for ratio, quantity in RATIOS.items():
             self.arrays[ratio] = np.where(current > 0, self.arrays[quantity] / np.where(current > 0, current, 1), np.nan)
+        at_noise = []
+        for axis in ("vds", "vgs"):
+            index = np.searchsorted(self.axes[axis], self.noise_axes[axis] - 1e-9)
+            if np.any(index >= len(self.axes[axis])) or not np.allclose(self.axes[axis][index], self.noise_axes[axis]):
+                raise LutError(f"table {self._where()}: the noise grid's {axis} is not on the DC grid")
+            at_noise.append(index)
+        gm = self.arrays["gm_w"][:, :, at_noise[0], :][:, :, :, at_noise[1]]
+        for quantity, (name, power) in NOISE_OVER_GM.items():
+            scale = np.where(gm > 0, gm, np.nan) ** power
+            self.arrays[name] = self.arrays[quantity] / scale
         self._interpolators = {}
 
     def _where(self) -> str:
@@ -461,7 +480,8 @@ class Table:
         return self._interpolators[key]
 
     def _interpolate(self, quantity: str, log: bool, point: dict) -> float:
-        axes = self.noise_axes if quantity in NOISE_QUANTITIES else self.axes
+        noise = quantity in NOISE_QUANTITIES or quantity in dict(NOISE_OVER_GM.values())
+        axes = self.noise_axes if noise else self.axes
         return _multilinear([axes[a] for a in AXES], self._values(quantity, log), [point[a] for a in AXES])
 
     def value(self, quantity: str, l_um: float, vgs: float, vds: float, vsb: float) -> float:
@@ -485,7 +505,10 @@ class Table:
                 )
             point[axis] = min(max(value, low), high)
         result = math.nan
-        if quantity in LOG_QUANTITIES:
+        if quantity in NOISE_OVER_GM:
+            name, power = NOISE_OVER_GM[quantity]
+            result = math.exp(self._interpolate(name, True, point)) * self.value("gm_w", l_um, vgs, vds, vsb) ** power
+        if quantity in LOG_QUANTITIES and not math.isfinite(result):
             result = math.exp(self._interpolate(quantity, True, point))
         if not math.isfinite(result):
             result = self._interpolate(quantity, False, point)
@@ -593,7 +616,9 @@ class BiasPoint:
     vsb: float
 
 
-CHECKED = {"id_w": "id", "gm_w": "gm", "gds_w": "gds", "gmb_w": "gmb", "cgg_w": "cgg"}
+CHECKED = {
+    "id_w": "id", "gm_w": "gm", "gds_w": "gds", "gmb_w": "gmb", "cgg_w": "cgg", "sth_w": "sth", "sfl_w": "sfl"
+}
 
 
 def second_simulation(
@@ -613,7 +638,7 @@ def second_simulation(
         for i, p in enumerate(points)
     ]
     deck = render(
-        "lut_check.sp.j2", corner=corner, temp=temp, models_lib=kit.models_lib, points=rendered
+        "lut_check.sp.j2", corner=corner, temp=temp, models_lib=kit.models_lib, points=rendered, noise_hz=NOISE_HZ
     )
     log = ngspice.run(deck, run_dir, executable)
     names = [f"{name}_{i}" for i in range(len(points)) for name in CHECKED.values()]
@@ -633,7 +658,7 @@ def second_simulation(
 
 
 # Agreement asked of the table against the direct simulation, by quantity.
-TOLERANCE = {"id_w": 0.01, "gm_w": 0.01, "gds_w": 0.01, "gmb_w": 0.01, "cgg_w": 0.02}
+TOLERANCE = {"id_w": 0.01, "gm_w": 0.01, "gds_w": 0.01, "gmb_w": 0.01, "cgg_w": 0.02, "sth_w": 0.01, "sfl_w": 0.01}
 
 
 def disagreements(rows: list[dict]) -> list[str]:
@@ -655,7 +680,7 @@ def check_points(grid: Grid, device_type: str, lengths: tuple[float, ...]) -> di
     """Bias points on the grid and half a step off it in VGS, VDS and VSB, for `lutcheck`."""
     half = {a: (getattr(grid, a)[1] - getattr(grid, a)[0]) / 2 for a in ("vgs", "vds", "vsb")}
     on, off = [], []
-    for l_um, vgs, vds, vsb in ((0.5, 0.8, 0.9, 0.0), (0.5, 1.0, 0.6, 0.2), (2.0, 0.7, 1.0, 0.4), (1.0, 1.2, 0.1, 0.0)):
+    for l_um, vgs, vds, vsb in ((0.5, 0.8, 0.9, 0.0), (0.5, 1.0, 0.6, 0.2), (2.0, 0.7, 1.2, 0.4), (1.0, 1.2, 0.3, 0.0)):
         l_um = _on(lengths, l_um)
         point = (_on(grid.vgs, vgs), _on(grid.vds, vds), _on(grid.vsb, vsb))
         on.append(BiasPoint(device_type, l_um, *point))

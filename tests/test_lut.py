@@ -21,7 +21,7 @@ DESIGN = REPO / "designs" / "classab_amp.toml"
 CASES = REPO / "tests" / "cases"
 TYPES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 # A grid small enough to build in seconds, for the cache and failure cases.
-TINY = lut.Grid("tiny", (0.5,), lut.steps(0, 1.8, 0.3), lut.steps(0, 1.8, 0.6), (0.0,), (0.9,), (0.9,), ("tt",), (27,))
+TINY = lut.Grid("tiny", (0.5,), lut.steps(0, 1.8, 0.3), lut.steps(0, 1.8, 0.6), (0.0,), (0.9,), (0.6,), ("tt",), (27,))
 
 
 @pytest.fixture(scope="session")
@@ -37,8 +37,8 @@ def coarse(rec):
 
 
 def check_points(device_type):
-    # On the coarse grid: saturation with body bias, and deep triode.
-    return [BiasPoint(device_type, 1.0, 0.9, 0.9, 0.6), BiasPoint(device_type, 0.5, 1.2, 0.1, 0.0)]
+    # On the coarse grid and its noise grid: saturation with body bias, and triode.
+    return [BiasPoint(device_type, 1.0, 1.0, 0.9, 0.6), BiasPoint(device_type, 0.5, 1.2, 0.3, 0.0)]
 
 
 @pytest.fixture(scope="session")
@@ -232,7 +232,9 @@ def test_unchanged_grid_reuses_and_changed_grid_rebuilds(rec, tmp_path):
     assert set(changed.folders.values()).isdisjoint(first.folders.values())
     for folder in first.folders.values():
         assert not folder.exists()
-    assert lut.Tables(changed.folders)("nfet_01v8", "tt", 27).axes["vsb"].tolist() == [0.0, 0.6]
+    table = lut.Tables(changed.folders)("nfet_01v8", "tt", 27)
+    assert table.axes["vsb"].tolist() == [0.0, 0.6]
+    assert table.value("sth_w", 0.5, 0.9, 0.6, 0.6) > 0
 
 
 # The output stage's stack against direct sweeps
@@ -264,7 +266,9 @@ def made_up_table(gm_id_curve, id_w_curve):
     arrays = {q: np.ones(shape) for q in lut.DC_QUANTITIES}
     arrays["id_w"] = id_w
     arrays["gm_w"] = id_w * np.array(gm_id_curve)
-    arrays.update({q: np.ones((1, 1, 1, len(vgs))) for q in lut.NOISE_QUANTITIES})
+    gm = arrays["gm_w"][:, :, 1:2, :]
+    arrays["sth_w"] = 2 * gm
+    arrays["sfl_w"] = 3 * gm**2
     return lut.Table(header, arrays, "tt", 27)
 
 
@@ -283,6 +287,18 @@ def test_peak_is_found_in_either_order():
     assert rising.vgs_for_gm_id(20, 0.5, 0.9, 0.0) == pytest.approx(0.35)
     falling = made_up_table([25, 20, 15, 10, 5, 1], [1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 1e-4])
     assert falling.vgs_for_gm_id(20, 0.5, 0.9, 0.0) == pytest.approx(0.1)
+
+
+def test_noise_follows_gm_between_its_grid_points():
+    table = made_up_table([25, 20, 15, 10, 5, 1], [1e-9, 1e-8, 1e-7, 1e-6, 1e-5, 1e-4])
+    gm = table.value("gm_w", 0.5, 0.15, 0.9, 0.0)
+    assert table.value("sth_w", 0.5, 0.15, 0.9, 0.0) == pytest.approx(2 * gm, rel=1e-9)
+    assert table.value("sfl_w", 0.5, 0.15, 0.9, 0.0) == pytest.approx(3 * gm**2, rel=1e-9)
+
+
+def test_noise_grid_off_the_dc_grid_is_refused(rec, tmp_path):
+    with pytest.raises(LutError, match="noise_vds 0.9 is not a point of vds"):
+        lut.build(rec, replace(TINY, noise_vds=(0.9,)), tmp_path)
 
 
 def test_current_is_interpolated_as_a_logarithm():
