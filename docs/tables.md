@@ -101,9 +101,12 @@ nfet.id_w_for_gm_id(12, l_um=0.5, vds=0.9, vsb=0.0)
 ```
 
 Values between grid points are interpolated linearly in VSB, VDS and VGS.
-The current, the conductances and the noise densities are interpolated as
-logarithms where all of a point's neighbours are positive, because they
-change by decades across weak inversion.  L, corner and temperature are never
+The current and the conductances are interpolated as logarithms where all of
+a point's neighbours are positive, because they change by decades across weak
+inversion.  The noise grid is coarser, so noise is interpolated as thermal
+noise over gm and flicker noise over gm squared, which change far less with
+bias, and multiplied by gm (or its square) from the finer DC grid.  Every
+point of the noise grid must therefore be a point of the DC grid.  L, corner and temperature are never
 interpolated: a length that is not one of the table's is an error, because
 halfway between two lengths the current of `pfet_01v8` was found 10 % off and
 its gds 30 % off.  A point outside the grid is an error that names the axis
@@ -121,40 +124,44 @@ below its least is an error.
 The tests hold the tables to a second simulation and to a hand calculation,
 on the coarse grid that CI builds (`tests/test_lut.py`):
 
-- At two bias points for each device type and corner, 27 C, a direct `.op`
-  and `.ac` of the same device (`jabsizer/spice/lut_check.sp.j2`) give ID and
-  the terminal gm, gds and gmb within 1 %, and the gate capacitance within 2 %.
-  The points are L = 1 um in saturation with VSB = 0.6 V, and L = 0.5 um in
-  triode (VDS = 0.1 V).  A copy of the `nfet_01v8` table with gm doubled must
-  fail this check.
-- On L = 4 um at 0.2 to 0.4 V of overdrive, gm agrees with 2 ID / (VGS - vth)
-  within 25 %.
+- At two bias points for each device type and corner, 27 C, a direct `.op`,
+  `.ac` and `.noise` of the same device (`jabsizer/spice/lut_check.sp.j2`)
+  give ID, the terminal gm, gds and gmb, and the thermal and flicker noise at
+  1 MHz within 1 %, and the gate capacitance within 2 %.  The points lie on
+  the coarse DC and noise grids: L = 1 um, VGS = 1 V, VDS = 0.9 V, VSB = 0.6 V,
+  and L = 0.5 um, VGS = 1.2 V, VDS = 0.3 V (triode for the NMOS).  A copy of
+  the `nfet_01v8` table with gm doubled must fail this check.
+- On L = 4 um at 0.2 to 0.4 V of overdrive, gm of `nfet_01v8` and
+  `pfet_01v8_lvt` agrees with 2 ID / (VGS - vth) within 25 %.
 - The output stage's stack from the tables agrees with direct sweeps of single
   devices in 1 mV steps within 5 mV at every corner.
 
 `make lut-check` runs the same direct simulation on the full tables at every
-corner and temperature, at four bias points for each type on the grid and at
-the same four moved half a grid step up in VGS, VDS and VSB at once (L = 0.5,
-0.5, 2 and 1 um, from weak inversion in saturation to triode).  The worst
-disagreement over the 15 points, in percent, from that run at commit
-f203bb8:
+corner and temperature.  It takes four bias points for each type on the grid,
+and the same four moved half a DC grid step up in VGS, VDS and VSB at once:
+L = 0.5 um at VGS = 0.8 and 1 V, L = 2 um at 0.7 V (weak inversion) and
+L = 1 um at 1.2 V with VDS = 0.3 V (triode).  The worst disagreement over the
+15 corners and temperatures, in percent, from that run at commit 3c6092c:
 
-| Type | | id_w | gm_w | gds_w | gmb_w | cgg_w |
-|---|---|---|---|---|---|---|
-| nfet_01v8 | on the grid | 0.00 | 0.00 | 0.00 | 0.00 | +1.00 |
-| nfet_01v8 | half a step off | -2.08 | -2.45 | -2.33 | -2.28 | +1.00 |
-| pfet_01v8 | on the grid | 0.00 | 0.00 | 0.00 | 0.00 | +0.36 |
-| pfet_01v8 | half a step off | +9.74 | -6.10 | -9.14 | +341 | +0.92 |
-| pfet_01v8_lvt | on the grid | 0.00 | 0.00 | 0.00 | 0.00 | +1.73 |
-| pfet_01v8_lvt | half a step off | -2.20 | -2.19 | -1.41 | -2.27 | +1.80 |
+| Type | | id_w | gm_w | gds_w | gmb_w | cgg_w | sth_w | sfl_w |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | on the grid | 0.00 | 0.00 | -0.05 | 0.00 | +1.00 | 0.00 | 0.00 |
+| nfet_01v8 | half a step off | -1.65 | -2.45 | -2.41 | -2.28 | +1.00 | -4.28 | -4.41 |
+| pfet_01v8 | on the grid | 0.00 | 0.00 | -0.01 | 0.00 | +0.36 | 0.00 | 0.00 |
+| pfet_01v8 | half a step off | +9.10 | -3.02 | +5.88 | +335 | +0.92 | +99 | -4.89 |
+| pfet_01v8_lvt | on the grid | 0.00 | 0.00 | 0.00 | 0.00 | +1.73 | 0.00 | 0.00 |
+| pfet_01v8_lvt | half a step off | -1.17 | -2.16 | -1.44 | -2.24 | +1.80 | +4.86 | -4.52 |
 
-Between grid points `nfet_01v8` and `pfet_01v8_lvt` stay within 2.5 %.
-`pfet_01v8` is off by up to 10 % in current and gds, at -40 C in weak
-inversion and in triode, and its gmb, which changes sign there, by several
-times.  The amplifier does not use `pfet_01v8`; a design that does should
-keep its bias on the grid's points or build a finer grid.  The gate
-capacitance, the sum of the model's reported capacitances, reads 1 to 2 %
-above the `.ac` figure on the grid as well; the cause was not looked into.
+Between grid points `nfet_01v8` and `pfet_01v8_lvt` stay within 2.5 % in
+current and conductances and within 5 % in noise.  `pfet_01v8` is off by up
+to 9 % in current and 6 % in gds, and its gmb, which changes sign there, and
+its thermal noise by up to several times, at the L = 2 um, VGS = 0.71 V
+point.  There the device is nearly off (about 1 pA/um, the size of the
+junction's gmin current), and elsewhere it stays within 6 %.  The
+amplifier does not use `pfet_01v8`; a design that does should keep its bias
+on the grid's points or build a finer grid.  The gate capacitance, the sum of
+the model's reported capacitances, reads 1 to 2 % above the `.ac` figure on
+the grid as well; the cause was not looked into.
 
 ## Two facts of the kit
 
@@ -166,6 +173,8 @@ W = 5 um, L = 0.5 um and |VGS| = |VDS| = 0.9 V, `nfet_01v8` carries 121 uA at
 kit and the specification give them.
 
 `pfet_01v8`'s gm/ID has a shoulder near 17 /V between about 0.01 and
-0.3 uA/um (see the plot below), where the other types fall smoothly.
+0.3 uA/um (see the plot below), where the other types fall smoothly.  A
+gm/ID that the curve reaches at more than one VGS is refused by
+`vgs_for_gm_id`.
 
 ![gm/ID against ID/W at L = 0.5 um, five corners, 27 C](img/gmid.png)
