@@ -44,14 +44,14 @@ def runs() -> int:
 
 
 def run(deck: str, folder: Path, executable: str = "ngspice") -> str:
-    """Run `deck` in batch mode in `folder` (emptied first) and return its log."""
+    """Run `deck` in batch mode in `folder` and return its log; an earlier run's files there go first."""
     global _runs
     if shutil.which(executable) is None:
         raise SimError(f"ngspice executable {executable!r} is not on PATH")
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in [*folder.glob("*.raw"), folder / "deck.sp", folder / "ngspice.log"]:
+        stale.unlink(missing_ok=True)
     (folder / "deck.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
     with _count_lock:

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jabsizer import ngspice
-from jabsizer.kit import Kit
 from jabsizer.decks import render
+from jabsizer.kit import Kit
 from jabsizer.lut import Tables
 
 SUPPLY_V = 1.8
@@ -13,7 +13,7 @@ L_UM = 0.5
 GM_ID_OUTPUT = 12.0
 GM_ID_FOLLOWER = 20.0
 VDS_OUTPUT = 0.9
-# The width at which the plan measured the stack.
+# Width of the stack's first measurement, single devices, for comparison.
 PLAN_W_UM = 5.0
 NFET = "nfet_01v8"
 PFETS = ("pfet_01v8", "pfet_01v8_lvt")
