@@ -60,7 +60,7 @@ The steps that read the full tables, pinned to two cores:
 |---|---|---|
 | `make stack` (tables, then 30 direct sweeps) | 66 | 32 |
 | `make lut-check` (30 direct simulations) | not run on 2 cores | 87 |
-| the tests on the coarse set, `pytest -q tests/` | 46 | 28 |
+| the tests on the coarse set, `pytest -q tests/` (at 77f6442, before the noise check) | 46 | 28 |
 
 ## `.ci/run`
 
@@ -69,13 +69,18 @@ On a clean clone where signoff finds the lock, with an empty HOME, pinned to two
     git clone REPOSITORY CLONE && cd CLONE
     time taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run
 
-31.8 s wall at commit a1bcaa1 (`nproc` printed 2), ending SIGNOFF OPEN with
-lock, drc, lvs, pex and rebuilt passed.  Most of it is the venv's install
-from the registry; the tests took 1.9 s and `signoff run` about 4 s.
+170 s wall at commit 6666f31 (`nproc` printed 2), ending SIGNOFF OPEN with
+lock, drc, lvs, pex and rebuilt passed.  Of that, the coarse device tables
+took 52 s, the 66 tests 68 s (the direct simulations that check the tables
+take most of it), `signoff run` about 10 s, and the venv's install from the
+registry most of the rest.  The run at a1bcaa1, before the tables, took
+31.8 s.
 
 ## Budget
 
 The plan's budget (*jabsizer: architecture*, 10) gives `signoff run` with
-its faults 25 minutes on 2 cores; today's run takes 4 s of it.  No bench and
+its faults 25 minutes on 2 cores; today's run takes about 10 s of it.  It
+gives the tables 10 minutes and the tests 10 minutes: the coarse tables that
+CI builds take about 1 minute and the tests a little over 1 minute.  No bench and
 no fault runs yet: each step that adds one measures it on the extracted
 netlist and adds its row here.
