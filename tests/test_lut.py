@@ -307,3 +307,34 @@ def test_current_is_interpolated_as_a_logarithm():
     assert table.value("vth", 0.5, 0.15, 0.45, 0.0) == pytest.approx(1.0)
     with pytest.raises(LutError, match="vsb = 0.1 is outside"):
         table.value("vth", 0.5, 0.15, 0.9, 0.1)
+
+
+# Reports and stored tables
+
+def test_check_report_keeps_the_worst_in_either_order():
+    point = BiasPoint("nfet_01v8", 1.0, 0.9, 0.9, 0.0)
+    small = {"point": point, "quantity": "gm_w", "table": 1.0, "direct": 1.0, "error": 0.001}
+    large = {"point": point, "quantity": "gm_w", "table": 1.0, "direct": 1.0, "error": -0.03}
+    for rows in ([small, large], [large, small]):
+        assert "| nfet_01v8 | -3.00 % |" in lut.format_check(rows, "t")
+
+
+def test_missing_or_garbled_table_fails(coarse, tmp_path):
+    with pytest.raises(LutError, match="cannot read the table header"):
+        lut.Tables({"nfet_01v8": tmp_path / "none"})
+    copy = tmp_path / "nfet_01v8"
+    shutil.copytree(coarse.folders["nfet_01v8"], copy)
+    (copy / "tt_27.npz").write_bytes(b"not a table")
+    with pytest.raises(LutError, match="cannot read the table"):
+        lut.Tables({"nfet_01v8": copy})("nfet_01v8", "tt", 27)
+    stored = dict(np.load(coarse.folders["nfet_01v8"] / "tt_27.npz"))
+    del stored["gm_w"]
+    np.savez(copy / "tt_27.npz", **stored)
+    with pytest.raises(LutError, match="has no gm_w"):
+        lut.Tables({"nfet_01v8": copy})("nfet_01v8", "tt", 27)
+
+
+def test_tables_load_finds_the_current_build(coarse, rec, tmp_path):
+    assert lut.Tables.load(rec, lut.COARSE, REPO / lut.LUT_DIR).folders == coarse.folders
+    with pytest.raises(LutError, match="no current coarse table of nfet_01v8"):
+        lut.Tables.load(rec, lut.COARSE, tmp_path)
