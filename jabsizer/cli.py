@@ -39,6 +39,8 @@ def _render(args):
 
 
 def _lut(args):
+    if args.direct and not args.stack:
+        raise LutError("--direct goes with --stack")
     rec = record_mod.load(args.design)
     grid = lut_mod.COARSE if args.coarse else lut_mod.FULL
     out = Path(args.out)

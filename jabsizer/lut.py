@@ -16,7 +16,7 @@ from jabsizer.kit import CORNERS, Kit, KitError
 from jabsizer.decks import render
 from jabsizer.record import Record
 
-FORMAT = 3
+FORMAT = 4
 LUT_DIR = Path("build/lut")
 BASE_TYPES = ("nfet_01v8", "pfet_01v8")
 NOISE_HZ = 1e6
@@ -241,8 +241,11 @@ def _sweep(kit: Kit, plan: _Plan, grid: Grid, corner: str, temp: int, run_dir: P
     # The drain junction, with ngspice's gmin across it, adds its current and
     # conductance at the drain terminal; it shows in deep weak inversion only,
     # where it can make gmb at the drain negative.
+    id_w = (current - raw["ibd"]) / w
+    # At VDS = 0 the model returns rounding noise of about 1e-40 A: the current is zero.
+    id_w[:, :, np.array(grid.vds) == 0, :] = 0
     arrays = {
-        "id_w": (current - raw["ibd"]) / w,
+        "id_w": id_w,
         "gm_w": gm / degeneration / w,
         "gds_w": (gds / degeneration + raw["gbd"]) / w,
         "gmb_w": (gmb / degeneration - raw["gbd"]) / w,
@@ -378,7 +381,7 @@ def _build(kit: Kit, plans: list[_Plan], grid: Grid, out_dir: Path, models_hash:
                     plan, corner, temp = futures[future]
                     try:
                         arrays = future.result()
-                    except (ngspice.SimError, LutError):
+                    except Exception:
                         for other in pending:
                             other.cancel()
                         raise
@@ -448,10 +451,7 @@ class Table:
         for quantity in DC_QUANTITIES + NOISE_QUANTITIES:
             if quantity not in self.arrays:
                 raise LutError(f"table {self.device_type} {corner} {temp} C has no {quantity}")
-        # At VDS = 0 the model returns rounding noise of about 1e-40 A: the current is zero.
-        current = self.arrays["id_w"].copy()
-        current[:, :, self.axes["vds"] == 0, :] = 0
-        self.arrays["id_w"] = current
+        current = self.arrays["id_w"]
         for ratio, quantity in RATIOS.items():
             self.arrays[ratio] = np.where(current > 0, self.arrays[quantity] / np.where(current > 0, current, 1), np.nan)
         at_noise = []
@@ -464,20 +464,20 @@ class Table:
         for quantity, (name, power) in NOISE_OVER_GM.items():
             scale = np.where(gm > 0, gm, np.nan) ** power
             self.arrays[name] = self.arrays[quantity] / scale
-        self._interpolators = {}
+        self._log_cache = {}
 
     def _where(self) -> str:
         return f"{self.device_type} {self.corner} {self.temp} C"
 
     def _values(self, quantity: str, log: bool) -> np.ndarray:
         key = (quantity, log)
-        if key not in self._interpolators:
+        if key not in self._log_cache:
             values = self.arrays[quantity]
             if log:
                 with np.errstate(divide="ignore", invalid="ignore"):
                     values = np.where(values > 0, np.log(np.where(values > 0, values, 1)), np.nan)
-            self._interpolators[key] = values
-        return self._interpolators[key]
+            self._log_cache[key] = values
+        return self._log_cache[key]
 
     def _interpolate(self, quantity: str, log: bool, point: dict) -> float:
         noise = quantity in NOISE_QUANTITIES or quantity in dict(NOISE_OVER_GM.values())
@@ -522,13 +522,11 @@ class Table:
     def vgs_for_gm_id(self, gm_id: float, l_um: float, vds: float, vsb: float) -> float:
         """The VGS at which gm/ID is `gm_id`, on the side of the gm/ID peak towards strong inversion."""
         vgs_axis = self.axes["vgs"]
-        curve = []
-        for vgs in vgs_axis:
-            try:
-                curve.append(self.value("gm_id", l_um, float(vgs), vds, vsb))
-            except LutError:
-                curve.append(math.nan)
-        curve = np.array(curve)
+        # A point off the grid fails here; gm/ID itself is nan where there is no current.
+        self.value("vth", l_um, float(vgs_axis[0]), vds, vsb)
+        curve = np.array(
+            [self._interpolate("gm_id", False, {"l_um": l_um, "vsb": vsb, "vds": vds, "vgs": v}) for v in vgs_axis]
+        )
         if not np.any(np.isfinite(curve)):
             raise LutError(f"{self._where()}: gm/ID is undefined everywhere at L = {l_um}, VDS = {vds}, VSB = {vsb}")
         peak = int(np.nanargmax(curve))

@@ -1,5 +1,6 @@
 """DC stack of the output stage"""
 
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -87,8 +88,6 @@ def format_stack(points: list[StackPoint]) -> str:
 
 def direct_table(kit: Kit, corners, temps, widths: dict[str, float], run_dir: Path, jobs: int) -> list[StackPoint]:
     """direct_point at every corner and temperature, `jobs` ngspice runs at a time."""
-    from concurrent.futures import ThreadPoolExecutor
-
     label = "_".join(f"{widths[t]:g}" for t in (NFET,) + PFETS)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [
