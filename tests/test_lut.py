@@ -130,6 +130,8 @@ def test_gm_id_above_greatest_fails(coarse):
         table.vgs_for_gm_id(60.0, 0.5, 0.9, 0.0)
     with pytest.raises(LutError, match="below the table's least"):
         table.vgs_for_gm_id(0.01, 0.5, 0.9, 0.0)
+    with pytest.raises(LutError, match="vds = 2.0 is outside"):
+        table.vgs_for_gm_id(12, 0.5, 2.0, 0.0)
 
 
 @pytest.mark.parametrize(
