@@ -550,6 +550,47 @@ class Table:
             )
         return crossings[0]
 
+    def curve(self, quantity: str, l_um: float, vds: float, vsb: float) -> np.ndarray:
+        """A DC quantity along the whole VGS axis at one L, VDS and VSB (nan where it is undefined)."""
+        # A point off the grid fails here.
+        self.value("vth", l_um, float(self.axes["vgs"][0]), vds, vsb)
+        log = quantity in LOG_QUANTITIES
+        values = self._values(quantity, log)
+        index_l = int(np.argmin(np.abs(self.axes["l_um"] - l_um)))
+        total = np.zeros(len(self.axes["vgs"]))
+        weights = []
+        for axis, x in (("vsb", vsb), ("vds", vds)):
+            grid = self.axes[axis]
+            if len(grid) == 1:
+                weights.append([(0, 1.0)])
+                continue
+            i = min(max(int(np.searchsorted(grid, x, side="right")) - 1, 0), len(grid) - 2)
+            t = (x - grid[i]) / (grid[i + 1] - grid[i])
+            weights.append([(j, w) for j, w in ((i, 1 - t), (i + 1, t)) if w != 0])
+        for i, wi in weights[0]:
+            for j, wj in weights[1]:
+                total = total + wi * wj * values[index_l, i, j, :]
+        return np.exp(total) if log else total
+
+    def vgs_for_id_w(self, id_w: float, l_um: float, vds: float, vsb: float) -> float:
+        """The VGS at which ID/W is `id_w` (A/um), the current interpolated as its logarithm."""
+        where = f"{self._where()}, L = {l_um}, VDS = {vds}, VSB = {vsb}"
+        if not (isinstance(id_w, (int, float)) and math.isfinite(id_w) and id_w > 0):
+            raise LutError(f"{where}: ID/W = {id_w} is not a positive current")
+        vgs_axis = self.axes["vgs"]
+        with np.errstate(divide="ignore", invalid="ignore"):
+            curve = np.log(self.curve("id_w", l_um, vds, vsb))
+        target = math.log(id_w)
+        usable = np.isfinite(curve)
+        if not np.any(usable) or target < np.nanmin(curve) or target > np.nanmax(curve):
+            low, high = (math.exp(np.nanmin(curve)), math.exp(np.nanmax(curve))) if np.any(usable) else (0, 0)
+            raise LutError(f"{where}: ID/W = {id_w:.4g} A/um is outside the table ({low:.3g} to {high:.3g})")
+        for k in range(len(curve) - 1):
+            low, high = curve[k], curve[k + 1]
+            if np.isfinite(low) and np.isfinite(high) and low <= target <= high and high > low:
+                return float(vgs_axis[k] + (target - low) / (high - low) * (vgs_axis[k + 1] - vgs_axis[k]))
+        raise LutError(f"{where}: ID/W = {id_w:.4g} A/um is not reached on a rising part of the curve")
+
     def id_w_for_gm_id(self, gm_id: float, l_um: float, vds: float, vsb: float) -> float:
         """ID/W (A/um) at the VGS where gm/ID is `gm_id`."""
         return self.value("id_w", l_um, self.vgs_for_gm_id(gm_id, l_um, vds, vsb), vds, vsb)

@@ -13,6 +13,8 @@ from pathlib import Path
 SUPPORTED_KIT = "sky130A"
 DEVICE_TYPES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+# Resistor and capacitor corners; the kit moves both together.
+PASSIVE_CORNERS = ("typ", "low", "high")
 MODEL_PREFIX = "sky130_fd_pr__"
 MODELS_LIB = Path("libs.tech/combined/sky130.lib.spice")
 # The FET subcircuits that every corner of the models library includes.
@@ -60,6 +62,43 @@ class Kit:
                 digest.update(str(path.relative_to(self.root)).encode())
                 digest.update(path.read_bytes())
         return digest.hexdigest()
+
+    def model_lines(self, corner: str, res: str = "typ") -> list[str]:
+        """The cards that load the models at a process corner, with the resistors and capacitors at `res`.
+
+        The kit pairs its low and high passive corners only with typical transistors, so the
+        process corner's section is written out here with its passive files swapped.
+        """
+        if corner not in self.corners:
+            raise KitError(f"kit {self.name}: no corner {corner!r} (known: {', '.join(self.corners)})")
+        if res not in PASSIVE_CORNERS:
+            raise KitError(f"kit {self.name}: no resistor corner {res!r} (known: {', '.join(PASSIVE_CORNERS)})")
+        if res == "typ":
+            return [f".lib {self.models_lib} {corner}"]
+        text = self.models_lib.read_text()
+        found = re.search(rf"^\.lib\s+{re.escape(corner)}\s*$(.*?)^\.endl", text, re.MULTILINE | re.DOTALL)
+        if not found:
+            raise KitError(f"kit {self.name}: {self.models_lib} has no section {corner}")
+        lines = []
+        swapped = 0
+        for line in found.group(1).splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".include":
+                name = words[1].strip("\"'")
+                passive = name.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{res}")
+                passive = passive.replace("res_typical__cap_typical", f"res_{res}__cap_{res}")
+                swapped += passive != name
+                path = self.models_lib.parent / passive
+                if not path.is_file():
+                    raise KitError(f"kit {self.name}: {path} ({res} passives of corner {corner}) does not exist")
+                lines.append(f".include {path}")
+            else:
+                lines.append(line.strip())
+        if swapped == 0:
+            raise KitError(f"kit {self.name}: section {corner} names no passive corner to swap")
+        return lines
 
     def length_range(self, device_type: str, w_um: float) -> tuple[float, float]:
         """The least and greatest L (um) that the model bins of a device type cover at width w_um."""
