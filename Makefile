@@ -8,13 +8,14 @@ DESIGN      := designs/classab_amp.toml
 # Every sizing record: the amplifier's and the template test cells'.
 RECORDS     := $(DESIGN) designs/templates.toml
 SIGNOFF_CFG := signoff/classab_amp.toml
+SPEC        := specs/classab_amp.toml
 GDS_DIR     := build/gds
 NETLIST_DIR ?= build/cells
 # ngspice runs at a time while the tables build; empty is one a core.
 LUT_JOBS    ?=
 LUT_FLAGS   := $(if $(LUT_JOBS),--jobs $(LUT_JOBS))
 
-.PHONY: setup lut lut-coarse lut-check stack gmid-plot netlist cells layout images signoff test demo clean
+.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels netlist cells layout images signoff test demo clean
 
 setup: $(VENV)/.installed
 
@@ -43,6 +44,13 @@ stack: setup
 # docs/img/gmid.png (committed), from the full tables.
 gmid-plot: setup
 	$(PY) -m jabsizer lut $(DESIGN) --plot docs/img/gmid.png $(LUT_FLAGS)
+
+# The DC level plan at the 15 points from the full tables, checked by the
+# level_shifter and cmfb bench at each point and both resistor corners, and
+# written into the sizing record's [levels] table (docs/levels.md).  Run
+# `make cells` after it.
+levels: setup
+	$(PY) -m jabsizer levels $(SPEC) --design $(DESIGN) --bench --write $(LUT_FLAGS)
 
 # Schematics of the record's cells, written apart from the layout.  The
 # committed copies in cells/ are what signoff's LVS reads; its [[rebuilt]]

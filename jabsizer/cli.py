@@ -15,6 +15,8 @@ from jabsizer.lut import LutError
 from jabsizer.netlist import write_all
 from jabsizer.ngspice import SimError, cores
 from jabsizer.record import RecordError
+from jabsizer.spec import SpecError
+from jabsizer.amp.levels import LevelsError
 
 
 def _netlist(args):
@@ -75,6 +77,42 @@ def _lut(args):
         print(f"wrote {args.plot}")
 
 
+def _levels(args):
+    from jabsizer import spec as spec_mod
+    from jabsizer.amp import levels
+
+    spec = spec_mod.load(args.spec)
+    rec = record_mod.load(args.design)
+    grid = lut_mod.COARSE if args.coarse else lut_mod.FULL
+    jobs = args.jobs or cores()
+    tables = lut_mod.Tables.load(rec, grid, Path(args.tables))
+    run_dir = Path(args.runs)
+    resistors = levels.measure_resistors(spec.kit, spec.temps_c, run_dir, jobs)
+    print(f"levels: loop crossover {levels.crossover_hz(spec) / 1e6:.1f} MHz from the settling row")
+    try:
+        outcome = levels.choose(spec, tables, dict(rec.finger_w_um), resistors)
+    except levels.LevelsRefused as err:
+        print(f"jabsizer: {err}", file=sys.stderr)
+        return 1
+    print(levels.format_candidates(outcome.candidates))
+    print(levels.format_plan(outcome.plan))
+    print(levels.format_points(outcome.points, spec))
+    if args.bench:
+        record_copy = run_dir / "record.toml"
+        record_copy.write_text(Path(args.design).read_text())
+        record_mod.write_levels(record_copy, outcome.plan, f"jabsizer levels {args.spec}")
+        measured = levels.run_bench(spec, record_mod.load(record_copy), run_dir / "bench", jobs)
+        print(levels.format_bench(outcome.points, measured))
+        wrong = levels.bench_misses(measured)
+        if wrong:
+            print("jabsizer: the level_shifter and cmfb bench fails:\n" + "\n".join(f"  {w}" for w in wrong), file=sys.stderr)
+            return 1
+    if args.write:
+        record_mod.write_levels(args.design, outcome.plan, f"jabsizer levels {args.spec}")
+        print(f"wrote the plan into {args.design}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jabsizer", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
@@ -101,10 +139,22 @@ def main(argv=None):
     p.add_argument("--check", action="store_true", help="the tables against direct simulations, on and off the grid")
     p.add_argument("--plot", metavar="PNG", help="draw gm/ID against ID/W at L = 0.5 um")
     p.set_defaults(run=_lut)
+    p = sub.add_parser("levels", help="the DC level plan at every corner and temperature of a spec file")
+    p.add_argument("spec")
+    p.add_argument("--design", default="designs/classab_amp.toml", help="the sizing record that takes the plan")
+    p.add_argument("--coarse", action="store_true", help="plan on the coarse tables")
+    p.add_argument("--tables", default=str(lut_mod.LUT_DIR))
+    p.add_argument("--runs", default="build/levels", help="folder of the tool's ngspice runs")
+    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time (default: nproc)")
+    p.add_argument("--bench", action="store_true", help="also run the level_shifter and cmfb bench at every point")
+    p.add_argument("--write", action="store_true", help="write the accepted plan into the sizing record")
+    p.set_defaults(run=_levels)
     args = parser.parse_args(argv)
     try:
-        args.run(args)
-    except (RecordError, KitError, CellError, TemplateError, ExportError, LutError, SimError, FileNotFoundError) as err:
+        code = args.run(args)
+        if code:
+            return code
+    except (RecordError, KitError, CellError, TemplateError, ExportError, LutError, SimError, SpecError, LevelsError, FileNotFoundError) as err:
         print(f"jabsizer: {err}", file=sys.stderr)
         return 2
     return 0

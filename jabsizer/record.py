@@ -11,7 +11,7 @@ key at the first fault.
 """
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 from types import MappingProxyType
 from typing import Any, Mapping
@@ -19,6 +19,9 @@ from typing import Any, Mapping
 from jabsizer.kit import Kit, KitError, find_kit
 
 TOP_KEYS = ("kit", "finger_w_um", "cell")
+OPTIONAL_TOP_KEYS = ("levels",)
+FOLLOWER_BODIES = ("vss", "source")
+LEVELS_HEADER = "[levels]"
 CELL_KEYS = ("ports", "rows", "fingers_per_unit", "ring", "device")
 RING_KEYS = ("tap", "net")
 DEVICE_KEYS = ("name", "letter", "type", "l_um", "fingers", "d", "g", "s", "b")
@@ -64,11 +67,74 @@ class Cell:
 
 
 @dataclass(frozen=True)
+class LevelPlan:
+    """The DC level plan ([levels]): currents in A, resistances in ohm, sizes in um."""
+
+    pmos: str
+    output_current: float
+    output_pmos_l: float
+    output_pmos_fingers: int
+    output_nmos_l: float
+    output_nmos_fingers: int
+    follower_body: str
+    follower_l: float
+    follower_fingers: int
+    unit_current: float
+    sink_l: float
+    follower_sink_fingers: int  # I_f
+    n_sink_fingers: int  # In
+    ip_fingers: int  # Ip,max = ip_fingers * unit_current
+    ip_l: float
+    r_ohm: float
+    r_w: float
+    r_l: float
+    sense_r_ohm: float
+    sense_r_w: float
+    sense_r_l: float
+    pre_l: float
+    pre_fingers: int
+    pre_tail_fingers: int
+    pre_load_ohm: float
+    pre_load_w: float
+    pre_load_l: float
+    steer_l: float
+    steer_fingers: int
+    steer_tail_fingers: int
+    diode_l: float
+    diode_fingers: int
+
+    @property
+    def i_f(self) -> float:
+        return self.follower_sink_fingers * self.unit_current
+
+    @property
+    def i_n(self) -> float:
+        return self.n_sink_fingers * self.unit_current
+
+    @property
+    def ip_max(self) -> float:
+        return self.ip_fingers * self.unit_current
+
+    @property
+    def pre_tail(self) -> float:
+        return self.pre_tail_fingers * self.unit_current
+
+    @property
+    def steer_tail(self) -> float:
+        return self.steer_tail_fingers * self.unit_current
+
+    def current(self) -> float:
+        """Supply current of both level shifters and the CMFB."""
+        return 2 * (self.i_f + self.i_n) + self.pre_tail + self.steer_tail
+
+
+@dataclass(frozen=True)
 class Record:
     path: Path  # as given to load(); generated files name it
     kit: Kit
     finger_w_um: Mapping[str, float]
     cells: tuple[Cell, ...]
+    levels: LevelPlan | None = None
 
     def cell(self, name: str) -> Cell:
         for cell in self.cells:
@@ -103,11 +169,11 @@ class _Reader:
     def fail(self, key: str, problem: str):
         raise RecordError(f"{self.path}: {key}: {problem}")
 
-    def table(self, value: Any, key: str, keys: tuple[str, ...]) -> dict:
+    def table(self, value: Any, key: str, keys: tuple[str, ...], optional: tuple[str, ...] = ()) -> dict:
         if not isinstance(value, dict):
             self.fail(key, f"must be a table, got {type(value).__name__}")
-        for unknown in sorted(value.keys() - set(keys)):
-            self.fail(f"{key}.{unknown}" if key else unknown, f"unknown key (known: {', '.join(keys)})")
+        for unknown in sorted(value.keys() - set(keys) - set(optional)):
+            self.fail(f"{key}.{unknown}" if key else unknown, f"unknown key (known: {', '.join(keys + optional)})")
         for required in keys:
             if required not in value:
                 self.fail(f"{key}.{required}" if key else required, "missing key")
@@ -135,7 +201,7 @@ class _Reader:
         return kind(value)
 
     def record(self, raw: dict) -> Record:
-        self.table(raw, "", TOP_KEYS)
+        self.table(raw, "", TOP_KEYS, OPTIONAL_TOP_KEYS)
         kit_name = self.name(raw["kit"], "kit")
         try:
             kit = find_kit(kit_name)
@@ -160,7 +226,26 @@ class _Reader:
             kit=kit,
             finger_w_um=finger_w_um,
             cells=tuple(self.cell(name, value, kit, finger_w_um) for name, value in cells.items()),
+            levels=self.levels(raw["levels"], kit, finger_w_um) if "levels" in raw else None,
         )
+
+    def levels(self, raw: Any, kit: Kit, finger_w_um: Mapping[str, float]) -> LevelPlan:
+        names = tuple(f.name for f in fields(LevelPlan))
+        self.table(raw, "levels", names)
+        values = {}
+        for field in fields(LevelPlan):
+            key = f"levels.{field.name}"
+            if field.type is str:
+                values[field.name] = self.name(raw[field.name], key)
+            elif field.type is int:
+                values[field.name] = self.positive(raw[field.name], key, int)
+            else:
+                values[field.name] = self.positive(raw[field.name], key, float)
+        if values["pmos"] not in kit.device_types or values["pmos"] not in finger_w_um:
+            self.fail("levels.pmos", f"{values['pmos']!r} is not a device type with a finger width in [finger_w_um]")
+        if values["follower_body"] not in FOLLOWER_BODIES:
+            self.fail("levels.follower_body", f"must be one of {', '.join(FOLLOWER_BODIES)}, got {values['follower_body']!r}")
+        return LevelPlan(**values)
 
     def cell(self, name: str, raw: Any, kit: Kit, finger_w_um: Mapping[str, float]) -> Cell:
         key = f"cell.{name}"
@@ -235,3 +320,41 @@ class _Reader:
             w_um=finger_w_um[device_type],
             **terminals,
         )
+
+
+def levels_text(plan: LevelPlan, command: str) -> str:
+    """The [levels] table of a plan, as the record holds it."""
+    lines = [f"# DC level plan: generated by `{command}`; currents in A, resistances in ohm, sizes in um.", LEVELS_HEADER]
+    for field in fields(LevelPlan):
+        value = getattr(plan, field.name)
+        if field.type is str:
+            lines.append(f'{field.name} = "{value}"')
+        elif field.type is int:
+            lines.append(f"{field.name} = {value}")
+        else:
+            lines.append(f"{field.name} = {float(value)!r}")
+    return "\n".join(lines) + "\n"
+
+
+def write_levels(path: str | Path, plan: LevelPlan, command: str):
+    """Put the plan into the record at `path` as its last table, replacing an earlier plan."""
+    path = Path(path)
+    text = path.read_text()
+    lines = text.splitlines(keepends=True)
+    start = next((i for i, line in enumerate(lines) if line.strip() == LEVELS_HEADER), None)
+    if start is not None:
+        later = [line for line in lines[start + 1 :] if line.lstrip().startswith("[")]
+        if later:
+            raise RecordError(f"{path}: levels: the [levels] table must be the record's last table")
+        if start > 0 and lines[start - 1].startswith("# DC level plan:"):
+            start -= 1
+        text = "".join(lines[:start])
+    new = text.rstrip("\n") + "\n\n" + levels_text(plan, command)
+    # The new text must read back as a record before it replaces the old one.
+    check = path.with_name(path.name + ".new")
+    check.write_text(new)
+    try:
+        load(check)
+    finally:
+        check.unlink()
+    path.write_text(new)

@@ -13,6 +13,8 @@ from pathlib import Path
 SUPPORTED_KIT = "sky130A"
 DEVICE_TYPES = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+RESISTOR_TYPES = ("res_high_po", "res_xhigh_po")
+RESISTOR_MODELS = Path("libs.tech/combined/continuous/models_resistors.spice")
 # Resistor and capacitor corners; the kit moves both together.
 PASSIVE_CORNERS = ("typ", "low", "high")
 MODEL_PREFIX = "sky130_fd_pr__"
@@ -41,6 +43,16 @@ class Kit:
                 f"(known: {', '.join(self.device_types)})"
             )
         return MODEL_PREFIX + device_type
+
+    def resistor(self, resistor_type: str) -> str:
+        """The subcircuit name of a poly resistor type, checked against the kit's resistor models."""
+        if resistor_type not in RESISTOR_TYPES:
+            raise KitError(f"resistor type {resistor_type!r} is not supported (known: {', '.join(RESISTOR_TYPES)})")
+        name = MODEL_PREFIX + resistor_type
+        path = self.root / RESISTOR_MODELS
+        if not path.is_file() or not re.search(rf"^\.subckt\s+{re.escape(name)}\s", path.read_text(), re.MULTILINE):
+            raise KitError(f"kit {self.name}: {path} defines no {name}")
+        return name
 
     def model_files(self, corner: str) -> list[Path]:
         """Every file that `.lib MODELS_LIB corner` reads, in reading order."""

@@ -1,0 +1,728 @@
+"""DC level plan"""
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from jabsizer import ngspice
+from jabsizer.decks import render
+from jabsizer.kit import MODEL_PREFIX, Kit
+from jabsizer.lut import LutError, Tables
+from jabsizer.record import LevelPlan as Plan
+from jabsizer.spec import Spec
+
+NFET = "nfet_01v8"
+IP_PMOS = "pfet_01v8"
+SHIFT_RESISTOR = "res_high_po"
+SENSE_RESISTOR = "res_xhigh_po"
+BODIES = ("vss", "source")
+
+# Output stage, first cut
+OUTPUT_CURRENT_A = 100e-6
+OUTPUT_GM_ID = 10.0
+OUTPUT_PMOS_L_UM = 1.0
+OUTPUT_NMOS_L_UM = 0.5
+
+# Level shifter
+FOLLOWER_GM_ID = 15.0
+FOLLOWER_L_UM = 0.5
+FOLLOWER_MIN_UNITS = 8
+# In keeps a sink of its own, so that G sits below S when the CMFB cuts Ip off.
+MIN_N_UNITS = 2
+# The follower is sized at gm/ID FOLLOWER_GM_ID for this current, whatever Ip's range.
+FOLLOWER_DESIGN_UNITS = 20
+SHIFT_R_CANDIDATES_OHM = (10e3, 12.5e3, 15e3, 20e3, 30e3)
+SHIFT_R_W_UM = 1.41
+IP_L_UM = 1.0
+
+# Bias: ibias runs through this many sink fingers, and every sink finger carries that unit current.
+BIAS_FINGERS = 8
+SINK_L_UM = 1.0
+
+# CMFB: a resistor-loaded preamplifier ahead of the diode-loaded pair whose diode is vctrl
+SENSE_R_OHM = 200e3
+SENSE_R_W_UM = 0.69
+PRE_TAIL_UNITS = 4
+PRE_GM_ID = 20.0
+PRE_L_UM = 1.0
+PRE_LOAD_DROP_V = 0.7
+PRE_LOAD_W_UM = 0.69
+STEER_TAIL_UNITS = 4
+STEER_GM_ID = 20.0
+STEER_L_UM = 1.0
+DIODE_FINGERS = 4
+DIODE_L_UM = 1.0
+
+CM_ERROR_BUDGET_V = 0.020
+# Ip keeps this share of its range to spare at each end.
+FRACTION_MARGIN = 0.05
+# The follower's body goes on its own source, in an isolated well, only if that saves this share of current.
+ISOLATED_WELL_SAVING = 0.10
+# The output NMOS gate's pole, R with the gate's capacitance, lies this far above the loop crossover,
+# which leaves this share of the settling time to linear settling.
+GATE_POLE_RATIO = 3.0
+LINEAR_SHARE = 0.55
+# Share of the total quiescent current row that the level shifters and the CMFB may take.
+LEVELS_SHARE = 0.3
+HEADROOM_V = 0.05
+IP_MAX_UNITS = 200
+
+
+class LevelsError(Exception):
+    """The level plan cannot be computed (missing table, point off the grid, failed run)."""
+
+
+class LevelsRefused(Exception):
+    """No plan meets every point; the message names the worst point, `best` holds the closest plan."""
+
+    def __init__(self, message: str, best=None):
+        super().__init__(message)
+        self.best = best
+
+
+@dataclass(frozen=True)
+class Resistors:
+    """Poly resistors from the kit: R = head + per_um * l at 27 C, typical, and the factor at each corner."""
+
+    head_ohm: dict  # by resistor type
+    per_um_ohm: dict
+    factor: dict  # (type, res corner, temp) -> R / R(typ, 27 C)
+
+    def length_um(self, kind: str, ohm: float) -> float:
+        return round((ohm - self.head_ohm[kind]) / self.per_um_ohm[kind], 2)
+
+    def value(self, kind: str, ohm: float, res: str, temp: float) -> float:
+        """A resistor drawn for `ohm` at typical, 27 C, at another corner and temperature."""
+        return ohm * self.factor[(kind, res, temp)]
+
+
+@dataclass(frozen=True)
+class Candidate:
+    pmos: str
+    body: str
+    r_ohm: float
+
+
+@dataclass(frozen=True)
+class LevelPoint:
+    corner: str
+    temp: float
+    res: str
+    crossed: bool  # the spec pairs this process corner with the other resistor corner
+    r_ohm: float
+    vsg_p: float
+    vgs_f: float
+    vgs_n: float
+    fine_drop: float  # stack less the supply: what (Ip - In) R must be
+    range_low: float  # -In R
+    range_high: float  # (Ip,max - In) R
+    ip: float
+    fraction: float  # Ip / Ip,max
+    follower_current: float
+    v_source: float
+    cm_error: float  # output common mode less vcm that holds Ip there
+    headroom: float  # least margin of a sink or source past its vdsat and HEADROOM_V
+    headroom_device: str
+
+    @property
+    def stack(self) -> float:
+        return self.vsg_p + self.vgs_f + self.vgs_n
+
+    @property
+    def shift(self) -> float:
+        """V(X) - V(G): the follower's drop less the fine drop."""
+        return self.v_source + self.vgs_f - self.vgs_n
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner} {self.temp:g} C, R {self.res}"
+
+
+def tables_temp(temp: float) -> int:
+    if not float(temp).is_integer():
+        raise LevelsError(f"temperature {temp} C is not a temperature of the tables")
+    return int(temp)
+
+
+def measure_resistors(kit: Kit, temps, run_dir: Path, jobs: int) -> Resistors:
+    """Each poly resistor type at two lengths, three resistor corners and every temperature."""
+    kinds = {"shift": (SHIFT_RESISTOR, SHIFT_R_W_UM), "sense": (SENSE_RESISTOR, SENSE_R_W_UM), "load": (SENSE_RESISTOR, PRE_LOAD_W_UM)}
+    resistors = [{"name": name, "model": MODEL_PREFIX + model, "w_um": w} for name, (model, w) in kinds.items()]
+    short_um, long_um = 10.0, 50.0
+
+    def run(res: str) -> dict:
+        deck = render(
+            "resistor_corners.sp.j2",
+            res=res,
+            model_lines=kit.model_lines("tt", res),
+            resistors=resistors,
+            temps=list(temps),
+            short_um=short_um,
+            long_um=long_um,
+        )
+        names = [f"{r['name']}_{length}_{t}" for r in resistors for length in ("short", "long") for t in range(len(temps))]
+        return ngspice.read_prints(ngspice.run(deck, Path(run_dir) / f"resistors_{res}"), names)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
+        values = dict(zip(("typ", "low", "high"), pool.map(run, ("typ", "low", "high"))))
+    if 27 not in [tables_temp(t) for t in temps]:
+        raise LevelsError("the resistors are drawn at 27 C, which is not among the temperatures")
+    typical = [tables_temp(t) for t in temps].index(27)
+    head, per_um, factor = {}, {}, {}
+    for r in resistors:
+        short = values["typ"][f"{r['name']}_short_{typical}"]
+        long = values["typ"][f"{r['name']}_long_{typical}"]
+        per_um[r["name"]] = (long - short) / (long_um - short_um)
+        head[r["name"]] = short - per_um[r["name"]] * short_um
+        for res, found in values.items():
+            for index, temp in enumerate(temps):
+                factor[(r["name"], res, temp)] = found[f"{r['name']}_long_{index}"] / long
+    return Resistors(head, per_um, factor)
+
+
+class _Devices:
+    """Look-ups of one process corner and temperature, in the roles of the plan."""
+
+    def __init__(self, tables: Tables, kit_widths: dict, corner: str, temp: float):
+        self.tables = tables
+        self.widths = kit_widths
+        self.corner = corner
+        self.temp = tables_temp(temp)
+
+    def table(self, device_type: str):
+        return self.tables(device_type, self.corner, self.temp)
+
+    def vgs(self, device_type: str, current: float, fingers: int, l_um: float, vds: float, vsb: float) -> float:
+        return self.table(device_type).vgs_for_id_w(current / (fingers * self.widths[device_type]), l_um, vds, vsb)
+
+    def value(self, device_type: str, quantity: str, l_um: float, vgs: float, vds: float, vsb: float) -> float:
+        return self.table(device_type).value(quantity, l_um, vgs, vds, vsb)
+
+
+def _fingers_for(tables: Tables, widths: dict, device_type: str, gm_id: float, current: float, l_um: float, vds: float, vsb: float = 0.0) -> int:
+    """Fingers that carry `current` at gm/ID `gm_id`, tt 27 C."""
+    id_w = tables(device_type, "tt", 27).id_w_for_gm_id(gm_id, l_um, vds, vsb)
+    return max(1, round(current / (id_w * widths[device_type])))
+
+
+def size(spec: Spec, tables: Tables, widths: dict, resistors: Resistors, candidate: Candidate, ip_units: int, n_units: int) -> Plan:
+    """The plan's devices for one candidate, Ip,max and In (in unit currents)."""
+    unit = spec.ibias_a / BIAS_FINGERS
+    vdd = spec.vdd_v
+    follower_design = FOLLOWER_DESIGN_UNITS * unit
+    pre_load = PRE_LOAD_DROP_V / (PRE_TAIL_UNITS * unit / 2)
+    return Plan(
+        pmos=candidate.pmos,
+        output_current=OUTPUT_CURRENT_A,
+        output_pmos_l=OUTPUT_PMOS_L_UM,
+        output_pmos_fingers=_fingers_for(tables, widths, candidate.pmos, OUTPUT_GM_ID, OUTPUT_CURRENT_A, OUTPUT_PMOS_L_UM, vdd - spec.vcm_v),
+        output_nmos_l=OUTPUT_NMOS_L_UM,
+        output_nmos_fingers=_fingers_for(tables, widths, NFET, OUTPUT_GM_ID, OUTPUT_CURRENT_A, OUTPUT_NMOS_L_UM, spec.vcm_v),
+        follower_body=candidate.body,
+        follower_l=FOLLOWER_L_UM,
+        follower_fingers=_fingers_for(tables, widths, NFET, FOLLOWER_GM_ID, follower_design, FOLLOWER_L_UM, vdd / 2, 0.0),
+        unit_current=unit,
+        sink_l=SINK_L_UM,
+        follower_sink_fingers=ip_units + FOLLOWER_MIN_UNITS - n_units,
+        n_sink_fingers=n_units,
+        ip_fingers=ip_units,
+        ip_l=IP_L_UM,
+        r_ohm=candidate.r_ohm,
+        r_w=SHIFT_R_W_UM,
+        r_l=resistors.length_um("shift", candidate.r_ohm),
+        sense_r_ohm=SENSE_R_OHM,
+        sense_r_w=SENSE_R_W_UM,
+        sense_r_l=resistors.length_um("sense", SENSE_R_OHM),
+        pre_l=PRE_L_UM,
+        pre_fingers=_fingers_for(tables, widths, NFET, PRE_GM_ID, PRE_TAIL_UNITS * unit / 2, PRE_L_UM, vdd / 2),
+        pre_tail_fingers=PRE_TAIL_UNITS,
+        pre_load_ohm=round(pre_load, -2),
+        pre_load_w=PRE_LOAD_W_UM,
+        pre_load_l=resistors.length_um("load", round(pre_load, -2)),
+        steer_l=STEER_L_UM,
+        steer_fingers=_fingers_for(tables, widths, NFET, STEER_GM_ID, STEER_TAIL_UNITS * unit / 2, STEER_L_UM, vdd / 4),
+        steer_tail_fingers=STEER_TAIL_UNITS,
+        diode_l=DIODE_L_UM,
+        diode_fingers=DIODE_FINGERS,
+    )
+
+
+def _source_node(dev: _Devices, plan: Plan, vx: float, vdd: float, current: float) -> tuple[float, float]:
+    """V(S) and Vgs_f of the follower at `current`, its drain on the supply."""
+    vs = vx - 0.6
+    vgs = 0.6
+    for _ in range(40):
+        clipped = min(max(vs, 0.0), vdd)
+        vsb = clipped if plan.follower_body == "vss" else 0.0
+        vgs = dev.vgs(NFET, current, plan.follower_fingers, plan.follower_l, vdd - clipped, vsb)
+        new = vx - vgs
+        if abs(new - vs) < 1e-6:
+            return new, vgs
+        vs = new
+    raise LevelsError(f"{dev.corner} {dev.temp} C: the follower's source does not settle at {current * 1e6:.1f} uA")
+
+
+def _sink_vdsat(dev: _Devices, plan: Plan) -> float:
+    """vdsat of a bias sink finger at the unit current, its gate at the bias diode's voltage."""
+    vgs = dev.vgs(NFET, plan.unit_current, 1, plan.sink_l, 0.5, 0.0)
+    vgs = dev.vgs(NFET, plan.unit_current, 1, plan.sink_l, vgs, 0.0)
+    return dev.value(NFET, "vdsat", plan.sink_l, vgs, vgs, 0.0)
+
+
+def _preamp_gain(dev: _Devices, plan: Plan, spec: Spec, pre_load: float) -> tuple[float, float]:
+    """The preamplifier's gain and its outputs' common mode, its tail at vcm less its Vgs."""
+    vdd = spec.vdd_v
+    half = plan.pre_tail / 2
+    drain = vdd - half * pre_load
+    tail = spec.vcm_v - 0.6
+    for _ in range(40):
+        vgs = dev.vgs(NFET, half, plan.pre_fingers, plan.pre_l, drain - tail, tail)
+        if abs(spec.vcm_v - vgs - tail) < 1e-6:
+            break
+        tail = spec.vcm_v - vgs
+    width = plan.pre_fingers * dev.widths[NFET]
+    gm = dev.value(NFET, "gm_w", plan.pre_l, vgs, drain - tail, tail) * width
+    gds = dev.value(NFET, "gds_w", plan.pre_l, vgs, drain - tail, tail) * width
+    return gm / (1 / pre_load + gds), drain
+
+
+def _steer_inputs(dev: _Devices, plan: Plan, spec: Spec, gate: float, fractions: np.ndarray) -> np.ndarray:
+    """The steering pair's differential input that splits its tail x : 1 - x, at each x."""
+    vdd = spec.vdd_v
+    steer = plan.steer_tail
+    vctrl = vdd - dev.vgs(IP_PMOS, steer / 2, plan.diode_fingers, plan.diode_l, 0.6, 0.0)
+    tail = gate - 0.75
+    for _ in range(40):
+        vgs = dev.vgs(NFET, steer / 2, plan.steer_fingers, plan.steer_l, vctrl - tail, tail)
+        if abs(gate - vgs - tail) < 1e-6:
+            break
+        tail = gate - vgs
+    vds = vctrl - tail
+    return np.array([
+        dev.vgs(NFET, x * steer, plan.steer_fingers, plan.steer_l, vds, tail)
+        - dev.vgs(NFET, (1 - x) * steer, plan.steer_fingers, plan.steer_l, vds, tail)
+        for x in fractions
+    ])
+
+
+FRACTIONS = np.linspace(0.01, 0.99, 99)
+
+
+@dataclass
+class _PointCurves:
+    """What a point's figures need that does not depend on Ip,max or In."""
+
+    corner: object
+    temp: float
+    vsg_p: float
+    vgs_n: float
+    sink_vdsat: float
+    ip_vdsat: float
+    follower_currents: np.ndarray  # rising
+    v_source: np.ndarray
+    vgs_f: np.ndarray
+    cm_error: dict  # resistor corner -> CM error along FRACTIONS
+
+
+def _curves(spec: Spec, tables: Tables, widths: dict, resistors: Resistors, plan: Plan, corner, temp: float) -> _PointCurves:
+    vdd = spec.vdd_v
+    dev = _Devices(tables, widths, corner.process, temp)
+    vsg_p = dev.vgs(plan.pmos, plan.output_current, plan.output_pmos_fingers, plan.output_pmos_l, vdd - spec.vcm_v, 0.0)
+    vgs_n = dev.vgs(NFET, plan.output_current, plan.output_nmos_fingers, plan.output_nmos_l, spec.vcm_v, 0.0)
+    ip_vgs = dev.vgs(IP_PMOS, plan.unit_current, 1, plan.ip_l, vdd - vgs_n, 0.0)
+    ip_vdsat = dev.value(IP_PMOS, "vdsat", plan.ip_l, ip_vgs, vdd - vgs_n, 0.0)
+    currents = plan.unit_current * np.geomspace(0.25, 2 * IP_MAX_UNITS, 120)
+    solved = [_source_node(dev, plan, vdd - vsg_p, vdd, float(i)) for i in currents]
+    cm_error = {}
+    for res in ("high", "low"):
+        gain, drain = _preamp_gain(dev, plan, spec, resistors.value("load", plan.pre_load_ohm, res, temp))
+        cm_error[res] = _steer_inputs(dev, plan, spec, drain, FRACTIONS) / gain
+    return _PointCurves(
+        corner, temp, vsg_p, vgs_n, _sink_vdsat(dev, plan), ip_vdsat,
+        currents, np.array([v for v, _ in solved]), np.array([g for _, g in solved]), cm_error,
+    )
+
+
+def _key(plan: Plan) -> tuple:
+    """The parts of a plan that the point curves depend on."""
+    return (plan.pmos, plan.output_pmos_fingers, plan.output_nmos_fingers, plan.follower_body, plan.follower_fingers,
+            plan.pre_fingers, plan.pre_load_ohm, plan.steer_fingers, plan.unit_current)
+
+
+class Evaluator:
+    """The plan at every point of the spec and both resistor corners, with each point's curves kept."""
+
+    def __init__(self, spec: Spec, tables: Tables, widths: dict, resistors: Resistors):
+        self.spec = spec
+        self.tables = tables
+        self.widths = widths
+        self.resistors = resistors
+        self._cache = {}
+
+    def curves(self, plan: Plan) -> list[_PointCurves]:
+        key = _key(plan)
+        if key not in self._cache:
+            self._cache[key] = [
+                _curves(self.spec, self.tables, self.widths, self.resistors, plan, corner, temp)
+                for corner, temp in self.spec.points()
+            ]
+        return self._cache[key]
+
+    def __call__(self, plan: Plan) -> list[LevelPoint]:
+        vdd = self.spec.vdd_v
+        points = []
+        for c in self.curves(plan):
+            for res in ("high", "low"):
+                r = self.resistors.value("shift", plan.r_ohm, res, c.temp)
+                points.append(_balance(c, plan, res, r, vdd))
+        return points
+
+
+def _balance(c: _PointCurves, plan: Plan, res: str, r: float, vdd: float) -> LevelPoint:
+    """Where Ip settles so that the output NMOS gate sits at its Vgs."""
+    top = plan.i_f + plan.i_n
+    ips = np.linspace(-0.5, 1.5, 401) * plan.ip_max
+    ips = ips[(top - ips >= c.follower_currents[0]) & (top - ips <= c.follower_currents[-1])]
+    log_currents = np.log(c.follower_currents)
+    v_source = np.interp(np.log(top - ips), log_currents, c.v_source)
+    gate = v_source + (ips - plan.i_n) * r
+    if c.vgs_n < gate[0]:
+        ip = float(ips[0])
+    elif c.vgs_n > gate[-1]:
+        ip = float(ips[-1])
+    else:
+        ip = float(np.interp(c.vgs_n, gate, ips))
+    follower = top - ip
+    vs = float(np.interp(math.log(follower), log_currents, c.v_source))
+    vgs_f = float(np.interp(math.log(follower), log_currents, c.vgs_f))
+    fraction = ip / plan.ip_max
+    if 0 < fraction < 1:
+        cm_error = float(np.interp(fraction, FRACTIONS, c.cm_error[res]))
+    else:
+        cm_error = math.copysign(math.inf, fraction - 0.5)
+    margins = {
+        f"I_f's sink, under S at {vs:.3f} V,": vs - c.sink_vdsat,
+        f"In's sink, under G at {c.vgs_n:.3f} V,": c.vgs_n - c.sink_vdsat,
+        f"Ip's source, above G at {c.vgs_n:.3f} V,": vdd - c.vgs_n - c.ip_vdsat,
+    }
+    headroom_device = min(margins, key=lambda k: (margins[k], k))
+    return LevelPoint(
+        corner=c.corner.name,
+        temp=c.temp,
+        res=res,
+        crossed=(c.corner.res not in ("typ", res)),
+        r_ohm=r,
+        vsg_p=c.vsg_p,
+        vgs_f=vgs_f,
+        vgs_n=c.vgs_n,
+        fine_drop=c.vsg_p + vgs_f + c.vgs_n - vdd,
+        range_low=-plan.i_n * r,
+        range_high=(plan.ip_max - plan.i_n) * r,
+        ip=ip,
+        fraction=fraction,
+        follower_current=follower,
+        v_source=vs,
+        cm_error=cm_error,
+        headroom=margins[headroom_device] - HEADROOM_V,
+        headroom_device=headroom_device,
+    )
+
+
+def misses(points: list[LevelPoint], plan: Plan, cm_budget: float, current_budget: float) -> list[tuple[float, str]]:
+    """What fails, each with a badness that orders the worst first."""
+    found = []
+    if plan.current() > current_budget:
+        found.append((math.inf, f"current {plan.current() * 1e6:.1f} uA is above the budget {current_budget * 1e6:.1f} uA"))
+    if not plan.i_f > plan.ip_max - plan.i_n:
+        found.append((math.inf, f"I_f {plan.i_f * 1e6:.1f} uA does not exceed Ip,max - In = {(plan.ip_max - plan.i_n) * 1e6:.1f} uA"))
+    for p in points:
+        if not FRACTION_MARGIN <= p.fraction <= 1 - FRACTION_MARGIN:
+            where = "outside" if not 0 < p.fraction < 1 else f"within {FRACTION_MARGIN * 100:.0f} % of an end of"
+            found.append((1e6 + abs(p.fraction - 0.5), f"{p.label}: Ip would be at {p.fraction * 100:.0f} % of its range, {where} it"))
+        elif abs(p.cm_error) > cm_budget:
+            found.append((abs(p.cm_error) / cm_budget, f"{p.label}: CM error {p.cm_error * 1e3:+.1f} mV is past {cm_budget * 1e3:.1f} mV (Ip at {p.fraction * 100:.0f} %)"))
+        if p.headroom < 0:
+            found.append((1 - p.headroom, f"{p.label}: {p.headroom_device} is {-p.headroom * 1e3:.0f} mV short of vdsat + {HEADROOM_V * 1e3:.0f} mV"))
+    return found
+
+
+def worst(points: list[LevelPoint]) -> LevelPoint:
+    """The point of greatest CM error; the same whatever order the points come in."""
+    return max(points, key=lambda p: (abs(p.cm_error), p.corner, p.temp, p.res))
+
+
+def judge(points: list[LevelPoint], plan: Plan, cm_budget: float, current_budget: float):
+    """Refuse a plan that misses anywhere, naming its worst miss first."""
+    found = misses(points, plan, cm_budget, current_budget)
+    if found:
+        found.sort(key=lambda item: (-item[0], item[1]))
+        lines = "\n".join(f"  {text}" for _, text in found[:8])
+        more = f"\n  and {len(found) - 8} more" if len(found) > 8 else ""
+        raise LevelsRefused(f"level plan refused, {len(found)} misses; worst first:\n{lines}{more}", plan)
+
+
+@dataclass(frozen=True)
+class Outcome:
+    plan: Plan
+    points: list
+    candidates: list  # (Candidate, current in A or None, reason)
+
+
+def choose(
+    spec: Spec,
+    tables: Tables,
+    widths: dict,
+    resistors: Resistors,
+    pmos_types=None,
+    bodies=BODIES,
+    r_candidates=SHIFT_R_CANDIDATES_OHM,
+    cm_budget: float = CM_ERROR_BUDGET_V,
+    current_budget: float | None = None,
+    progress=print,
+) -> Outcome:
+    """The least-current plan that meets every point, or LevelsRefused with the closest one."""
+    if current_budget is None:
+        current_budget = LEVELS_SHARE * spec.row("iq_total").max * 1e-3
+    if pmos_types is None:
+        pmos_types = [t for t in spec.devices if t.startswith("pfet_")]
+    evaluator = Evaluator(spec, tables, widths, resistors)
+    candidates = [Candidate(p, b, r) for p in pmos_types for b in bodies for r in r_candidates]
+    results = []
+    fits = {}
+    refusals = []
+    crossover = crossover_hz(spec)
+    for candidate in candidates:
+        name = f"{candidate.pmos}, follower body on {candidate.body}, R {candidate.r_ohm / 1e3:g} kOhm"
+        try:
+            pole = gate_pole_hz(spec, tables, widths, size(spec, tables, widths, resistors, candidate, 2, 0))
+        except LutError as err:
+            results.append((candidate, None, f"off the tables: {err}"))
+            progress(f"levels: {name}: off the tables")
+            continue
+        if pole < GATE_POLE_RATIO * crossover:
+            results.append((candidate, None, f"gate pole {pole / 1e6:.0f} MHz is below {GATE_POLE_RATIO:g} x the {crossover / 1e6:.0f} MHz crossover"))
+            progress(f"levels: {name}: refused, {results[-1][2]}")
+            continue
+        try:
+            found = _fit(spec, tables, widths, resistors, evaluator, candidate, cm_budget, current_budget)
+        except (LutError, LevelsError) as err:
+            results.append((candidate, None, f"off the tables: {err}"))
+            progress(f"levels: {name}: off the tables")
+            continue
+        if isinstance(found, LevelsRefused):
+            results.append((candidate, None, str(found).splitlines()[1].strip()))
+            refusals.append(found)
+            progress(f"levels: {name}: refused, {results[-1][2]}")
+        else:
+            fits[candidate] = found
+            results.append((candidate, found[0].current(), "accepted"))
+            progress(f"levels: {name}: accepted at {found[0].current() * 1e6:.1f} uA")
+    if not fits:
+        raise LevelsRefused(
+            "no level plan fits; each candidate's worst miss:\n"
+            + "\n".join(f"  {c.pmos}, body on {c.body}, R {c.r_ohm / 1e3:g} kOhm: {why}" for c, _, why in results),
+            refusals[0].best if refusals else None,
+        )
+    def cost(c: Candidate) -> float:
+        current = fits[c][0].current()
+        return current if c.body == "vss" else current / (1 - ISOLATED_WELL_SAVING)
+
+    chosen = min(fits, key=lambda c: (cost(c), candidates.index(c)))
+    return Outcome(fits[chosen][0], fits[chosen][1], results)
+
+
+def crossover_hz(spec: Spec) -> float:
+    """The loop crossover that settles to the band in LINEAR_SHARE of the settling row's time."""
+    settle_s = spec.row("settling").max * 1e-9
+    return math.log(1 / spec.settle_band) / (2 * math.pi * LINEAR_SHARE * settle_s)
+
+
+def gate_pole_hz(spec: Spec, tables: Tables, widths: dict, plan: Plan) -> float:
+    """The pole of R and 1/gm_f with the output NMOS gate's capacitance, at tt 27 C.
+
+    The gate-drain capacitance counts with the output stage's gain at the crossover into
+    the load and the feedback network.
+    """
+    dev = _Devices(tables, widths, "tt", 27)
+    vdd = spec.vdd_v
+    vgs_n = dev.vgs(NFET, plan.output_current, plan.output_nmos_fingers, plan.output_nmos_l, spec.vcm_v, 0.0)
+    width_n = plan.output_nmos_fingers * widths[NFET]
+    cgg = dev.value(NFET, "cgg_w", plan.output_nmos_l, vgs_n, spec.vcm_v, 0.0) * width_n
+    cgd = dev.value(NFET, "cgd_w", plan.output_nmos_l, vgs_n, spec.vcm_v, 0.0) * width_n
+    gm_n = dev.value(NFET, "gm_w", plan.output_nmos_l, vgs_n, spec.vcm_v, 0.0) * width_n
+    load = spec.cload_f + spec.cs_f * spec.cf_f / (spec.cs_f + spec.cf_f)
+    miller = gm_n / (2 * math.pi * crossover_hz(spec) * load)
+    follower = FOLLOWER_DESIGN_UNITS * plan.unit_current
+    vsb = 0.0 if plan.follower_body == "source" else vgs_n
+    vgs_f = dev.vgs(NFET, follower, plan.follower_fingers, plan.follower_l, vdd - vgs_n, vsb)
+    gm_f = dev.value(NFET, "gm_w", plan.follower_l, vgs_f, vdd - vgs_n, vsb) * plan.follower_fingers * widths[NFET]
+    return 1 / (2 * math.pi * (plan.r_ohm + 1 / gm_f) * (cgg + cgd * miller))
+
+
+def _fit(spec, tables, widths, resistors, evaluator, candidate, cm_budget, current_budget):
+    """The least Ip,max, with In centring Ip, that meets every point; else the last refusal."""
+    refusal = None
+    for ip_units in range(2, IP_MAX_UNITS + 1):
+        trial = size(spec, tables, widths, resistors, candidate, ip_units, 0)
+        if trial.current() > current_budget and refusal is not None:
+            return refusal
+        plan = _centred(evaluator, trial)
+        points = evaluator(plan)
+        try:
+            judge(points, plan, cm_budget, current_budget)
+        except LevelsRefused as err:
+            refusal = err
+            continue
+        return plan, points
+    return refusal
+
+
+def with_n(plan: Plan, n_units: int) -> Plan:
+    """The plan with In of `n_units`, I_f keeping I_f + In = Ip,max + the follower's least current."""
+    return replace(plan, n_sink_fingers=n_units, follower_sink_fingers=plan.ip_fingers + FOLLOWER_MIN_UNITS - n_units)
+
+
+def _centred(evaluator: Evaluator, plan: Plan) -> Plan:
+    """In, in unit currents, that centres the extreme fractions of Ip about one half."""
+    best = None
+    for n_units in range(MIN_N_UNITS, plan.ip_fingers + FOLLOWER_MIN_UNITS):
+        trial = with_n(plan, n_units)
+        fractions = [p.fraction for p in evaluator(trial)]
+        spread = max(abs(min(fractions) - 0.5), abs(max(fractions) - 0.5))
+        if best is None or spread < best[0]:
+            best = (spread, n_units)
+    return with_n(plan, best[1])
+
+
+BENCH_SWEEP_V = 0.3
+BENCH_FIGURES = ("cm_dev", "fine_drop", "shift", "dg_dvcm", "drop_low", "drop_high", "ip_fraction", "vx")
+
+
+@dataclass(frozen=True)
+class BenchPoint:
+    corner: str
+    temp: float
+    res: str
+    values: dict  # BENCH_FIGURES by name
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner} {self.temp:g} C, R {self.res}"
+
+
+def bench_deck(spec: Spec, record, corner, temp: float, res: str, cells: str) -> str:
+    plan = record.levels
+    return render(
+        "levels_bench.sp.j2",
+        corner=corner.name,
+        temp=temp,
+        res=res,
+        model_lines=record.kit.model_lines(corner.process, res),
+        cells=cells,
+        vdd=spec.vdd_v,
+        vcm=spec.vcm_v,
+        ibias=spec.ibias_a,
+        bias_fingers=BIAS_FINGERS,
+        plan=plan,
+        nfet=record.kit.model(NFET),
+        pmos=record.kit.model(plan.pmos),
+        w_n=record.finger_w_um[NFET],
+        w_p=record.finger_w_um[plan.pmos],
+        sweep=BENCH_SWEEP_V,
+    )
+
+
+def run_bench(spec: Spec, record, run_dir: Path, jobs: int, cells: str | None = None, points=None, progress=print) -> list[BenchPoint]:
+    """The level_shifter and cmfb bench at every point and both resistor corners, `jobs` runs at a time."""
+    from jabsizer.netlist import level_cells
+
+    if record.levels is None:
+        raise LevelsError(f"{record.path}: the record holds no level plan")
+    if cells is None:
+        cells = "\n".join(level_cells(record).values())
+    points = points if points is not None else [(c, t, r) for c, t in spec.points() for r in ("high", "low")]
+
+    def run(point) -> BenchPoint:
+        corner, temp, res = point
+        folder = Path(run_dir) / f"{corner.name}_{temp:g}_{res}"
+        log = ngspice.run(bench_deck(spec, record, corner, temp, res, cells), folder)
+        found = BenchPoint(corner.name, temp, res, ngspice.read_prints(log, list(BENCH_FIGURES)))
+        progress(f"levels bench: {found.label}: dV(G)/dVcm {found.values['dg_dvcm']:+.2f}, CM error {found.values['cm_dev'] * 1e3:+.1f} mV")
+        return found
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(run, points))
+
+
+def bench_misses(points: list[BenchPoint]) -> list[str]:
+    """The loop's sign: a higher output common mode must raise the output NMOS gate at every point."""
+    return [
+        f"{p.label}: dV(G)/dVcm_out = {p.values['dg_dvcm']:+.3g}, not positive"
+        for p in sorted(points, key=lambda p: (p.values["dg_dvcm"], p.corner, p.temp, p.res))
+        if not p.values["dg_dvcm"] > 0
+    ]
+
+
+def format_candidates(candidates) -> str:
+    lines = ["| Loads and output PMOS | Follower body | R (kOhm) | Level shifters and CMFB (uA) | Outcome |", "|---|---|---|---|---|"]
+    for c, current, why in candidates:
+        lines.append(f"| `{c.pmos}` | {c.body} | {c.r_ohm / 1e3:g} | {'' if current is None else f'{current * 1e6:.1f}'} | {why} |")
+    return "\n".join(lines)
+
+
+def format_plan(plan: Plan) -> str:
+    unit = plan.unit_current
+    rows = [
+        ("Loads and output PMOS", f"`{plan.pmos}`, L = {plan.output_pmos_l:g} um, {plan.output_pmos_fingers} fingers at {plan.output_current * 1e6:.0f} uA"),
+        ("Output NMOS", f"`{NFET}`, L = {plan.output_nmos_l:g} um, {plan.output_nmos_fingers} fingers at {plan.output_current * 1e6:.0f} uA"),
+        ("Follower", f"`{NFET}`, L = {plan.follower_l:g} um, {plan.follower_fingers} fingers, body on {plan.follower_body}"),
+        ("Unit current (one sink finger)", f"{unit * 1e6:g} uA, L = {plan.sink_l:g} um"),
+        ("I_f", f"{plan.i_f * 1e6:g} uA ({plan.follower_sink_fingers} fingers)"),
+        ("In", f"{plan.i_n * 1e6:g} uA ({plan.n_sink_fingers} fingers)"),
+        ("Ip range", f"0 to {plan.ip_max * 1e6:g} uA (`{IP_PMOS}`, {plan.ip_fingers} fingers, L = {plan.ip_l:g} um, mirrors the CMFB diode of {plan.diode_fingers} fingers)"),
+        ("R", f"{plan.r_ohm / 1e3:g} kOhm `{SHIFT_RESISTOR}`, w = {plan.r_w:g} um, l = {plan.r_l:g} um"),
+        ("CMFB sense resistors", f"{plan.sense_r_ohm / 1e3:g} kOhm each, `{SENSE_RESISTOR}`, w = {plan.sense_r_w:g} um, l = {plan.sense_r_l:g} um"),
+        ("CMFB preamplifier", f"pair of {plan.pre_fingers} fingers, L = {plan.pre_l:g} um, tail {plan.pre_tail * 1e6:g} uA, loads {plan.pre_load_ohm / 1e3:g} kOhm"),
+        ("CMFB steering pair", f"pair of {plan.steer_fingers} fingers, L = {plan.steer_l:g} um, tail {plan.steer_tail * 1e6:g} uA"),
+        ("Current of both level shifters and the CMFB", f"{plan.current() * 1e6:.1f} uA"),
+    ]
+    return "\n".join(["| Part | Plan |", "|---|---|"] + [f"| {a} | {b} |" for a, b in rows])
+
+
+def format_points(points: list[LevelPoint], spec: Spec) -> str:
+    lines = [
+        "| Corner | T (C) | R corner | R (kOhm) | Stack (V) | Fine drop needed (V) | Range offered (V) | Ip (uA) | Ip in its range | CM error (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for p in points:
+        res = f"{p.res}{' (crossed)' if p.crossed else ''}"
+        lines.append(
+            f"| {p.corner} | {p.temp:g} | {res} | {p.r_ohm / 1e3:.2f} | {p.stack:.3f} | {p.fine_drop:+.3f} "
+            f"| {p.range_low:+.3f} to {p.range_high:+.3f} | {p.ip * 1e6:.1f} | {p.fraction * 100:.0f} % | {p.cm_error * 1e3:+.1f} |"
+        )
+    w = worst(points)
+    lines.append("")
+    lines.append(f"Worst CM error: {w.cm_error * 1e3:+.1f} mV at {w.label}, Ip at {w.fraction * 100:.0f} % of its range.")
+    return "\n".join(lines)
+
+
+def format_bench(planned: list[LevelPoint], measured: list[BenchPoint]) -> str:
+    lines = [
+        "| Corner | T (C) | R corner | Shift, plan (V) | Shift, bench (V) | Fine drop, plan (V) | bench (V) | Range, bench (V) | Ip in range, plan | bench | CM error, plan (mV) | bench (mV) | dV(G)/dVcm_out |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    found = {(b.corner, b.temp, b.res): b for b in measured}
+    for p in planned:
+        b = found.get((p.corner, p.temp, p.res))
+        if b is None:
+            raise LevelsError(f"the bench has no figures at {p.label}")
+        v = b.values
+        lines.append(
+            f"| {p.corner} | {p.temp:g} | {p.res} | {p.shift:.3f} | {v['shift']:.3f} "
+            f"| {p.fine_drop:+.3f} | {v['fine_drop']:+.3f} | {v['drop_low']:+.3f} to {v['drop_high']:+.3f} "
+            f"| {p.fraction * 100:.0f} % | {v['ip_fraction'] * 100:.0f} % | {p.cm_error * 1e3:+.1f} | {v['cm_dev'] * 1e3:+.1f} | {v['dg_dvcm']:+.2f} |"
+        )
+    return "\n".join(lines)
