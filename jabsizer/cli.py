@@ -94,15 +94,14 @@ def _levels(args):
     except levels.LevelsRefused as err:
         print(f"jabsizer: {err}", file=sys.stderr)
         return 1
-    print(levels.format_candidates(outcome.candidates))
-    print(levels.format_plan(outcome.plan))
-    print(levels.format_points(outcome.points, spec))
+    for table in (levels.format_candidates(outcome.candidates), levels.format_plan(outcome.plan), levels.format_points(outcome.points, spec)):
+        print(f"\n{table}\n")
     if args.bench:
         record_copy = run_dir / "record.toml"
         record_copy.write_text(Path(args.design).read_text())
         record_mod.write_levels(record_copy, outcome.plan, f"jabsizer levels {args.spec}")
         measured = levels.run_bench(spec, record_mod.load(record_copy), run_dir / "bench", jobs)
-        print(levels.format_bench(outcome.points, measured))
+        print(f"\n{levels.format_bench(outcome.points, measured)}\n")
         wrong = levels.bench_misses(measured)
         if wrong:
             print("jabsizer: the level_shifter and cmfb bench fails:\n" + "\n".join(f"  {w}" for w in wrong), file=sys.stderr)

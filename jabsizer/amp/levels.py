@@ -568,7 +568,12 @@ def _fit(spec, tables, widths, resistors, evaluator, candidate, cm_budget, curre
     for ip_units in range(2, IP_MAX_UNITS + 1):
         trial = size(spec, tables, widths, resistors, candidate, ip_units, 0)
         if trial.current() > current_budget and refusal is not None:
-            return refusal
+            worst_miss = str(refusal).splitlines()[1].strip()
+            return LevelsRefused(
+                f"level plan refused by the current budget of {current_budget * 1e6:.1f} uA:\n"
+                f"  with Ip,max = {(ip_units - 1) * trial.unit_current * 1e6:g} uA, the most it allows, {worst_miss}",
+                refusal.best,
+            )
         plan = _centred(evaluator, trial)
         points = evaluator(plan)
         try:

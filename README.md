@@ -11,8 +11,11 @@ bootstrapped sampling switch its neighbour.
 Today it builds its own device tables from ngspice sweeps of the kit's models
 (gm/ID, gds, capacitances and noise of `nfet_01v8`, `pfet_01v8` and
 `pfet_01v8_lvt` at five corners and three temperatures; see *Device tables*
-in docs/), and from them the output stage's DC stack at the 15 points (*The
-output stage's DC stack*).  It holds its own SKY130 technology for laygo2
+in docs/).  It reads the chip's spec file (`specs/classab_amp.toml`), and
+from the tables it makes the DC level plan: the level shifter and CMFB whose
+fine drop covers the output stage's stack at the 15 points and both resistor
+corners, written into the sizing record and drawn as the `level_shifter` and
+`cmfb` schematics (*The DC level plan*).  It holds its own SKY130 technology for laygo2
 (`jabsizer/layout/tech/`), its own device, tap and guard-ring templates, the
 first-cut sizing record (`designs/classab_amp.toml`) and the amplifier's first
 central cells drawn from it: `input_pair` and `load_pair`, each in common
@@ -51,6 +54,7 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
 | `make lut-coarse` | the same on the coarse grid that the tests read |
 | `make lut-check` | the full tables against direct simulations of the same devices |
 | `make stack` | the output stage's DC stack at the 15 points, from the tables and from direct sweeps |
+| `make levels` | the DC level plan from the spec file and the full tables, its bench at every point, and the plan written into the sizing record |
 | `make gmid-plot` | `docs/img/gmid.png`, gm/ID against ID/W at L = 0.5 um |
 | `make netlist` | the schematic of every cell of the records into `build/cells/` (jinja2 writer) |
 | `make cells` | the same into `cells/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
@@ -60,11 +64,12 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
 
 ## Where things are
 
-    jabsizer/        record.py kit/ lut.py ngspice.py stack.py plots.py netlist.py spice/
-                     layout/ (tech/, templates, cells, export, render) cli.py
+    jabsizer/        record.py spec.py kit/ lut.py ngspice.py stack.py plots.py netlist.py spice/
+                     amp/levels.py, layout/ (tech/, templates, cells, export, render) cli.py
+    specs/           the chip's spec file
     designs/         sizing records
     cells/           schematics, generated from designs/ and committed
     signoff/         classab_amp.toml, the locked classab_amp.limits.toml, pending
-    tests/           pytest; cases/ own inputs (records, stand-ins for ngspice)
-    docs/            device tables, DC stack, cells, review table, run times, studies, pictures
+    tests/           pytest; cases/ own inputs (records, stand-ins for ngspice, test-bug patches)
+    docs/            device tables, DC level plan, cells, review table, run times, studies, pictures
     benches/         ngspice decks (today one study)

@@ -1,11 +1,266 @@
-# The output stage's DC stack
+# The DC level plan
 
-The output PMOS gate sits at VDD - Vsg_p and the output NMOS gate at Vgs_n,
-and the source follower drops Vgs_f from one to the other.  Whatever
-Vsg_p + Vgs_f + Vgs_n exceeds 1.8 V by, the level shifter's fine drop
-(Ip - In) R must supply at every corner and temperature.  This page gives
-that excess from the device tables, at the conditions under which the plan
-first measured it.
+The output PMOS gate sits at VDD - Vsg_p, the output NMOS gate G must sit at
+Vgs_n, and the source follower drops Vgs_f from the first to the second.
+Whatever Vsg_p + Vgs_f + Vgs_n exceeds 1.8 V by, the level shifter's fine
+drop (Ip - In) R must supply at every corner and temperature.  Ip is the
+PMOS current into G whose gate is `vctrl`, In the fixed sink on G, and R the
+poly resistor from the follower's source S to G, so that
+V(G) = V(S) + (Ip - In) R.  The CMFB sets Ip.  It can hold Ip anywhere in
+its range only by letting the output common mode depart from vcm, and that
+departure is the CM error of the plan.
+
+`python -m jabsizer levels SPEC` (`make levels`) makes the plan from the
+device tables and the spec file.  It is the first step of the sizing.
+
+## What the plan decides
+
+The bias currents are mirrors of the spec's reference current (`ibias`,
+20 uA), so every device runs at a fixed current density over corners and
+temperature.  The plan therefore takes each Vgs at the device's fixed
+current, not at a fixed gm/ID.  This matters: at fixed current the stack
+spans 0.47 V over the 15 points, against 0.97 V at fixed gm/ID (the last
+section).
+
+The plan tries each candidate below, and for each it looks for the least Ip
+range that meets every point.
+
+| Choice | Candidates |
+|---|---|
+| Loads and output PMOS | each PMOS type the spec file allows: `pfet_01v8`, `pfet_01v8_lvt` |
+| Follower body | on vss, or on its own source in an isolated p-well |
+| R (`res_high_po`, w = 1.41 um) | 10, 12.5, 15, 20 and 30 kOhm |
+| Ip,max | 2 to 200 unit currents |
+| In | the number of unit currents that centres Ip in its range, at least 2 |
+
+A unit current is one sink finger (`nfet_01v8`, L = 1 um) at ibias / 8 =
+2.5 uA.  I_f is set so that I_f + In = Ip,max + 20 uA, so the follower keeps
+at least 20 uA with Ip at its greatest.  The output devices sit at gm/ID 10
+at 100 uA per side (tt, 27 C), the follower at gm/ID 15 at 50 uA.  These are
+the first cut.  `jabsizer size` replaces them, and the plan is then made
+again.
+
+A candidate is accepted only if, at each of the 15 points and with R at both
+its high and its low corner:
+
+- the CM error is 20 mV or less,
+- Ip sits between 5 % and 95 % of its range,
+- I_f exceeds Ip,max - In,
+- the sinks under S and G and Ip's source keep 50 mV past their vdsat, and
+- the pole of R + 1/gm_f with the output NMOS gate's capacitance lies at
+  3 times the loop crossover or more.  The crossover, 40 MHz, is the one
+  that settles to 0.1 % in 55 % of the settling row's 50 ns.
+
+The least current wins.  A follower in an isolated well is taken only if it
+saves 10 % of the current, because the deep n-well costs area and hangs its
+capacitance on S.
+
+The CM error comes from the CMFB as drawn.  Its preamplifier, a resistor-loaded
+`nfet_01v8` pair, compares the sensed output common mode with vcm and drives a
+diode-loaded steering pair.  The diode on the steering pair's one side is
+`vctrl`, and Ip mirrors it, so Ip is bounded by construction.  To hold Ip at a
+fraction x of its range, the steering pair must be unbalanced by
+Vgs(x I) - Vgs((1 - x) I).  The plan reads that from the tables, divides it
+by the preamplifier's gain at the point (with its load resistors at the
+resistor corner), and prints the result as the CM error.  In weak inversion
+the unbalance is 2 atanh(2x - 1) n Vt, which is 88 mV at 85 C for x = 0.9.
+The preamplifier's gain, 11 to 18 over the points and resistor corners
+(from the tables), is what brings it inside 20 mV.
+
+## The plan chosen
+
+Run: `make levels` at commit f6536d8, on the full tables
+(`jabsizer levels specs/classab_amp.toml --design designs/classab_amp.toml
+--bench --write`).  It wrote the plan into the sizing record's `[levels]`
+table, and `make cells` wrote `cells/level_shifter.spice` and
+`cells/cmfb.spice` from it.
+
+| Part | Plan |
+|---|---|
+| Loads and output PMOS | `pfet_01v8_lvt`, L = 1 um, 69 fingers at 100 uA |
+| Output NMOS | `nfet_01v8`, L = 0.5 um, 7 fingers at 100 uA |
+| Follower | `nfet_01v8`, L = 0.5 um, 10 fingers, body on vss |
+| Unit current (one sink finger) | 2.5 uA, L = 1 um |
+| I_f | 60 uA (24 fingers) |
+| In | 5 uA (2 fingers) |
+| Ip range | 0 to 45 uA (`pfet_01v8`, 18 fingers, L = 1 um, mirrors the CMFB diode of 4 fingers) |
+| R | 20 kOhm `res_high_po`, w = 1.41 um, l = 85.63 um |
+| CMFB sense resistors | 200 kOhm each, `res_xhigh_po`, w = 0.69 um, l = 63.4 um |
+| CMFB preamplifier | pair of 9 fingers, L = 1 um, tail 10 uA, loads 140 kOhm |
+| CMFB steering pair | pair of 9 fingers, L = 1 um, tail 10 uA |
+| Current of both level shifters and the CMFB | 150.0 uA |
+
+The candidates, from the same run (current of both level shifters and the
+CMFB):
+
+| Loads and output PMOS | Follower body | R (kOhm) | Level shifters and CMFB (uA) | Outcome |
+|---|---|---|---|---|
+| `pfet_01v8` | vss | 10 |  | ss -40 C, R high: I_f's sink, under S at -0.274 V, is 414 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 12.5 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 419 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 15 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 20 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 30 |  | gate pole 103 MHz is below 3 x the 40 MHz crossover |
+| `pfet_01v8` | source | 10 |  | ss -40 C, R high: I_f's sink, under S at -0.274 V, is 414 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 12.5 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 419 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 15 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 20 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 30 |  | gate pole 103 MHz is below 3 x the 40 MHz crossover |
+| `pfet_01v8_lvt` | vss | 10 | 230.0 | accepted |
+| `pfet_01v8_lvt` | vss | 12.5 | 200.0 | accepted |
+| `pfet_01v8_lvt` | vss | 15 | 175.0 | accepted |
+| `pfet_01v8_lvt` | vss | 20 | 150.0 | accepted |
+| `pfet_01v8_lvt` | vss | 30 |  | gate pole 103 MHz is below 3 x the 40 MHz crossover |
+| `pfet_01v8_lvt` | source | 10 | 215.0 | accepted |
+| `pfet_01v8_lvt` | source | 12.5 | 185.0 | accepted |
+| `pfet_01v8_lvt` | source | 15 | 170.0 | accepted |
+| `pfet_01v8_lvt` | source | 20 | 145.0 | accepted |
+| `pfet_01v8_lvt` | source | 30 |  | gate pole 103 MHz is below 3 x the 40 MHz crossover |
+
+`pfet_01v8` never fits.  Its stack puts S below vss at ss, -40 C, whatever R
+is.  With `pfet_01v8_lvt` every R up to 20 kOhm fits.  30 kOhm puts the
+gate's pole at 103 MHz, below the 120 MHz asked for.  R = 20 kOhm with the
+follower's body on vss takes 150 uA.  The isolated well would save 5 uA, which
+is 3 %.
+
+## Why gain ahead of vctrl
+
+The plan may hold the CM error down in three ways.  It may give the CMFB gain
+ahead of vctrl, derive In and the Ip range from a copy of R, or give In a
+designed temperature coefficient.  This plan uses only the gain.
+
+- At fixed bias currents, temperature moves the stack by about 0.25 V from
+  -40 to 85 C, and the process corners move it by 0.21 to 0.22 V at one
+  temperature.  So a designed temperature coefficient of In would remove at
+  most half of the range.  It would also need a reference that moves with temperature, and
+  the spec's bias is one fixed current.
+- The resistor corners scale the fine-drop range.  At the low corner it is
+  0.75 of its value at the high corner, and the plan covers both with a range
+  of 45 uA.  A copy of R in the bias would save about a quarter of the range,
+  about 11 uA a side.  But it needs a voltage reference and an amplifier
+  to turn a voltage across R into a current.
+- With a preamplifier gain of 11 or more, the CMFB holds Ip anywhere from 5 %
+  to 95 % of its range within 20 mV, at -40 C and at 85 C.  It costs 10 uA
+  and one pole in the CM loop, which gets its own compensation in any case.
+
+## The plan at the 15 points
+
+From the run above.  The stack is Vsg_p + Vgs_f + Vgs_n, the fine drop
+needed is the stack less 1.8 V, and the range offered is -In R to
+(Ip,max - In) R.  "Crossed" marks a resistor corner that the specification
+does not pair with that process corner.  The specification pairs tt with the
+typical resistors, which lie between the two rows.
+
+| Corner | T (C) | R corner | R (kOhm) | Stack (V) | Fine drop needed (V) | Range offered (V) | Ip (uA) | Ip in its range | CM error (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | high | 22.13 | 2.321 | +0.521 | -0.111 to +0.885 | 28.5 | 63 % | +1.5 |
+| tt | -40 | low | 16.58 | 2.311 | +0.511 | -0.083 to +0.663 | 35.9 | 80 % | +4.7 |
+| tt | 27 | high | 22.76 | 2.180 | +0.380 | -0.114 to +0.911 | 21.7 | 48 % | -0.2 |
+| tt | 27 | low | 17.05 | 2.173 | +0.373 | -0.085 to +0.682 | 26.9 | 60 % | +1.8 |
+| tt | 85 | high | 23.51 | 2.068 | +0.268 | -0.118 to +0.941 | 16.4 | 36 % | -2.3 |
+| tt | 85 | low | 17.62 | 2.063 | +0.263 | -0.088 to +0.705 | 19.9 | 44 % | -1.2 |
+| ss | -40 | high | 22.13 | 2.427 | +0.627 | -0.111 to +0.885 | 33.3 | 74 % | +2.8 |
+| ss | -40 | low (crossed) | 16.58 | 2.413 | +0.613 | -0.083 to +0.663 | 42.0 | 93 % | +8.7 |
+| ss | 27 | high | 22.76 | 2.288 | +0.488 | -0.114 to +0.911 | 26.4 | 59 % | +1.2 |
+| ss | 27 | low (crossed) | 17.05 | 2.278 | +0.478 | -0.085 to +0.682 | 33.0 | 73 % | +4.5 |
+| ss | 85 | high | 23.51 | 2.177 | +0.377 | -0.118 to +0.941 | 21.0 | 47 % | -0.6 |
+| ss | 85 | low (crossed) | 17.62 | 2.170 | +0.370 | -0.088 to +0.705 | 26.0 | 58 % | +1.7 |
+| ff | -40 | high (crossed) | 22.13 | 2.215 | +0.415 | -0.111 to +0.885 | 23.7 | 53 % | +0.3 |
+| ff | -40 | low | 16.58 | 2.208 | +0.408 | -0.083 to +0.663 | 29.6 | 66 % | +2.2 |
+| ff | 27 | high (crossed) | 22.76 | 2.072 | +0.272 | -0.114 to +0.911 | 16.9 | 38 % | -1.7 |
+| ff | 27 | low | 17.05 | 2.068 | +0.268 | -0.085 to +0.682 | 20.7 | 46 % | -0.7 |
+| ff | 85 | high (crossed) | 23.51 | 1.958 | +0.158 | -0.118 to +0.941 | 11.7 | 26 % | -4.2 |
+| ff | 85 | low | 17.62 | 1.956 | +0.156 | -0.088 to +0.705 | 13.8 | 31 % | -4.3 |
+| sf | -40 | high (crossed) | 22.13 | 2.372 | +0.572 | -0.111 to +0.885 | 30.8 | 69 % | +2.1 |
+| sf | -40 | low | 16.58 | 2.360 | +0.560 | -0.083 to +0.663 | 38.8 | 86 % | +6.5 |
+| sf | 27 | high (crossed) | 22.76 | 2.230 | +0.430 | -0.114 to +0.911 | 23.9 | 53 % | +0.4 |
+| sf | 27 | low | 17.05 | 2.222 | +0.422 | -0.085 to +0.682 | 29.7 | 66 % | +3.0 |
+| sf | 85 | high (crossed) | 23.51 | 2.117 | +0.317 | -0.118 to +0.941 | 18.5 | 41 % | -1.5 |
+| sf | 85 | low | 17.62 | 2.112 | +0.312 | -0.088 to +0.705 | 22.7 | 50 % | +0.1 |
+| fs | -40 | high | 22.13 | 2.268 | +0.468 | -0.111 to +0.885 | 26.2 | 58 % | +0.9 |
+| fs | -40 | low (crossed) | 16.58 | 2.260 | +0.460 | -0.083 to +0.663 | 32.8 | 73 % | +3.4 |
+| fs | 27 | high | 22.76 | 2.128 | +0.328 | -0.114 to +0.911 | 19.4 | 43 % | -0.9 |
+| fs | 27 | low (crossed) | 17.05 | 2.122 | +0.322 | -0.085 to +0.682 | 23.9 | 53 % | +0.6 |
+| fs | 85 | high | 23.51 | 2.015 | +0.215 | -0.118 to +0.941 | 14.2 | 31 % | -3.2 |
+| fs | 85 | low (crossed) | 17.62 | 2.012 | +0.212 | -0.088 to +0.705 | 17.0 | 38 % | -2.7 |
+
+Worst CM error: +8.7 mV at ss, -40 C, R low, with Ip at 93 % of its range.
+
+## The bench beside the plan
+
+`jabsizer/spice/levels_bench.sp.j2` holds `cmfb` and two `level_shifter`
+cells, the output devices of the plan, a PMOS diode at the output current for
+the first-stage level, and the bias diode.  A source forces both outputs
+together and sweeps them 0.3 V either side of vcm in 0.5 mV steps.  The
+bench reads the following:
+
+| Figure | What it is |
+|---|---|
+| CM error | where the forcing source carries no current: the closed loop's output common mode, less vcm |
+| shift | V(X) - V(G) there |
+| fine drop | V(G) - V(S) there |
+| range | the least and greatest V(G) - V(S) over the sweep |
+| Ip in range | the fine drop's place in that range |
+| dV(G)/dVcm_out | at the balance: positive when a higher output common mode raises G |
+
+The same `make levels` run ran the bench at every point and both resistor
+corners, and the table below is its output.  The tests run it again
+on the committed record (`test_committed_plan_holds_its_sign_and_error_at_every_point`).
+
+| Corner | T (C) | R corner | Shift, plan (V) | Shift, bench (V) | Fine drop, plan (V) | bench (V) | Range, bench (V) | Ip in range, plan | bench | CM error, plan (mV) | bench (mV) | dV(G)/dVcm_out |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | high | 0.278 | 0.274 | +0.521 | +0.520 | -0.100 to +0.840 | 63 % | 66 % | +1.5 | +2.1 | +74.73 |
+| tt | -40 | low | 0.278 | 0.273 | +0.511 | +0.510 | -0.076 to +0.636 | 80 % | 82 % | +4.7 | +6.3 | +26.44 |
+| tt | 27 | high | 0.413 | 0.405 | +0.380 | +0.384 | -0.107 to +0.874 | 48 % | 50 % | -0.2 | +0.1 | +69.90 |
+| tt | 27 | low | 0.413 | 0.405 | +0.373 | +0.377 | -0.081 to +0.664 | 60 % | 62 % | +1.8 | +2.3 | +39.10 |
+| tt | 85 | high | 0.523 | 0.511 | +0.268 | +0.277 | -0.113 to +0.903 | 36 % | 38 % | -2.3 | -2.0 | +57.78 |
+| tt | 85 | low | 0.523 | 0.511 | +0.263 | +0.272 | -0.085 to +0.690 | 44 % | 46 % | -1.2 | -0.9 | +35.53 |
+| ss | -40 | high | 0.169 | 0.166 | +0.627 | +0.621 | -0.091 to +0.834 | 74 % | 77 % | +2.8 | +3.8 | +57.30 |
+| ss | -40 | low | 0.169 | 0.166 | +0.613 | +0.607 | -0.071 to +0.631 | 93 % | 96 % | +8.7 | +14.8 | +5.51 |
+| ss | 27 | high | 0.303 | 0.298 | +0.488 | +0.488 | -0.104 to +0.869 | 59 % | 61 % | +1.2 | +1.8 | +64.93 |
+| ss | 27 | low | 0.303 | 0.297 | +0.478 | +0.478 | -0.078 to +0.659 | 73 % | 75 % | +4.5 | +5.6 | +30.65 |
+| ss | 85 | high | 0.413 | 0.404 | +0.377 | +0.381 | -0.110 to +0.902 | 47 % | 49 % | -0.6 | -0.1 | +59.08 |
+| ss | 85 | low | 0.413 | 0.404 | +0.370 | +0.374 | -0.083 to +0.686 | 58 % | 59 % | +1.7 | +2.3 | +33.90 |
+| ff | -40 | high | 0.386 | 0.380 | +0.415 | +0.417 | -0.104 to +0.845 | 53 % | 55 % | +0.3 | +0.7 | +84.27 |
+| ff | -40 | low | 0.386 | 0.379 | +0.408 | +0.411 | -0.078 to +0.641 | 66 % | 68 % | +2.2 | +3.0 | +41.85 |
+| ff | 27 | high | 0.522 | 0.511 | +0.272 | +0.280 | -0.110 to +0.877 | 38 % | 40 % | -1.7 | -1.4 | +69.04 |
+| ff | 27 | low | 0.522 | 0.511 | +0.268 | +0.276 | -0.083 to +0.668 | 46 % | 48 % | -0.7 | -0.5 | +41.77 |
+| ff | 85 | high | 0.633 | 0.616 | +0.158 | +0.172 | -0.116 to +0.897 | 26 % | 28 % | -4.2 | -4.0 | +51.46 |
+| ff | 85 | low | 0.633 | 0.616 | +0.156 | +0.170 | -0.087 to +0.694 | 31 % | 33 % | -4.3 | -4.1 | +32.60 |
+| sf | -40 | high | 0.171 | 0.171 | +0.572 | +0.566 | -0.093 to +0.840 | 69 % | 71 % | +2.1 | +2.7 | +70.58 |
+| sf | -40 | low | 0.171 | 0.170 | +0.560 | +0.554 | -0.072 to +0.636 | 86 % | 88 % | +6.5 | +14.4 | +11.66 |
+| sf | 27 | high | 0.308 | 0.304 | +0.430 | +0.429 | -0.105 to +0.876 | 53 % | 54 % | +0.4 | +0.8 | +70.11 |
+| sf | 27 | low | 0.308 | 0.304 | +0.422 | +0.422 | -0.079 to +0.664 | 66 % | 67 % | +3.0 | +3.8 | +32.11 |
+| sf | 85 | high | 0.419 | 0.412 | +0.317 | +0.321 | -0.112 to +0.909 | 41 % | 42 % | -1.5 | -1.3 | +60.07 |
+| sf | 85 | low | 0.419 | 0.412 | +0.312 | +0.316 | -0.084 to +0.692 | 50 % | 52 % | +0.1 | +0.3 | +35.37 |
+| fs | -40 | high | 0.386 | 0.377 | +0.468 | +0.472 | -0.102 to +0.839 | 58 % | 61 % | +0.9 | +1.5 | +77.38 |
+| fs | -40 | low | 0.386 | 0.377 | +0.460 | +0.464 | -0.077 to +0.636 | 73 % | 76 % | +3.4 | +4.5 | +36.66 |
+| fs | 27 | high | 0.520 | 0.506 | +0.328 | +0.338 | -0.109 to +0.870 | 43 % | 46 % | -0.9 | -0.5 | +68.62 |
+| fs | 27 | low | 0.520 | 0.507 | +0.322 | +0.331 | -0.082 to +0.662 | 53 % | 56 % | +0.6 | +1.1 | +40.44 |
+| fs | 85 | high | 0.630 | 0.609 | +0.215 | +0.233 | -0.115 to +0.891 | 31 % | 35 % | -3.2 | -2.8 | +54.61 |
+| fs | 85 | low | 0.630 | 0.609 | +0.212 | +0.229 | -0.086 to +0.688 | 38 % | 41 % | -2.7 | -2.1 | +34.34 |
+
+dV(G)/dVcm_out is positive at all 30 points (+5.5 to +84), so the CM
+loop's sign is right.  The plan and the bench agree on the shift within
+21 mV and on the fine drop within 18 mV.  Ip's place in its range agrees
+within 4 points.  The CM error agrees within 1.6 mV except near the top of
+Ip's range.  There the bench reads more than the plan: +14.8 mV against
++8.7 mV at ss, -40 C, R low (Ip at 96 %), and +14.4 mV against +6.5 mV at
+sf, -40 C, R low (88 %).  The bench's range is 1.5 to 7 % narrower than the
+plan's, which moves Ip closer to the end of its range, where the steering
+pair's unbalance grows fastest.  The plan takes every mirrored sink and Ip's
+mirror as exact, which is the likely cause of the narrower range.  This was
+not checked device by device.  Every bench figure is inside 20 mV.  The
+difference stands on the pending list as `jabsizer:levels:cm_error_model`.
+
+A patch of the tests (`tests/cases/levels/swapped_cmfb_inputs.patch`)
+swaps the preamplifier's two inputs.  With it, the bench's dV(G)/dVcm_out is
+negative and the sign check fails, as it must.
+
+## The stack at fixed gm/ID
+
+This section gives the stack at the conditions under which the plan first
+measured it: the output devices at gm/ID 12 and the follower at gm/ID 20,
+at every point, at L = 0.5 um.
 
 | Device | Role | gm/ID | L | VDS | VSB |
 |---|---|---|---|---|---|
@@ -17,7 +272,8 @@ The tables are built at the sizing record's finger widths: 1.75 um for
 `nfet_01v8` and 2 um for both PMOS types.  The plan measured single devices
 of W = 5 um.
 
-## The stack from the tables
+### The stack from the tables
+
 
 Run: `make stack`, that is `jabsizer lut designs/classab_amp.toml --stack
 --direct`, on the full tables, at commit f203bb8.  "Excess" is Vsg_p + Vgs_f + Vgs_n - 1.8 V.
@@ -48,7 +304,7 @@ With `pfet_01v8` the stack never fits: the fine drop would have to supply
 Note that the kit's `sf` corner is the one with the slow PMOS (see *Device
 tables*), so `sf` and `ss` give the largest excess with the lvt PMOS.
 
-## Against a direct simulation and the plan
+### Against a direct simulation and the plan
 
 The same run also finds each drop by a direct DC sweep of one device of each
 type in 1 mV steps, gm/ID taken from the derivative of the terminal current
