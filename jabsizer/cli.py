@@ -102,6 +102,8 @@ def _levels(args):
         record_mod.write_levels(record_copy, outcome.plan, f"jabsizer levels {args.spec}")
         measured = levels.run_bench(spec, record_mod.load(record_copy), run_dir / "bench", jobs)
         print(f"\n{levels.format_bench(outcome.points, measured)}\n")
+        for line in levels.disagreements(outcome.points, measured):
+            print(f"levels: plan and bench apart: {line}")
         wrong = levels.bench_misses(measured)
         if wrong:
             print("jabsizer: the level_shifter and cmfb bench fails:\n" + "\n".join(f"  {w}" for w in wrong), file=sys.stderr)

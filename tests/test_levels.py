@@ -274,12 +274,30 @@ def test_bench_agrees_with_the_plan(spec27, planned_record, outcome, tmp_path):
     measured = levels.run_bench(spec27, planned_record, tmp_path, 2, points=tt_points(spec27))
     print(levels.format_bench([p for p in outcome.points if p.corner == "tt"], measured))
     assert levels.bench_misses(measured) == []
-    for bench in measured:
-        plan = next(p for p in outcome.points if (p.corner, p.temp, p.res) == (bench.corner, bench.temp, bench.res))
-        assert bench.values["shift"] == pytest.approx(plan.shift, abs=0.025)
-        assert bench.values["fine_drop"] == pytest.approx(plan.fine_drop, abs=0.025)
-        assert bench.values["ip_fraction"] == pytest.approx(plan.fraction, abs=0.06)
-        assert bench.values["cm_dev"] == pytest.approx(plan.cm_error, abs=0.002)
+    assert levels.disagreements(outcome.points, measured) == []
+
+
+def test_agreement_catches_a_doubled_resistor(spec27, planned_record, outcome, tmp_path):
+    doubled = replace(planned_record, levels=replace(planned_record.levels, r_l=2 * planned_record.levels.r_l))
+    cells = "\n".join(level_cells(doubled).values())
+    measured = levels.run_bench(spec27, planned_record, tmp_path, 1, cells=cells, points=tt_points(spec27)[:1])
+    found = levels.disagreements(outcome.points, measured)
+    print(found)
+    assert any("ip_fraction" in line for line in found)
+
+
+def test_agreement_in_both_directions():
+    plan = point(cm_error=0.001)
+    bench = {"shift": plan.shift, "fine_drop": plan.fine_drop, "ip_fraction": plan.fraction, "cm_dev": 0.001}
+    made = lambda **moved: levels.BenchPoint("tt", 27.0, "high", bench | moved)
+    assert levels.disagreements([plan], [made()]) == []
+    assert levels.disagreements([plan], [made(cm_dev=0.0029)]) == []
+    assert len(levels.disagreements([plan], [made(cm_dev=0.0031)])) == 1
+    assert len(levels.disagreements([plan], [made(cm_dev=-0.0011)])) == 1
+    assert len(levels.disagreements([plan], [made(shift=plan.shift + 0.026)])) == 1
+    assert len(levels.disagreements([plan], [made(shift=plan.shift - 0.026)])) == 1
+    with pytest.raises(levels.LevelsError):
+        levels.disagreements([plan], [levels.BenchPoint("ss", 27.0, "high", bench)])
 
 
 def test_swapped_cmfb_inputs_fail_the_sign_check(spec27, planned_record, tmp_path):

@@ -671,6 +671,26 @@ def bench_misses(points: list[BenchPoint]) -> list[str]:
     ]
 
 
+# How closely the bench must agree with the plan where the plan is compared with it
+AGREEMENT = {"shift": 0.025, "fine_drop": 0.025, "ip_fraction": 0.06, "cm_dev": 0.002}
+
+
+def disagreements(planned: list[LevelPoint], measured: list[BenchPoint]) -> list[str]:
+    """Each bench figure that is further from the plan than AGREEMENT allows."""
+    found = []
+    by_point = {(p.corner, p.temp, p.res): p for p in planned}
+    for bench in measured:
+        plan = by_point.get((bench.corner, bench.temp, bench.res))
+        if plan is None:
+            raise LevelsError(f"the plan has no figures at {bench.label}")
+        expected = {"shift": plan.shift, "fine_drop": plan.fine_drop, "ip_fraction": plan.fraction, "cm_dev": plan.cm_error}
+        for name, tolerance in AGREEMENT.items():
+            got = bench.values[name]
+            if not abs(got - expected[name]) <= tolerance:
+                found.append(f"{bench.label}: {name} {got:+.4f} on the bench, {expected[name]:+.4f} in the plan (at most {tolerance:g} apart)")
+    return found
+
+
 def format_candidates(candidates) -> str:
     lines = ["| Loads and output PMOS | Follower body | R (kOhm) | Level shifters and CMFB (uA) | Outcome |", "|---|---|---|---|---|"]
     for c, current, why in candidates:
