@@ -35,7 +35,8 @@ def parse_subckt(path: Path) -> dict:
 def test_netlist_keeps_ports_and_sizes(tmp_path):
     raw = tomllib.loads(DESIGN.read_text())
     written = write_all(DESIGN, tmp_path)
-    assert sorted(path.name for path in written) == sorted(f"{name}.spice" for name in raw["cell"])
+    level_cells = ["level_shifter", "cmfb"] if "levels" in raw else []
+    assert sorted(path.name for path in written) == sorted(f"{name}.spice" for name in [*raw["cell"], *level_cells])
     for name, cell in raw["cell"].items():
         netlist = parse_subckt(tmp_path / f"{name}.spice")
         assert netlist["ports"] == cell["ports"]
@@ -83,3 +84,25 @@ def test_garbled_record_fails_and_writes_nothing(tmp_path):
     with pytest.raises(RecordError, match="not valid TOML"):
         write_all(record_path, tmp_path / "out")
     assert not (tmp_path / "out").exists()
+
+
+def test_level_cells_follow_the_plan(tmp_path):
+    raw = tomllib.loads(DESIGN.read_text())
+    plan = raw["levels"]
+    write_all(DESIGN, tmp_path)
+    shifter = (tmp_path / "level_shifter.spice").read_text().splitlines()
+    assert shifter[1] == ".subckt level_shifter in g vctrl vbn vdd vss"
+    lines = {line.split()[0]: line.split() for line in shifter[2:-1]}
+    body = "vss" if plan["follower_body"] == "vss" else "s"
+    assert lines["XMF"][1:6] == ["vdd", "in", "s", body, "sky130_fd_pr__nfet_01v8"]
+    assert lines["XMF"][-1] == f"m={plan['follower_fingers']}"
+    assert lines["XMSF"][-1] == f"m={plan['follower_sink_fingers']}"
+    assert lines["XMN"][-1] == f"m={plan['n_sink_fingers']}"
+    assert lines["XMP"][1:4] == ["g", "vctrl", "vdd"] and lines["XMP"][-1] == f"m={plan['ip_fingers']}"
+    assert lines["XR"][1:5] == ["s", "g", "vss", "sky130_fd_pr__res_high_po"]
+    cmfb = (tmp_path / "cmfb.spice").read_text().splitlines()
+    assert cmfb[1] == ".subckt cmfb outp outn vcm vctrl vbn vdd vss"
+    lines = {line.split()[0]: line.split() for line in cmfb[2:-1]}
+    # The sensed common mode drives the side whose drain feeds the steering device off vctrl's diode.
+    assert lines["XM1A"][1:3] == ["a1", "cm"] and lines["XM1B"][1:3] == ["b1", "vcm"]
+    assert lines["XM2A"][1:3] == ["vctrl", "b1"] and lines["XMDA"][1:3] == ["vctrl", "vctrl"]
