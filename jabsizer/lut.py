@@ -406,16 +406,18 @@ def _build(kit: Kit, plans: list[_Plan], grid: Grid, out_dir: Path, models_hash:
         raise
 
 
+def _nodes(axis: np.ndarray, x: float) -> list[tuple[int, float]]:
+    """The grid nodes either side of x on one axis with their weights; a node of zero weight is left out."""
+    if len(axis) == 1:
+        return [(0, 1.0)]
+    i = min(max(int(np.searchsorted(axis, x, side="right")) - 1, 0), len(axis) - 2)
+    t = (x - axis[i]) / (axis[i + 1] - axis[i])
+    return [(j, w) for j, w in ((i, 1 - t), (i + 1, t)) if w != 0]
+
+
 def _multilinear(axes: list[np.ndarray], values: np.ndarray, point: list[float]) -> float:
     """Linear interpolation in every axis; a node of zero weight, nan or not, takes no part."""
-    nodes = []
-    for axis, x in zip(axes, point):
-        if len(axis) == 1:
-            nodes.append([(0, 1.0)])
-            continue
-        i = min(max(int(np.searchsorted(axis, x, side="right")) - 1, 0), len(axis) - 2)
-        t = (x - axis[i]) / (axis[i + 1] - axis[i])
-        nodes.append([(j, w) for j, w in ((i, 1 - t), (i + 1, t)) if w != 0])
+    nodes = [_nodes(axis, x) for axis, x in zip(axes, point)]
     total = 0.0
     for corner in np.ndindex(*[len(n) for n in nodes]):
         weight = 1.0
@@ -558,17 +560,8 @@ class Table:
         values = self._values(quantity, log)
         index_l = int(np.argmin(np.abs(self.axes["l_um"] - l_um)))
         total = np.zeros(len(self.axes["vgs"]))
-        weights = []
-        for axis, x in (("vsb", vsb), ("vds", vds)):
-            grid = self.axes[axis]
-            if len(grid) == 1:
-                weights.append([(0, 1.0)])
-                continue
-            i = min(max(int(np.searchsorted(grid, x, side="right")) - 1, 0), len(grid) - 2)
-            t = (x - grid[i]) / (grid[i + 1] - grid[i])
-            weights.append([(j, w) for j, w in ((i, 1 - t), (i + 1, t)) if w != 0])
-        for i, wi in weights[0]:
-            for j, wj in weights[1]:
+        for i, wi in _nodes(self.axes["vsb"], vsb):
+            for j, wj in _nodes(self.axes["vds"], vds):
                 total = total + wi * wj * values[index_l, i, j, :]
         return np.exp(total) if log else total
 

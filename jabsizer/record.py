@@ -4,18 +4,19 @@ A record names its kit, one finger width per device type ([finger_w_um]) and its
 cells. A cell has its ports in a fixed order, its placement rows of device letters
 (e.g. ABBA/BAAB), the fingers each letter in a row stands for, its guard ring and
 its devices. Sizes are in the kit's units (um). Dummies are drawn by the layout
-templates and are not part of the record.
+templates and are not part of the record. The DC level plan, once `jabsizer
+levels` has written it, is the record's last table ([levels]).
 
 `load` checks the whole file and raises one RecordError naming the file and the
 key at the first fault.
 """
 
-import tomllib
 from dataclasses import dataclass, fields
 from pathlib import Path
 from types import MappingProxyType
 from typing import Any, Mapping
 
+from jabsizer import tomlfile
 from jabsizer.kit import Kit, KitError, find_kit
 
 TOP_KEYS = ("kit", "finger_w_um", "cell")
@@ -146,50 +147,17 @@ class Record:
 def load(path: str | Path) -> Record:
     """Read and check the sizing record at `path`."""
     path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            raw = tomllib.load(stream)
-    except OSError as err:
-        raise RecordError(f"{path}: cannot read: {err.strerror}") from err
-    except tomllib.TOMLDecodeError as err:
-        raise RecordError(f"{path}: not valid TOML: {err}") from err
-    return _Reader(path).record(raw)
+    return _Reader(path).record(tomlfile.read(path, RecordError))
 
 
 def _names(items) -> str:
     return ", ".join(item.name for item in items)
 
 
-class _Reader:
-    """Checks one record file; every fault names the file and the dotted key."""
+class _Reader(tomlfile.Checker):
+    """Checks one record file."""
 
-    def __init__(self, path: Path):
-        self.path = path
-
-    def fail(self, key: str, problem: str):
-        raise RecordError(f"{self.path}: {key}: {problem}")
-
-    def table(self, value: Any, key: str, keys: tuple[str, ...], optional: tuple[str, ...] = ()) -> dict:
-        if not isinstance(value, dict):
-            self.fail(key, f"must be a table, got {type(value).__name__}")
-        for unknown in sorted(value.keys() - set(keys) - set(optional)):
-            self.fail(f"{key}.{unknown}" if key else unknown, f"unknown key (known: {', '.join(keys + optional)})")
-        for required in keys:
-            if required not in value:
-                self.fail(f"{key}.{required}" if key else required, "missing key")
-        return value
-
-    def name(self, value: Any, key: str) -> str:
-        if not isinstance(value, str):
-            self.fail(key, f"must be a string, got {type(value).__name__}")
-        if not value or value.split() != [value]:
-            self.fail(key, f"must be a name without spaces, got {value!r}")
-        return value
-
-    def names(self, value: Any, key: str) -> tuple[str, ...]:
-        if not isinstance(value, list) or not value:
-            self.fail(key, f"must be a non-empty array of strings, got {value!r}")
-        return tuple(self.name(item, f"{key}[{i}]") for i, item in enumerate(value))
+    error = RecordError
 
     def positive(self, value: Any, key: str, kind: type) -> float | int:
         # bool is an int in Python but never a size.

@@ -2,12 +2,12 @@
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from decimal import Decimal
 from pathlib import Path
 from typing import Any
 
+from jabsizer import tomlfile
 from jabsizer.kit import Kit, KitError, find_kit
 
 TOPOLOGIES = ("classab_sf", "classab_monticelli", "bootswitch")
@@ -93,45 +93,17 @@ class Spec:
 def load(path: str | Path) -> Spec:
     """Read and check the spec file at `path`."""
     path = Path(path)
-    try:
-        with path.open("rb") as stream:
-            raw = tomllib.load(stream)
-    except OSError as err:
-        raise SpecError(f"{path}: cannot read: {err.strerror}") from err
-    except tomllib.TOMLDecodeError as err:
-        raise SpecError(f"{path}: not valid TOML: {err}") from err
-    return _Reader(path).spec(raw)
+    return _Reader(path).spec(tomlfile.read(path, SpecError))
 
 
-class _Reader:
-    """Checks one spec file; every fault names the file and the dotted key."""
+class _Reader(tomlfile.Checker):
+    """Checks one spec file."""
 
-    def __init__(self, path: Path):
-        self.path = path
-
-    def fail(self, key: str, problem: str):
-        raise SpecError(f"{self.path}: {key}: {problem}")
-
-    def table(self, value: Any, key: str, keys: tuple[str, ...], optional: tuple[str, ...] = ()) -> dict:
-        if not isinstance(value, dict):
-            self.fail(key, f"must be a table, got {type(value).__name__}")
-        for unknown in sorted(value.keys() - set(keys)):
-            self.fail(f"{key}.{unknown}" if key else unknown, f"unknown key (known: {', '.join(keys)})")
-        for required in keys:
-            if required not in value and required not in optional:
-                self.fail(f"{key}.{required}" if key else required, "missing key")
-        return value
+    error = SpecError
 
     def tables(self, value: Any, key: str) -> list:
         if not isinstance(value, list) or not value or not all(isinstance(item, dict) for item in value):
             self.fail(key, f"must hold at least one [[{key}]] table")
-        return value
-
-    def name(self, value: Any, key: str) -> str:
-        if not isinstance(value, str):
-            self.fail(key, f"must be a string, got {type(value).__name__}")
-        if not value or value.split() != [value]:
-            self.fail(key, f"must be a name without spaces, got {value!r}")
         return value
 
     def text(self, value: Any, key: str) -> str:
@@ -140,9 +112,7 @@ class _Reader:
         return value
 
     def names(self, value: Any, key: str) -> tuple[str, ...]:
-        if not isinstance(value, list) or not value:
-            self.fail(key, f"must be a non-empty array of strings, got {value!r}")
-        names = tuple(self.name(item, f"{key}[{i}]") for i, item in enumerate(value))
+        names = super().names(value, key)
         for i, name in enumerate(names):
             if name in names[:i]:
                 self.fail(f"{key}[{i}]", f"{name!r} is named twice")

@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from jabsizer import lut, ngspice, record
+from jabsizer import ngspice, record
 from jabsizer import spec as spec_mod
 from jabsizer.amp import levels
 from jabsizer.amp.levels import LevelPoint, LevelsRefused
@@ -36,18 +36,6 @@ def spec_at_27(tmp_path: Path, reverse: bool = False) -> spec_mod.Spec:
     path = tmp_path / ("spec_reversed.toml" if reverse else "spec.toml")
     path.write_text(text)
     return spec_mod.load(path)
-
-
-@pytest.fixture(scope="module")
-def rec():
-    return record.load(DESIGN)
-
-
-@pytest.fixture(scope="module")
-def coarse(rec):
-    print("building or reusing the coarse tables")
-    report = lut.build(rec, lut.COARSE, REPO / lut.LUT_DIR)
-    return lut.Tables(report.folders)
 
 
 @pytest.fixture(scope="module")

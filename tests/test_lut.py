@@ -24,18 +24,6 @@ TYPES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 TINY = lut.Grid("tiny", (0.5,), lut.steps(0, 1.8, 0.3), lut.steps(0, 1.8, 0.6), (0.0,), (0.9,), (0.6,), ("tt",), (27,))
 
 
-@pytest.fixture(scope="session")
-def rec():
-    return record.load(DESIGN)
-
-
-@pytest.fixture(scope="session")
-def coarse(rec):
-    print("building or reusing the coarse tables")
-    report = lut.build(rec, lut.COARSE, REPO / lut.LUT_DIR)
-    return lut.Tables(report.folders)
-
-
 def check_points(device_type):
     # On the coarse grid and its noise grid: saturation with body bias, and triode.
     return [BiasPoint(device_type, 1.0, 1.0, 0.9, 0.6), BiasPoint(device_type, 0.5, 1.2, 0.3, 0.0)]
@@ -340,3 +328,22 @@ def test_tables_load_finds_the_current_build(coarse, rec, tmp_path):
     assert lut.Tables.load(rec, lut.COARSE, REPO / lut.LUT_DIR).folders == coarse.folders
     with pytest.raises(LutError, match="no current coarse table of nfet_01v8"):
         lut.Tables.load(rec, lut.COARSE, tmp_path)
+
+
+def test_curve_and_vgs_for_a_current(coarse):
+    table = coarse("nfet_01v8", "ss", 27)
+    curve = table.curve("id_w", 0.5, 0.87, 0.33)
+    for k in (6, 10, 14):
+        vgs = float(table.axes["vgs"][k])
+        assert curve[k] == pytest.approx(table.value("id_w", 0.5, vgs, 0.87, 0.33), rel=1e-12)
+    vgs = table.vgs_for_id_w(1e-6, 0.5, 0.87, 0.33)
+    assert table.value("id_w", 0.5, vgs, 0.87, 0.33) == pytest.approx(1e-6, rel=1e-9)
+    # A larger current needs a larger VGS, whichever is asked first.
+    assert table.vgs_for_id_w(2e-6, 0.5, 0.87, 0.33) > vgs > table.vgs_for_id_w(0.5e-6, 0.5, 0.87, 0.33)
+    with pytest.raises(LutError, match="outside the table"):
+        table.vgs_for_id_w(1.0, 0.5, 0.87, 0.33)
+    for bad in (0.0, -1e-6, math.nan):
+        with pytest.raises(LutError, match="not a positive current"):
+            table.vgs_for_id_w(bad, 0.5, 0.87, 0.33)
+    with pytest.raises(LutError, match="vds = 1.9"):
+        table.curve("id_w", 0.5, 1.9, 0.0)

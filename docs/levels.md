@@ -43,6 +43,8 @@ again.
 A candidate is accepted only if, at each of the 15 points and with R at both
 its high and its low corner:
 
+- both level shifters and the CMFB together draw at most 450 uA, 30 % of
+  the total quiescent current row's 1.5 mA,
 - the CM error is 20 mV or less,
 - Ip sits between 5 % and 95 % of its range,
 - I_f exceeds Ip,max - In,

@@ -56,10 +56,17 @@ the full set and 2 minutes for the coarse set, both on 2 cores.
 
 The steps that read the full tables, pinned to two cores:
 
+The level plan's row was measured with `/usr/bin/time -f "%e s wall, %M KB
+max RSS" taskset -c 2,3 .venv/bin/python -m jabsizer levels
+specs/classab_amp.toml --bench --jobs 2` at f1e1a03 (1.08 GB max RSS), and
+with `time` on 8 cores at 695374a, whose plan and bench are the same.  The
+plan alone takes about 100 s of it, in one Python process.
+
 | Step | 2 cores, s | 8 cores, s |
 |---|---|---|
 | `make stack` (tables, then 30 direct sweeps) | 66 | 32 |
 | `make lut-check` (30 direct simulations) | not run on 2 cores | 87 |
+| `jabsizer levels specs/classab_amp.toml --bench` (the plan, then 30 bench runs) | 321 | 214 |
 | the tests on the coarse set, `pytest -q tests/` (at 77f6442, before the noise check) | 46 | 28 |
 
 ## `.ci/run`
@@ -69,8 +76,13 @@ On a clean clone where signoff finds the lock, with an empty HOME, pinned to two
     git clone REPOSITORY CLONE && cd CLONE
     time taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run
 
-170 s wall at commit 6666f31 (`nproc` printed 2), ending SIGNOFF OPEN with
-lock, drc, lvs, pex and rebuilt passed.  Of that, the coarse device tables
+539 s wall at commit f1e1a03 (`nproc` printed 2), ending SIGNOFF OPEN with
+lock, drc, lvs, pex and rebuilt passed.  The 142 tests took 448 s of it.
+The tests of the level plan, new at this commit, make four plans on the
+coarse tables and run the bench on the committed plan at all 30 points.  The
+66 tests before them took 68 s.
+
+An earlier run, 170 s wall at commit 6666f31, ended the same way.  Of that, the coarse device tables
 took 52 s, the 66 tests 68 s (the direct simulations that check the tables
 take most of it), `signoff run` about 10 s, and the venv's install from the
 registry most of the rest.  The run at a1bcaa1, before the tables, took
@@ -81,6 +93,7 @@ registry most of the rest.  The run at a1bcaa1, before the tables, took
 The plan's budget (*jabsizer: architecture*, 10) gives `signoff run` with
 its faults 25 minutes on 2 cores; today's run takes about 10 s of it.  It
 gives the tables 10 minutes and the tests 10 minutes: the coarse tables that
-CI builds take about 1 minute and the tests a little over 1 minute.  No bench and
+CI builds take about 1 minute and the tests about 7.5 minutes (448 s at
+f1e1a03).  No bench and
 no fault runs yet: each step that adds one measures it on the extracted
 netlist and adds its row here.
