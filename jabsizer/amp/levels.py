@@ -9,7 +9,7 @@ import numpy as np
 
 from jabsizer import ngspice
 from jabsizer.decks import render
-from jabsizer.kit import MODEL_PREFIX, Kit
+from jabsizer.kit import Kit
 from jabsizer.lut import LutError, Tables
 from jabsizer.record import LevelPlan as Plan
 from jabsizer.spec import Spec
@@ -150,7 +150,7 @@ def tables_temp(temp: float) -> int:
 def measure_resistors(kit: Kit, temps, run_dir: Path, jobs: int) -> Resistors:
     """Each poly resistor type at two lengths, three resistor corners and every temperature."""
     kinds = {"shift": (SHIFT_RESISTOR, SHIFT_R_W_UM), "sense": (SENSE_RESISTOR, SENSE_R_W_UM), "load": (SENSE_RESISTOR, PRE_LOAD_W_UM)}
-    resistors = [{"name": name, "model": MODEL_PREFIX + model, "w_um": w} for name, (model, w) in kinds.items()]
+    resistors = [{"name": name, "model": kit.resistor(model), "w_um": w} for name, (model, w) in kinds.items()]
     short_um, long_um = 10.0, 50.0
 
     def run(res: str) -> dict:
@@ -250,19 +250,28 @@ def size(spec: Spec, tables: Tables, widths: dict, resistors: Resistors, candida
     )
 
 
+def _settle(step, start: float, what: str) -> float:
+    """The fixed point of `step` from `start`, to 1 uV; one that does not settle is an error."""
+    value = start
+    for _ in range(40):
+        new = step(value)
+        if abs(new - value) < 1e-6:
+            return new
+        value = new
+    raise LevelsError(f"{what} does not settle")
+
+
 def _source_node(dev: _Devices, plan: Plan, vx: float, vdd: float, current: float) -> tuple[float, float]:
     """V(S) and Vgs_f of the follower at `current`, its drain on the supply."""
-    vs = vx - 0.6
-    vgs = 0.6
-    for _ in range(40):
+
+    def vgs_at(vs: float) -> float:
         clipped = min(max(vs, 0.0), vdd)
         vsb = clipped if plan.follower_body == "vss" else 0.0
-        vgs = dev.vgs(NFET, current, plan.follower_fingers, plan.follower_l, vdd - clipped, vsb)
-        new = vx - vgs
-        if abs(new - vs) < 1e-6:
-            return new, vgs
-        vs = new
-    raise LevelsError(f"{dev.corner} {dev.temp} C: the follower's source does not settle at {current * 1e6:.1f} uA")
+        return dev.vgs(NFET, current, plan.follower_fingers, plan.follower_l, vdd - clipped, vsb)
+
+    what = f"{dev.corner} {dev.temp} C: the follower's source at {current * 1e6:.1f} uA"
+    vs = _settle(lambda v: vx - vgs_at(v), vx - 0.6, what)
+    return vs, vx - vs
 
 
 def _sink_vdsat(dev: _Devices, plan: Plan) -> float:
@@ -277,12 +286,12 @@ def _preamp_gain(dev: _Devices, plan: Plan, spec: Spec, pre_load: float) -> tupl
     vdd = spec.vdd_v
     half = plan.pre_tail / 2
     drain = vdd - half * pre_load
-    tail = spec.vcm_v - 0.6
-    for _ in range(40):
-        vgs = dev.vgs(NFET, half, plan.pre_fingers, plan.pre_l, drain - tail, tail)
-        if abs(spec.vcm_v - vgs - tail) < 1e-6:
-            break
-        tail = spec.vcm_v - vgs
+
+    def vgs_at(tail: float) -> float:
+        return dev.vgs(NFET, half, plan.pre_fingers, plan.pre_l, drain - tail, tail)
+
+    tail = _settle(lambda t: spec.vcm_v - vgs_at(t), spec.vcm_v - 0.6, f"{dev.corner} {dev.temp} C: the preamplifier's tail")
+    vgs = spec.vcm_v - tail
     width = plan.pre_fingers * dev.widths[NFET]
     gm = dev.value(NFET, "gm_w", plan.pre_l, vgs, drain - tail, tail) * width
     gds = dev.value(NFET, "gds_w", plan.pre_l, vgs, drain - tail, tail) * width
@@ -294,12 +303,11 @@ def _steer_inputs(dev: _Devices, plan: Plan, spec: Spec, gate: float, fractions:
     vdd = spec.vdd_v
     steer = plan.steer_tail
     vctrl = vdd - dev.vgs(IP_PMOS, steer / 2, plan.diode_fingers, plan.diode_l, 0.6, 0.0)
-    tail = gate - 0.75
-    for _ in range(40):
-        vgs = dev.vgs(NFET, steer / 2, plan.steer_fingers, plan.steer_l, vctrl - tail, tail)
-        if abs(gate - vgs - tail) < 1e-6:
-            break
-        tail = gate - vgs
+
+    def vgs_at(tail: float) -> float:
+        return dev.vgs(NFET, steer / 2, plan.steer_fingers, plan.steer_l, vctrl - tail, tail)
+
+    tail = _settle(lambda t: gate - vgs_at(t), gate - 0.75, f"{dev.corner} {dev.temp} C: the steering pair's tail")
     vds = vctrl - tail
     return np.array([
         dev.vgs(NFET, x * steer, plan.steer_fingers, plan.steer_l, vds, tail)
