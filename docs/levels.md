@@ -71,11 +71,13 @@ The preamplifier's gain, 11 to 18 over the points and resistor corners
 
 ## The plan chosen
 
-Run: `make levels` at commit f6536d8, on the full tables
-(`jabsizer levels specs/classab_amp.toml --design designs/classab_amp.toml
---bench --write`).  It wrote the plan into the sizing record's `[levels]`
-table, and `make cells` wrote `cells/level_shifter.spice` and
-`cells/cmfb.spice` from it.
+Run: `jabsizer levels specs/classab_amp.toml --design
+designs/classab_amp.toml --bench --write --jobs 6` (what `make levels` runs)
+at commit c11efe4, on the full tables.  It wrote the plan into the sizing
+record's `[levels]` table, and `make cells` wrote
+`cells/level_shifter.spice` and `cells/cmfb.spice` from it.  The first run
+of `make levels`, at f6536d8, gave the same plan and the same figures at
+every point; only the wording of the refusals has changed since.
 
 | Part | Plan |
 |---|---|
@@ -97,15 +99,15 @@ CMFB):
 
 | Loads and output PMOS | Follower body | R (kOhm) | Level shifters and CMFB (uA) | Outcome |
 |---|---|---|---|---|
-| `pfet_01v8` | vss | 10 |  | ss -40 C, R high: I_f's sink, under S at -0.274 V, is 414 mV short of vdsat + 50 mV |
-| `pfet_01v8` | vss | 12.5 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 419 mV short of vdsat + 50 mV |
-| `pfet_01v8` | vss | 15 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
-| `pfet_01v8` | vss | 20 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 10 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.274 V, is 414 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 12.5 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 419 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 15 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 20 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
 | `pfet_01v8` | vss | 30 |  | gate pole 103 MHz is below 3 x the 40 MHz crossover |
-| `pfet_01v8` | source | 10 |  | ss -40 C, R high: I_f's sink, under S at -0.274 V, is 414 mV short of vdsat + 50 mV |
-| `pfet_01v8` | source | 12.5 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 419 mV short of vdsat + 50 mV |
-| `pfet_01v8` | source | 15 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
-| `pfet_01v8` | source | 20 |  | ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 10 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.274 V, is 414 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 12.5 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 419 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 15 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 20 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
 | `pfet_01v8` | source | 30 |  | gate pole 103 MHz is below 3 x the 40 MHz crossover |
 | `pfet_01v8_lvt` | vss | 10 | 230.0 | accepted |
 | `pfet_01v8_lvt` | vss | 12.5 | 200.0 | accepted |
@@ -204,7 +206,7 @@ bench reads the following:
 | Ip in range | the fine drop's place in that range |
 | dV(G)/dVcm_out | at the balance: positive when a higher output common mode raises G |
 
-The same `make levels` run ran the bench at every point and both resistor
+The same run ran the bench at every point and both resistor
 corners, and the table below is its output.  The tests run it again
 on the committed record (`test_committed_plan_holds_its_sign_and_error_at_every_point`).
 

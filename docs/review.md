@@ -14,8 +14,8 @@ switch; 11 stretch rows.
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
-| M1 | DC stack does not fit 1.8 V over temperature | first run: the stack from the device tables at the 15 points, beside direct sweeps and the plan's figures (*The DC level plan*, `make stack`); then the level plan's run at the 15 points and both resistor corners, `make levels` at f6536d8 (*The DC level plan*); tests `test_output_pmos_forced_to_pfet_01v8_is_refused` and `test_budget_too_small_is_refused` (a stack that cannot fit, and a budget too small, are refused and the message names the worst point) | 2 tables; 3 DC level plan | covered |
-| O1 / L1 | fine-drop sign reversed, follower unbiased | the sign on `level_shifter` and `cmfb` together (see R3): the level plan's bench at the 30 points, `make levels` at f6536d8, dV(G)/dVcm_out from +5.5 to +84 (*The DC level plan*), and again in `test_committed_plan_holds_its_sign_and_error_at_every_point`; I_f > Ip,max - In held by the plan (`test_follower_that_could_cut_off_is_refused`); still open: a 20 mV step on vcm moving the whole amplifier's output common mode the same way | 3 level plan (sign); 3 benches at schematic level (vcm step) | partly covered; open, `jabsizer:review:O1_L1` |
+| M1 | DC stack does not fit 1.8 V over temperature | first run: the stack from the device tables at the 15 points, beside direct sweeps and the plan's figures (*The DC level plan*, `make stack`); then the level plan's run at the 15 points and both resistor corners, `make levels` at f6536d8 and again at c11efe4 (*The DC level plan*); tests `test_output_pmos_forced_to_pfet_01v8_is_refused` and `test_budget_too_small_is_refused` (a stack that cannot fit, and a budget too small, are refused and the message names the worst point) | 2 tables; 3 DC level plan | covered |
+| O1 / L1 | fine-drop sign reversed, follower unbiased | the sign on `level_shifter` and `cmfb` together (see R3): the level plan's bench at the 30 points, `make levels` at f6536d8 and again at c11efe4, dV(G)/dVcm_out from +5.5 to +84 (*The DC level plan*), and again in `test_committed_plan_holds_its_sign_and_error_at_every_point`; I_f > Ip,max - In held by the plan (`test_follower_that_could_cut_off_is_refused`); still open: a 20 mV step on vcm moving the whole amplifier's output common mode the same way | 3 level plan (sign); 3 benches at schematic level (vcm step) | partly covered; open, `jabsizer:review:O1_L1` |
 | O2 | no bench saw the CM loop | `cmstep` on the extracted netlist and `cm_pm_deg` (Tian probe in vctrl) at schematic level, checked against each other, in the datasheet with runs named | 3 cmstep at schematic level; 5 extracted; 9 datasheet | open, `jabsizer:review:O2` |
 | O3 / B2 | 1 GOhm across Cf holds a 250 us time constant | ideal-amplifier (VCVS) run of `step` settles within 0.08 mV; `op` agrees with `.op` within 2 % | 3 binding benches | open, `jabsizer:review:O3_B2` |
 | O4 / L2 | iqdev unreadable after extraction, blind to common faults | `iqdev` on the extracted netlist at tt prints; a test with a wrong finger count and one with a railed output print nothing | 3 iqdev bench; 5 extracted netlist | open, `jabsizer:review:O4_L2` |
@@ -35,8 +35,8 @@ start-up.
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
-| R1 | the Ip window ignored the CMFB's own static error | the level plan computes the CM error at each point and resistor corner from the CMFB as drawn and refuses a plan past 20 mV: `test_error_just_past_the_budget_at_one_resistor_corner_is_refused` (20.1 mV at one corner refused, 19.9 mV accepted); the plan run, `make levels` at f6536d8, worst +8.7 mV (plan) and +14.8 mV (bench) at ss, -40 C, R low | 3 DC level plan | covered |
-| R2 | the level plan paired each process corner with its own resistor corner only | every point at both resistor corners in the plan and its bench (`make levels` at f6536d8); `test_plan_that_fits_only_the_matched_resistor_corner_is_refused` | 3 DC level plan | covered |
+| R1 | the Ip window ignored the CMFB's own static error | the level plan computes the CM error at each point and resistor corner from the CMFB as drawn and refuses a plan past 20 mV: `test_error_just_past_the_budget_at_one_resistor_corner_is_refused` (20.1 mV at one corner refused, 19.9 mV accepted); the plan run, `make levels` at f6536d8 and again at c11efe4, worst +8.7 mV (plan) and +14.8 mV (bench) at ss, -40 C, R low | 3 DC level plan | covered |
+| R2 | the level plan paired each process corner with its own resistor corner only | every point at both resistor corners in the plan and its bench (`make levels` at f6536d8 and again at c11efe4); `test_plan_that_fits_only_the_matched_resistor_corner_is_refused` | 3 DC level plan | covered |
 | R3 | dV(G)/dIp > 0 could not fail | the sign on `level_shifter` and `cmfb` together: dV(G)/dVcm_out at the 30 points of the plan's bench, positive at every one; `test_swapped_cmfb_inputs_fail_the_sign_check` applies the deliberate test bug `tests/cases/levels/swapped_cmfb_inputs.patch`, which swaps the preamplifier's inputs, and the check fails on it | 3 DC level plan | covered |
 
 ## Second review of the plan
