@@ -18,9 +18,10 @@ device tables and the spec file.  It is the first step of the sizing.
 The bias currents are mirrors of the spec's reference current (`ibias`,
 20 uA), so every device runs at a fixed current density over corners and
 temperature.  The plan therefore takes each Vgs at the device's fixed
-current, not at a fixed gm/ID.  This matters: at fixed current the stack
-spans 0.47 V over the 15 points, against 0.97 V at fixed gm/ID (the last
-section).
+current, not at a fixed gm/ID.  With the plan's devices at their fixed
+currents, the stack spans 0.47 V over the 15 points.  The last section's
+stack, at fixed gm/ID and with the densities of the plan's first
+measurement, spans 0.97 V.
 
 The plan tries each candidate below, and for each it looks for the least Ip
 range that meets every point.
@@ -66,8 +67,10 @@ Vgs(x I) - Vgs((1 - x) I).  The plan reads that from the tables, divides it
 by the preamplifier's gain at the point (with its load resistors at the
 resistor corner), and prints the result as the CM error.  In weak inversion
 the unbalance is 2 atanh(2x - 1) n Vt, which is 88 mV at 85 C for x = 0.9.
-The preamplifier's gain, 11 to 18 over the points and resistor corners
-(from the tables), is what brings it inside 20 mV.
+The preamplifier's gain brings it inside 20 mV.  Read from the tables with
+typical load resistors, the gain is 12.7 to 15.9 at the four points checked
+(tt 27 C, ss -40 C, tt 85 C and ff 85 C), and the load resistors' corners
+scale it by 0.85 to 1.15.
 
 ## The plan chosen
 
@@ -135,16 +138,18 @@ designed temperature coefficient.  This plan uses only the gain.
 - At fixed bias currents, temperature moves the stack by about 0.25 V from
   -40 to 85 C, and the process corners move it by 0.21 to 0.22 V at one
   temperature.  So a designed temperature coefficient of In would remove at
-  most half of the range.  It would also need a reference that moves with temperature, and
-  the spec's bias is one fixed current.
+  most half of the range.  It would also need a reference that moves with
+  temperature, and the spec's bias is one fixed current.
 - The resistor corners scale the fine-drop range.  At the low corner it is
   0.75 of its value at the high corner, and the plan covers both with a range
   of 45 uA.  A copy of R in the bias would save about a quarter of the range,
   about 11 uA a side.  But it needs a voltage reference and an amplifier
   to turn a voltage across R into a current.
-- With a preamplifier gain of 11 or more, the CMFB holds Ip anywhere from 5 %
-  to 95 % of its range within 20 mV, at -40 C and at 85 C.  It costs 10 uA
-  and one pole in the CM loop, which gets its own compensation in any case.
+- With that preamplifier gain, the CM error stays within 8.7 mV at every
+  point and resistor corner in the plan's figures, and within 14.8 mV on
+  the bench, with Ip between 26 % and 93 % of its range in the plan.  The
+  preamplifier costs 10 uA and one pole in the CM loop, which gets its own
+  compensation in any case.
 
 ## The plan at the 15 points
 
