@@ -240,11 +240,7 @@ class _Reader(tomlfile.Checker):
             self.device(value, f"{key}.device[{i}]", name, ports, rows, kit, finger_w_um)
             for i, value in enumerate(devices_raw)
         )
-        seen: set[str] = set()
-        for i, device in enumerate(devices):
-            if device.name in seen:
-                self.fail(f"{key}.device[{i}].name", f"{device.name!r} is used by an earlier device")
-            seen.add(device.name)
+        self.unique_names(devices, f"{key}.device", "device")
         return Cell(name, ports, rows, fingers_per_unit, ring, devices)
 
     def device(

@@ -185,12 +185,8 @@ class _Reader(tomlfile.Checker):
         temps_c = self.temperatures(supply["temperatures"], "supply.temperatures")
 
         # Read the corners
-        corners: list[Corner] = []
-        for i, value in enumerate(self.tables(raw["corner"], "corner")):
-            corner = self.corner(value, f"corner[{i}]", kit)
-            if corner.name in [earlier.name for earlier in corners]:
-                self.fail(f"corner[{i}].name", f"{corner.name!r} is used by an earlier corner")
-            corners.append(corner)
+        corners = [self.corner(value, f"corner[{i}]", kit) for i, value in enumerate(self.tables(raw["corner"], "corner"))]
+        self.unique_names(corners, "corner", "corner")
 
         # Read the feedback network
         feedback = self.table(raw["feedback"], "feedback", FEEDBACK_KEYS)
@@ -215,12 +211,8 @@ class _Reader(tomlfile.Checker):
         ibias_a = self.positive(bias["ibias"], "bias.ibias", "A")
 
         # Read and compare rows
-        rows: list[Row] = []
-        for i, value in enumerate(self.tables(raw["row"], "row")):
-            row = self.row(value, f"row[{i}]", temps_c)
-            if row.name in [earlier.name for earlier in rows]:
-                self.fail(f"row[{i}].name", f"{row.name!r} is used by an earlier row")
-            rows.append(row)
+        rows = [self.row(value, f"row[{i}]", temps_c) for i, value in enumerate(self.tables(raw["row"], "row"))]
+        self.unique_names(rows, "row", "row")
         self.compare_rows(rows)
 
         return Spec(

@@ -50,3 +50,12 @@ class Checker:
         if not isinstance(value, list) or not value:
             self.fail(key, f"must be a non-empty array of strings, got {value!r}")
         return tuple(self.name(item, f"{key}[{i}]") for i, item in enumerate(value))
+
+    def unique_names(self, items, key: str, kind: str):
+        """Items whose names differ; the first repeat fails at `key`[i].name."""
+        seen: set[str] = set()
+        for i, item in enumerate(items):
+            if item.name in seen:
+                self.fail(f"{key}[{i}].name", f"{item.name!r} is used by an earlier {kind}")
+            seen.add(item.name)
+        return items

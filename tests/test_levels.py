@@ -159,8 +159,10 @@ def test_ip_near_an_end_of_its_range_is_refused():
     judged([point(fraction=levels.FRACTION_MARGIN + 1e-3)])
     with pytest.raises(LevelsRefused, match="within 5 % of an end"):
         judged([point(fraction=levels.FRACTION_MARGIN - 1e-3)])
-    with pytest.raises(LevelsRefused, match="outside it"):
+    with pytest.raises(LevelsRefused, match="be at 102 % of its range, outside it"):
         judged([point(fraction=1.02, cm_error=math.inf)])
+    with pytest.raises(LevelsRefused, match="be beyond 150 % of its range, outside it"):
+        judged([replace(point(fraction=1.5, cm_error=math.inf), beyond=True)])
 
 
 def test_follower_that_could_cut_off_is_refused():

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from jabsizer.netlist import write_all
-from jabsizer.record import RecordError
+from jabsizer.record import RecordError, load
 
 REPO = Path(__file__).resolve().parents[1]
 DESIGN = REPO / "designs" / "classab_amp.toml"
@@ -106,3 +106,13 @@ def test_level_cells_follow_the_plan(tmp_path):
     # The sensed common mode drives the side whose drain feeds the steering device off vctrl's diode.
     assert lines["XM1A"][1:3] == ["a1", "cm"] and lines["XM1B"][1:3] == ["b1", "vcm"]
     assert lines["XM2A"][1:3] == ["vctrl", "b1"] and lines["XMDA"][1:3] == ["vctrl", "vctrl"]
+
+
+def test_device_named_twice_fails(tmp_path):
+    text = DESIGN.read_text()
+    old = 'name = "MB"\nletter = "B"\ntype = "nfet_01v8"'
+    assert text.count(old) == 1
+    path = tmp_path / "twice.toml"
+    path.write_text(text.replace(old, 'name = "MA"\nletter = "B"\ntype = "nfet_01v8"'))
+    with pytest.raises(RecordError, match=r"cell\.input_pair\.device\[1\]\.name: 'MA' is used by an earlier device"):
+        load(path)

@@ -126,6 +126,8 @@ class LevelPoint:
     cm_error: float  # output common mode less vcm that holds Ip there
     headroom: float  # least margin of a sink or source past its vdsat and HEADROOM_V
     headroom_device: str
+    # Ip would lie past the span searched, so ip and fraction are that span's end
+    beyond: bool = False
 
     @property
     def stack(self) -> float:
@@ -166,11 +168,11 @@ def measure_resistors(kit: Kit, temps, run_dir: Path, jobs: int) -> Resistors:
         names = [f"{r['name']}_{length}_{t}" for r in resistors for length in ("short", "long") for t in range(len(temps))]
         return ngspice.read_prints(ngspice.run(deck, Path(run_dir) / f"resistors_{res}"), names)
 
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
-        values = dict(zip(("typ", "low", "high"), pool.map(run, ("typ", "low", "high"))))
     if 27 not in [tables_temp(t) for t in temps]:
         raise LevelsError("the resistors are drawn at 27 C, which is not among the temperatures")
     typical = [tables_temp(t) for t in temps].index(27)
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
+        values = dict(zip(("typ", "low", "high"), pool.map(run, ("typ", "low", "high"))))
     head, per_um, factor = {}, {}, {}
     for r in resistors:
         short = values["typ"][f"{r['name']}_short_{typical}"]
@@ -397,6 +399,7 @@ def _balance(c: _PointCurves, plan: Plan, res: str, r: float, vdd: float) -> Lev
     log_currents = np.log(c.follower_currents)
     v_source = np.interp(np.log(top - ips), log_currents, c.v_source)
     gate = v_source + (ips - plan.i_n) * r
+    beyond = not gate[0] <= c.vgs_n <= gate[-1]
     if c.vgs_n < gate[0]:
         ip = float(ips[0])
     elif c.vgs_n > gate[-1]:
@@ -436,6 +439,7 @@ def _balance(c: _PointCurves, plan: Plan, res: str, r: float, vdd: float) -> Lev
         cm_error=cm_error,
         headroom=margins[headroom_device] - HEADROOM_V,
         headroom_device=headroom_device,
+        beyond=beyond,
     )
 
 
@@ -449,7 +453,8 @@ def misses(points: list[LevelPoint], plan: Plan, cm_budget: float, current_budge
     for p in points:
         if not FRACTION_MARGIN <= p.fraction <= 1 - FRACTION_MARGIN:
             where = "outside" if not 0 < p.fraction < 1 else f"within {FRACTION_MARGIN * 100:.0f} % of an end of"
-            found.append((1e6 + abs(p.fraction - 0.5), f"{p.label}: Ip would be at {p.fraction * 100:.0f} % of its range, {where} it"))
+            at = f"{'beyond' if p.beyond else 'at'} {p.fraction * 100:.0f} %"
+            found.append((1e6 + abs(p.fraction - 0.5), f"{p.label}: Ip would be {at} of its range, {where} it"))
         elif abs(p.cm_error) > cm_budget:
             found.append((abs(p.cm_error) / cm_budget, f"{p.label}: CM error {p.cm_error * 1e3:+.1f} mV is past {cm_budget * 1e3:.1f} mV (Ip at {p.fraction * 100:.0f} %)"))
         if p.headroom < 0:
