@@ -27,7 +27,8 @@ def parse_subckt(path: Path) -> dict:
     for line in lines[2:-1]:
         name, d, g, s, b, model, *sizes = line.split()
         values = dict(size.split("=") for size in sizes)
-        assert sorted(values) == ["L", "W", "m"], line
+        assert sorted(values) == ["L", "W", "m", "mult"], line
+        assert values["mult"] == values["m"], line
         devices[name] = {"nets": [d, g, s, b], "model": model, **values}
     return {"ports": subckt[2:], "devices": devices}
 
