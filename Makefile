@@ -15,7 +15,7 @@ NETLIST_DIR ?= build/cells
 LUT_JOBS    ?=
 LUT_FLAGS   := $(if $(LUT_JOBS),--jobs $(LUT_JOBS))
 
-.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels netlist cells layout images signoff test demo clean
+.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels size op netlist cells layout images signoff test demo clean
 
 setup: $(VENV)/.installed
 
@@ -51,6 +51,17 @@ gmid-plot: setup
 # `make cells` after it.
 levels: setup
 	$(PY) -m jabsizer levels $(SPEC) --design $(DESIGN) --bench --write $(LUT_FLAGS)
+
+# Equation sizing of every block from the spec file, the full tables and the
+# record's level plan: the sizing record, its schematics and docs/predictions.md.
+size: setup
+	$(PY) -m jabsizer size $(SPEC) --design $(DESIGN) --write --predictions docs/predictions.md $(LUT_FLAGS)
+	$(MAKE) cells
+
+# The sized amplifier's operating point at the 15 points, and its CM loop's
+# margin at tt, 27 C (docs/operating-point.md).
+op: setup
+	$(PY) -m jabsizer op $(SPEC) --design $(DESIGN) --probe $(LUT_FLAGS)
 
 # Schematics of the record's cells, written apart from the layout.  The
 # committed copies in cells/ are what signoff's LVS reads; its [[rebuilt]]

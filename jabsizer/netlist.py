@@ -1,11 +1,4 @@
-"""SPICE subcircuits of a sizing record's cells (cells/<cell>.spice).
-
-One subcircuit a cell, ports in the record's order, one line a device named
-X<device name>, terminals d g s b, sized in the kit's units (um): each finger is
-one device of the type's finger width and m counts the fingers. Dummies are drawn
-by the layout and have no line here. The record is checked and every cell
-rendered before any file is written, so a bad record writes nothing.
-"""
+"""Netlist writer"""
 
 from pathlib import Path
 
@@ -13,6 +6,10 @@ from jabsizer.decks import render
 from jabsizer.record import Cell, Record, RecordError, load
 
 LEVEL_CELLS = ("level_shifter", "cmfb")
+# The amplifier's own blocks, and the top cell that includes every block's file.
+AMP_CELLS = ("bias", "input_stage", "output_stage", "compensation", "startup")
+TOP = "classab_amp"
+TOP_BLOCKS = ("input_pair", "load_pair", *AMP_CELLS, *LEVEL_CELLS)
 
 
 def _render(record: Record, cell: Cell) -> str:
@@ -33,13 +30,34 @@ def level_cells(record: Record) -> dict[str, str]:
     return {name: render(f"{name}.spice.j2", **values) for name in LEVEL_CELLS}
 
 
+def amp_cells(record: Record) -> dict[str, str]:
+    """The amplifier's blocks and top cell from the record's [amp] table; none without it."""
+    if record.amp is None:
+        return {}
+    if record.levels is None:
+        raise RecordError(f"{record.path}: amp: the amplifier needs the level plan ([levels]) as well")
+    for name in ("input_pair", "load_pair"):
+        record.cell(name)
+    values = {
+        "amp": record.amp,
+        "plan": record.levels,
+        "source": record.path,
+        "model": record.kit.model,
+        "resistor": record.kit.resistor,
+        "capacitor": record.kit.capacitor(),
+        "widths": dict(record.finger_w_um),
+        "blocks": TOP_BLOCKS,
+    }
+    return {name: render(f"{name}.spice.j2", **values) for name in (*AMP_CELLS, TOP)}
+
+
 def write_all(record_path: str | Path, out_dir: str | Path) -> list[Path]:
     """Write every cell of the record at record_path to <out_dir>/<cell>.spice."""
     record = load(record_path)
     texts = {cell.name: _render(record, cell) for cell in record.cells}
-    for name, text in level_cells(record).items():
+    for name, text in {**level_cells(record), **amp_cells(record)}.items():
         if name in texts:
-            raise RecordError(f"{record.path}: cell.{name}: the level plan writes this cell")
+            raise RecordError(f"{record.path}: cell.{name}: the level plan or [amp] writes this cell")
         texts[name] = text
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)

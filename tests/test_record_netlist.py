@@ -102,7 +102,7 @@ def test_level_cells_follow_the_plan(tmp_path):
     assert lines["XMP"][1:4] == ["g", "vctrl", "vdd"] and lines["XMP"][-1] == f"m={plan['ip_fingers']}"
     assert lines["XR"][1:5] == ["s", "g", "vss", "sky130_fd_pr__res_high_po"]
     cmfb = (tmp_path / "cmfb.spice").read_text().splitlines()
-    assert cmfb[1] == ".subckt cmfb outp outn vcm vctrl vbn vdd vss"
+    assert cmfb[1] == ".subckt cmfb outp outn vcm vctrl cm vbn vdd vss"
     lines = {line.split()[0]: line.split() for line in cmfb[2:-1]}
     # The sensed common mode drives the side whose drain feeds the steering device off vctrl's diode.
     assert lines["XM1A"][1:3] == ["a1", "cm"] and lines["XM1B"][1:3] == ["b1", "vcm"]

@@ -21,6 +21,10 @@ MODEL_PREFIX = "sky130_fd_pr__"
 MODELS_LIB = Path("libs.tech/combined/sky130.lib.spice")
 # The FET subcircuits that every corner of the models library includes.
 FET_MODELS = Path("libs.tech/combined/continuous/models_fet.spice")
+CAPACITOR_MODELS = Path("libs.tech/combined/continuous/models_capacitors.spice")
+MIM_CAPACITOR = "cap_mim_m3_1"
+GLOBAL_PARAMETERS = Path("libs.tech/combined/continuous/models_global.spice")
+NOMINAL_CAPACITORS = Path("libs.tech/combined/continuous/parameters_cap_nom.spice")
 
 
 class KitError(Exception):
@@ -53,6 +57,32 @@ class Kit:
         if not path.is_file() or not re.search(rf"^\.subckt\s+{re.escape(name)}\s", path.read_text(), re.MULTILINE):
             raise KitError(f"kit {self.name}: {path} defines no {name}")
         return name
+
+    def capacitor(self) -> str:
+        """The subcircuit name of the MIM capacitor, checked against the kit's capacitor models."""
+        name = MODEL_PREFIX + MIM_CAPACITOR
+        path = self.root / CAPACITOR_MODELS
+        if not path.is_file() or not re.search(rf"^\.subckt\s+{re.escape(name)}\s", path.read_text(), re.MULTILINE):
+            raise KitError(f"kit {self.name}: {path} defines no {name}")
+        return name
+
+    def vth_mismatch(self, device_type: str) -> float:
+        """The kit's threshold mismatch of a FET type in V um: the sigma of one device's Vth times sqrt(W L)."""
+        name = f"sw_mm_vth0_{self.model(device_type)}"
+        return self._number(GLOBAL_PARAMETERS, rf"{re.escape(name)}\s*=\s*([-+0-9.eE]+)", name)
+
+    def mim_capacitance(self) -> tuple[float, float]:
+        """Capacitance per area (F/um2) of cap_mim_m3_1 and the amount (um) its model adds to each side."""
+        density = self._number(NOMINAL_CAPACITORS, r"sw_cap_mim_ca\s*=\s*\{([0-9.]+e-?[0-9]+)", "sw_cap_mim_ca")
+        grow = self._number(NOMINAL_CAPACITORS, r"sw_cap_mim_dw\s*=\s*\{([0-9.]+e-?[0-9]+)", "sw_cap_mim_dw") * 1e6
+        return density, grow
+
+    def _number(self, relative: Path, pattern: str, name: str) -> float:
+        path = self.root / relative
+        found = re.search(pattern, path.read_text()) if path.is_file() else None
+        if not found:
+            raise KitError(f"kit {self.name}: {path} gives no {name}")
+        return float(found.group(1))
 
     def model_files(self, corner: str) -> list[Path]:
         """Every file that `.lib MODELS_LIB corner` reads, in reading order."""

@@ -1,0 +1,272 @@
+"""Operating point of classab_amp"""
+
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from jabsizer import ngspice
+from jabsizer.amp import oppoint
+from jabsizer.decks import render
+from jabsizer.record import Record
+from jabsizer.spec import Spec
+
+CM_BUDGET_V = 0.020
+LEAST_MARGIN_V = 0.050
+FRACTION_MARGIN = 0.05
+# Ip's place against the level plan's, as the plan's own bench is held to it.
+FRACTION_AGREEMENT = 0.06
+# The CM probe's frequency sweep, points a decade.  It starts above the corner of the
+# 1 GOhm paths across Cf, below which the summing nodes' common mode follows the output's
+# and closes a second, slow common-mode loop through the input pair's tail.
+PROBE_START_HZ = 10e3
+PROBE_STOP_HZ = 10e9
+PROBE_POINTS = 40
+
+
+def _fet(device_type: str) -> str:
+    return f"msky130_fd_pr__{device_type}"
+
+
+def devices(record: Record) -> tuple[list[tuple[str, str]], list[tuple[str, str]]]:
+    """The signal path's transistors and the current sinks, as (label, ngspice path) pairs."""
+    plan = record.levels
+    nfet, pmos = _fet("nfet_01v8"), _fet(plan.pmos)
+    pfet = _fet("pfet_01v8")
+    signal = [
+        ("xin.xpair.xma", f"xin.xpair.xma.{nfet}"),
+        ("xin.xpair.xmb", f"xin.xpair.xmb.{nfet}"),
+        ("xin.xload.xma", f"xin.xload.xma.{pmos}"),
+        ("xin.xload.xmb", f"xin.xload.xmb.{pmos}"),
+    ]
+    sinks = [("xin.xmt", f"xin.xmt.{nfet}")]
+    for side in ("p", "n"):
+        signal += [
+            (f"xls{side}.xmf", f"xls{side}.xmf.{nfet}"),
+            (f"xls{side}.xmp", f"xls{side}.xmp.{pfet}"),
+            (f"xout{side}.xmp", f"xout{side}.xmp.{pmos}"),
+            (f"xout{side}.xmn", f"xout{side}.xmn.{nfet}"),
+        ]
+        sinks += [(f"xls{side}.xmsf", f"xls{side}.xmsf.{nfet}"), (f"xls{side}.xmn", f"xls{side}.xmn.{nfet}")]
+    signal += [(f"xcmfb.{name}", f"xcmfb.{name}.{nfet}") for name in ("xm1a", "xm1b", "xm2a", "xm2b")]
+    sinks += [(f"xcmfb.{name}", f"xcmfb.{name}.{nfet}") for name in ("xmt1", "xmt2")]
+    return signal, sinks
+
+
+FIGURES = {
+    "outp": "v(outp)",
+    "outn": "v(outn)",
+    "cm_dev": "cm_dev",
+    "iq_total": "iq_total",
+    "vctrl": "v(x1.vctrl)",
+    "startup_gate": "v(x1.xstart.on)",
+}
+
+
+def deck(spec: Spec, record: Record, cells: Path, corner, temp: float, nodes: bool = False) -> str:
+    signal, sinks = devices(record)
+    return render(
+        "op.sp.j2",
+        corner=corner.name,
+        temp=temp,
+        res=corner.res,
+        model_lines=record.kit.model_lines(corner.process, corner.res),
+        cells=Path(cells).resolve(),
+        vdd=spec.vdd_v,
+        vcm=spec.vcm_v,
+        ibias=spec.ibias_a,
+        input_cm=spec.input_cm_v,
+        figures=list(FIGURES.items()),
+        devices=signal + sinks,
+        nodes=nodes,
+    )
+
+
+@dataclass(frozen=True)
+class OpPoint:
+    corner: str
+    temp: float
+    figures: dict
+    signal: dict  # label -> DevicePoint
+    sinks: dict
+    ip_fraction: tuple[float, float]  # each side's Ip over Ip,max
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner} {self.temp:g} C"
+
+    @property
+    def output_current(self) -> tuple[float, float]:
+        return abs(self.signal["xoutp.xmp"].current), abs(self.signal["xoutn.xmp"].current)
+
+
+def read(log: str, record: Record, corner: str, temp: float) -> OpPoint:
+    """One point's figures and devices from its log; a missing or unparsed line fails."""
+    signal, sinks = devices(record)
+    figures = ngspice.read_prints(log, list(FIGURES))
+    signal_points = oppoint.read_devices(log, [label for label, _ in signal])
+    sink_points = oppoint.read_devices(log, [label for label, _ in sinks])
+    ip_max = record.levels.ip_max
+    fraction = tuple(abs(signal_points[f"xls{side}.xmp"].current) / ip_max for side in ("p", "n"))
+    return OpPoint(corner, temp, figures, signal_points, sink_points, fraction)
+
+
+def run(spec: Spec, record: Record, cells: Path, run_dir: Path, jobs: int, progress=print) -> list[OpPoint]:
+    """The operating point at every corner and temperature of the spec, in spec order."""
+    points = spec.points()
+
+    def one(item):
+        corner, temp = item
+        folder = Path(run_dir) / f"{corner.name}_{temp:g}"
+        log = ngspice.run(deck(spec, record, cells, corner, temp), folder)
+        return read(log, record, corner.name, temp)
+
+    found = []
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        for point in pool.map(one, points):
+            found.append(point)
+            progress(f"op: {len(found)} of {len(points)} points ({point.label})")
+    return found
+
+
+def misses(points: list[OpPoint], planned: dict | None = None) -> list[str]:
+    """Every figure of the operating point outside its bound, worst saturation first."""
+    wrong = []
+    for p in points:
+        if abs(p.figures["cm_dev"]) > CM_BUDGET_V:
+            wrong.append(f"{p.label}: output common mode {p.figures['cm_dev'] * 1e3:+.1f} mV from vcm (budget {CM_BUDGET_V * 1e3:.0f} mV)")
+        for side, fraction in zip("pn", p.ip_fraction):
+            if not FRACTION_MARGIN <= fraction <= 1 - FRACTION_MARGIN:
+                wrong.append(f"{p.label}: Ip of side {side} at {fraction:.0%} of its range")
+            if planned is not None:
+                low, high = sorted(planned[(p.corner, p.temp)])
+                if not low - FRACTION_AGREEMENT <= fraction <= high + FRACTION_AGREEMENT:
+                    wrong.append(f"{p.label}: Ip of side {side} at {fraction:.0%}, the level plan put it at {low:.0%} to {high:.0%}")
+    saturation = oppoint.saturation_misses({p.label: p.signal for p in points}, LEAST_MARGIN_V)
+    wrong += [f"{m.point}: {m.label} at {m.margin * 1e3:.0f} mV past VDSAT (least {LEAST_MARGIN_V * 1e3:.0f} mV)" for m in saturation]
+    return wrong
+
+
+def format_points(points: list[OpPoint], planned: dict | None = None) -> str:
+    lines = [
+        "| Point | Output CM less vcm (mV) | Ip, p and n side (% of range) | Ip planned (%, R high to low) | Output stage (uA, p and n side) | Iq total (mA) | Least signal-path margin (mV) | Least sink margin (mV) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for p in points:
+        least = oppoint.worst({p.label: p.signal})
+        sink = oppoint.worst({p.label: p.sinks})
+        plan = planned.get((p.corner, p.temp)) if planned else None
+        plan_text = f"{plan[0]:.0%} to {plan[1]:.0%}" if plan else "not run"
+        lines.append(
+            f"| {p.label} | {p.figures['cm_dev'] * 1e3:+.1f} | {p.ip_fraction[0]:.0%}, {p.ip_fraction[1]:.0%} | {plan_text} | "
+            f"{p.output_current[0] * 1e6:.1f}, {p.output_current[1] * 1e6:.1f} | {p.figures['iq_total'] * 1e3:.3f} | "
+            f"{least.margin * 1e3:.0f} ({least.label}) | {sink.margin * 1e3:.0f} ({sink.label}) |"
+        )
+    return "\n".join(lines)
+
+
+_NODE = re.compile(r"^\s*([\w.#]+)\s*=\s*(\S+)\s*$")
+
+
+def read_nodes(text: str) -> dict[str, float]:
+    """Node voltages from ngspice's `print all` of an operating point; branch currents left out."""
+    nodes = {}
+    for line in text.splitlines():
+        found = _NODE.match(line)
+        if found and "#" not in found.group(1):
+            nodes[found.group(1)] = float(found.group(2))
+    if not nodes:
+        raise ngspice.SimError("the operating point printed no node voltages")
+    return nodes
+
+
+@dataclass(frozen=True)
+class LoopMargin:
+    dc_gain: float
+    crossover_hz: float
+    margin_deg: float
+    crossings: int
+
+
+def loop_margin(freqs, loop) -> LoopMargin:
+    """The least phase margin over every unity crossing of a sampled loop gain.
+
+    The phase is unwrapped from the lowest frequency, where it must lie within 45 deg of
+    zero (a loop of negative feedback); a loop that never crosses unity has no margin.
+    """
+    import numpy as np
+
+    freqs = np.asarray(freqs, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if len(freqs) < 2 or len(freqs) != len(loop) or not np.all(np.diff(freqs) > 0):
+        raise ngspice.SimError("the loop gain needs two or more rising frequencies, one value each")
+    if not np.all(np.isfinite(loop)):
+        raise ngspice.SimError("the loop gain holds a value that is not finite")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 45:
+        raise ngspice.SimError(f"the loop gain's phase at {freqs[0]:g} Hz is {phase[0]:.0f} deg, not near 0")
+    magnitude = np.log(np.abs(loop))
+    found = []
+    for k in range(len(freqs) - 1):
+        low, high = magnitude[k], magnitude[k + 1]
+        if (low >= 0 > high) or (low < 0 <= high):
+            share = low / (low - high)
+            frequency = math.exp(math.log(freqs[k]) + share * (math.log(freqs[k + 1]) - math.log(freqs[k])))
+            found.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), frequency))
+    if not found:
+        raise ngspice.SimError("the loop gain never crosses unity in the sweep")
+    margin, frequency = min(found)
+    return LoopMargin(float(abs(loop[0])), frequency, float(margin), len(found))
+
+
+def read_loop(path: Path) -> tuple[list[float], list[complex]]:
+    """Frequencies and loop gain from the probe's wrdata file (frequency, real, imaginary)."""
+    freqs, loop = [], []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or not re.match(r"^[-+0-9.]", words[0]):
+            continue
+        if len(words) != 3:
+            raise ngspice.SimError(f"{path}: unreadable line {line.strip()!r}")
+        freqs.append(float(words[0]))
+        loop.append(complex(float(words[1]), float(words[2])))
+    return freqs, loop
+
+
+def cm_probe(spec: Spec, record: Record, cells: Path, run_dir: Path, corner_name: str = "tt", temp: float = 27) -> LoopMargin:
+    """The common-mode loop's margin, broken at vctrl, from the operating point's own node voltages."""
+    from jabsizer.netlist import TOP_BLOCKS
+
+    corner = next(c for c in spec.corners if c.name == corner_name)
+    folder = Path(run_dir) / f"op_{corner.name}_{temp:g}"
+    ngspice.run(deck(spec, record, cells, corner, temp, nodes=True), folder)
+    nodes = read_nodes((folder / "nodes.txt").read_text())
+    renamed = {"inp": "sp", "inn": "sn"}
+    nodeset = [(renamed.get(n, n), v) for n, v in nodes.items() if n.startswith("x1.") or n in ("outp", "outn", "inp", "inn")]
+    nodeset.append(("x1.vcl", nodes["x1.vctrl"]))
+    text = render(
+        "cm_probe.sp.j2",
+        corner=corner.name,
+        temp=temp,
+        model_lines=record.kit.model_lines(corner.process, corner.res),
+        blocks=TOP_BLOCKS,
+        cells=Path(cells).resolve(),
+        vdd=spec.vdd_v,
+        vcm=spec.vcm_v,
+        ibias=spec.ibias_a,
+        input_cm=spec.input_cm_v,
+        cs=spec.cs_f,
+        cf=spec.cf_f,
+        cload=spec.cload_f,
+        nodeset=nodeset,
+        points=PROBE_POINTS,
+        start=PROBE_START_HZ,
+        stop=PROBE_STOP_HZ,
+    )
+    probe_folder = Path(run_dir) / f"cm_probe_{corner.name}_{temp:g}"
+    log = ngspice.run(text, probe_folder)
+    cm_dev = ngspice.read_prints(log, ["cm_dev"])["cm_dev"]
+    if abs(cm_dev) > CM_BUDGET_V:
+        raise ngspice.SimError(f"the probe's operating point is {cm_dev * 1e3:+.1f} mV from vcm, not the amplifier's own")
+    return loop_margin(*read_loop(probe_folder / "loop.txt"))
