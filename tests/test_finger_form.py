@@ -17,7 +17,7 @@ def fet_lines(path: Path) -> dict[str, dict[str, str]]:
     lines = {}
     for line in path.read_text().splitlines():
         fields = line.split()
-        if fields and fields[0].startswith("X") and "fet" in fields[5]:
+        if len(fields) > 5 and fields[0].startswith("X") and "fet" in fields[5]:
             lines[fields[0]] = dict(field.split("=") for field in fields[6:])
     return lines
 
