@@ -182,6 +182,15 @@ def _op(args):
     return 1 if wrong else 0
 
 
+def _spec_arguments(parser, runs: str, design_help: str, coarse_help: str):
+    parser.add_argument("spec")
+    parser.add_argument("--design", default="designs/classab_amp.toml", help=design_help)
+    parser.add_argument("--coarse", action="store_true", help=coarse_help)
+    parser.add_argument("--tables", default=str(lut_mod.LUT_DIR))
+    parser.add_argument("--runs", default=runs, help="folder of the tool's ngspice runs")
+    parser.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time (default: nproc)")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jabsizer", description=__doc__)
     sub = parser.add_subparsers(dest="command", required=True)
@@ -209,34 +218,19 @@ def main(argv=None):
     p.add_argument("--plot", metavar="PNG", help="draw gm/ID against ID/W at L = 0.5 um")
     p.set_defaults(run=_lut)
     p = sub.add_parser("levels", help="the DC level plan at every corner and temperature of a spec file")
-    p.add_argument("spec")
-    p.add_argument("--design", default="designs/classab_amp.toml", help="the sizing record that takes the plan")
-    p.add_argument("--coarse", action="store_true", help="plan on the coarse tables")
-    p.add_argument("--tables", default=str(lut_mod.LUT_DIR))
-    p.add_argument("--runs", default="build/levels", help="folder of the tool's ngspice runs")
-    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time (default: nproc)")
+    _spec_arguments(p, "build/levels", "the sizing record that takes the plan", "plan on the coarse tables")
     p.add_argument("--bench", action="store_true", help="also run the level_shifter and cmfb bench at every point")
     p.add_argument("--write", action="store_true", help="write the accepted plan into the sizing record")
     p.set_defaults(run=_levels)
     p = sub.add_parser("size", help="size every block of the amplifier by equations, and print the predictions")
-    p.add_argument("spec")
-    p.add_argument("--design", default="designs/classab_amp.toml", help="the sizing record with the level plan")
-    p.add_argument("--coarse", action="store_true", help="size on the coarse tables")
-    p.add_argument("--tables", default=str(lut_mod.LUT_DIR))
-    p.add_argument("--runs", default="build/size", help="folder of the tool's ngspice runs")
-    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time (default: nproc)")
+    _spec_arguments(p, "build/size", "the sizing record with the level plan", "size on the coarse tables")
     p.add_argument("--write", action="store_true", help="write the sized record")
     p.add_argument("--predictions", metavar="MD", help="write the predictions at every point to this page")
     p.set_defaults(run=_size)
     p = sub.add_parser("op", help="the sized amplifier's operating point at every corner and temperature")
-    p.add_argument("spec")
-    p.add_argument("--design", default="designs/classab_amp.toml")
+    _spec_arguments(p, "build/op", "the sized record", "the level plan's Ip from the coarse tables")
     p.add_argument("--cells", default="cells", help="folder of the amplifier's schematics")
-    p.add_argument("--runs", default="build/op", help="folder of the tool's ngspice runs")
-    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time (default: nproc)")
     p.add_argument("--probe", action="store_true", help="also break the CM loop at vctrl at tt, 27 C")
-    p.add_argument("--coarse", action="store_true", help="the level plan's Ip from the coarse tables")
-    p.add_argument("--tables", default=str(lut_mod.LUT_DIR))
     p.set_defaults(run=_op)
     args = parser.parse_args(argv)
     try:

@@ -63,25 +63,28 @@ def rec():
 @pytest.mark.parametrize("name", PAIRS)
 def test_centroid_order_is_what_the_record_claims(rec, name):
     pair = cells.generate(rec, name)
-    assert [r for r in pair.cell.rows] == ["ABBA", "BAAB"]
+    assert list(pair.cell.rows) == list(rec.cell(name).rows)
+    assert all({a, b} == {"A", "B"} for a, b in zip(*pair.cell.rows))
     assert centroid_faults(pair) == []
 
 
 @pytest.mark.parametrize("name", PAIRS)
 def test_patched_order_fails(rec, name, monkeypatch):
-    # A patch on the generator (not a switch in it): row 0 placed AABB while the record claims ABBA.
+    # A patch on the generator (not a switch in it): row 0 placed with every A before every B.
     real = cells.placement
+    half = len(rec.cell(name).rows[0]) // 2
 
     def patched(cell):
         rows = real(cell)
         units = rows[0]
-        kinds = ["dummy", "A", "A", "B", "B", "dummy"]
+        kinds = ["dummy"] + ["A"] * half + ["B"] * half + ["dummy"]
         rows[0] = [cells.Unit(k, u.row, u.finger, u.fingers) for k, u in zip(kinds, units)]
         return rows
 
     monkeypatch.setattr(cells, "placement", patched)
     faults = centroid_faults(cells.generate(rec, name))
-    assert any("row placed DAABBD, claimed DABBAD" in f for f in faults)
+    claimed = "D" + rec.cell(name).rows[0] + "D"
+    assert any(f"row placed D{'A' * half}{'B' * half}D, claimed {claimed}" in f for f in faults)
     assert any("centroids differ" in f for f in faults)
 
 

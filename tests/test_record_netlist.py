@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from jabsizer.netlist import write_all
+from jabsizer.netlist import AMP_CELLS, TOP, write_all
 from jabsizer.record import RecordError, load
 
 REPO = Path(__file__).resolve().parents[1]
@@ -37,7 +37,8 @@ def test_netlist_keeps_ports_and_sizes(tmp_path):
     raw = tomllib.loads(DESIGN.read_text())
     written = write_all(DESIGN, tmp_path)
     level_cells = ["level_shifter", "cmfb"] if "levels" in raw else []
-    assert sorted(path.name for path in written) == sorted(f"{name}.spice" for name in [*raw["cell"], *level_cells])
+    amp_cells = [*AMP_CELLS, TOP] if "amp" in raw else []
+    assert sorted(path.name for path in written) == sorted(f"{name}.spice" for name in [*raw["cell"], *level_cells, *amp_cells])
     for name, cell in raw["cell"].items():
         netlist = parse_subckt(tmp_path / f"{name}.spice")
         assert netlist["ports"] == cell["ports"]

@@ -126,7 +126,7 @@ def predict(values: SmallSignal) -> tuple[Response, float, float]:
     gain = values.gm1 * r1 * gm2 * r2
     c1, c2, cc = values.c1, values.c2, values.cc
 
-    # Poles of the Miller-compensated pair, the nulling resistor's pole and zero.
+    # Place the poles of the Miller-compensated stages and the nulling resistor's pole and zero.
     p1 = 1 / (2 * math.pi * r1 * (c1 + cc * (1 + gm2 * r2)) + 2 * math.pi * r2 * (c2 + cc))
     p2 = gm2 * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
     p3 = 1 / (2 * math.pi * values.rz * c1)
@@ -197,7 +197,7 @@ def _stage_one(at: _Corner, spec: Spec, plan: LevelPlan, current: float, pair_fi
 
 
 def _noise(bias: dict) -> dict:
-    # The noise grid is coarser in VDS; the nearest noise VDS is used.
+    # Keep VDS on the full noise grid, which starts at 0.1 V; noise moves little with VDS in saturation.
     return dict(bias, vds=max(bias["vds"], 0.1))
 
 
@@ -341,7 +341,7 @@ def evaluate(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, des
     current = amp.tail_fingers * plan.unit_current / 2
     first = _stage_one(at, spec, plan, current, design.pair_fingers, design.pair_l, design.load_fingers)
 
-    # Output stage: the PMOS mirrors the load, the NMOS carries the same current.
+    # Mirror the load into the output PMOS; the NMOS carries the same current.
     vsg = first["vsg"]
     out_p = dict(l_um=plan.output_pmos_l, vgs=vsg, vds=vdd - vcm)
     output_current = at.total(plan.pmos, "id_w", plan.output_pmos_fingers, **out_p)
@@ -351,7 +351,7 @@ def evaluate(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, des
     gm_n = at.total(NFET, "gm_w", plan.output_nmos_fingers, **out_n)
     follower = _follower(at, spec, plan, first["x"], vgs_n, vsg)
 
-    # Capacitances of the first-stage output, the output and the NMOS gate.
+    # Sum the capacitances of the first-stage output, the output and the NMOS gate.
     cin = first["cgs1"] + 2 * first["cgd1"]
     beta = spec.cf_f / (spec.cf_f + spec.cs_f + cin)
     c1 = (

@@ -15,12 +15,18 @@ in docs/).  It reads the chip's spec file (`specs/classab_amp.toml`), and
 from the tables it makes the DC level plan: the level shifter and CMFB whose
 fine drop covers the output stage's stack at the 15 points and both resistor
 corners, written into the sizing record and drawn as the `level_shifter` and
-`cmfb` schematics (*The DC level plan*).  It holds its own SKY130 technology for laygo2
-(`jabsizer/layout/tech/`), its own device, tap and guard-ring templates, the
-first-cut sizing record (`designs/classab_amp.toml`) and the amplifier's first
-central cells drawn from it: `input_pair` and `load_pair`, each in common
-centroid with dummies and a guard ring, and a test cell of each device
-template (`designs/templates.toml`).  docs/cells.md shows them with their
+`cmfb` schematics (*The DC level plan*).  It then sizes every other block by
+equations (*The equation sizing*), writes the whole `classab_amp` schematic
+from the sizing record, predicts its gain, unity-gain frequency, phase
+margin, current, noise and offset at every point (*Predictions of the
+equation sizing*), and runs its operating point at the 15 points
+(*Operating point*).  As sized, the amplifier's common-mode loop is
+unstable; that is on `signoff/pending` with its figure.  It holds its own
+SKY130 technology for laygo2 (`jabsizer/layout/tech/`), its own device, tap
+and guard-ring templates, and the amplifier's first central cells drawn from
+the sizing record: `input_pair` and `load_pair`, each in common centroid
+with dummies and a guard ring, and a test cell of each device template
+(`designs/templates.toml`).  docs/cells.md shows them with their
 figures.  Everything else of the plan stands open on `signoff/pending`.
 
 ## What it needs
@@ -55,6 +61,8 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
 | `make lut-check` | the full tables against direct simulations of the same devices |
 | `make stack` | the output stage's DC stack at the 15 points, from the tables and from direct sweeps |
 | `make levels` | the DC level plan from the spec file and the full tables, its bench at every point, and the plan written into the sizing record |
+| `make size` | the equation sizing of every block from the spec file, the tables and the level plan: the sizing record, the schematics and `docs/predictions.md` |
+| `make op` | the sized amplifier's operating point at the 15 points and its CM loop's margin at tt, 27 C |
 | `make gmid-plot` | `docs/img/gmid.png`, gm/ID against ID/W at L = 0.5 um |
 | `make netlist` | the schematic of every cell of the records into `build/cells/` (jinja2 writer) |
 | `make cells` | the same into `cells/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
@@ -65,7 +73,7 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
 ## Where things are
 
     jabsizer/        record.py spec.py kit/ lut.py ngspice.py stack.py plots.py netlist.py spice/
-                     amp/levels.py, layout/ (tech/, templates, cells, export, render) cli.py
+                     amp/ (levels.py, classab.py sizing, operating.py, oppoint.py, response.py), layout/ (tech/, templates, cells, export, render) cli.py
     specs/           the chip's spec file
     designs/         sizing records
     cells/           schematics, generated from designs/ and committed

@@ -76,11 +76,13 @@ scale it by 0.85 to 1.15.
 
 Run: `jabsizer levels specs/classab_amp.toml --design
 designs/classab_amp.toml --bench --write --jobs 6` (what `make levels` runs)
-at commit c11efe4, on the full tables.  It wrote the plan into the sizing
-record's `[levels]` table, and `make cells` wrote
-`cells/level_shifter.spice` and `cells/cmfb.spice` from it.  The first run
-of `make levels`, at f6536d8, gave the same plan and the same figures at
-every point; only the wording of the refusals has changed since.
+before f6a4beb, on the full tables, with the preamplifier's loads sized for
+a 0.85 V drop.  It wrote the plan into the sizing record's `[levels]` table,
+and `make cells` wrote `cells/level_shifter.spice` and `cells/cmfb.spice`
+from it.  The earlier runs of `make levels`, at f6536d8 and c11efe4, sized
+those loads for 0.7 V (140 kOhm).  The operating point of the whole
+amplifier showed the steering pair short of headroom with them (*Operating
+point*), and the larger drop changed nothing else of the plan.
 
 | Part | Plan |
 |---|---|
@@ -93,7 +95,7 @@ every point; only the wording of the refusals has changed since.
 | Ip range | 0 to 45 uA (`pfet_01v8`, 18 fingers, L = 1 um, mirrors the CMFB diode of 4 fingers) |
 | R | 20 kOhm `res_high_po`, w = 1.41 um, l = 85.63 um |
 | CMFB sense resistors | 200 kOhm each, `res_xhigh_po`, w = 0.69 um, l = 63.4 um |
-| CMFB preamplifier | pair of 9 fingers, L = 1 um, tail 10 uA, loads 140 kOhm |
+| CMFB preamplifier | pair of 9 fingers, L = 1 um, tail 10 uA, loads 170 kOhm |
 | CMFB steering pair | pair of 9 fingers, L = 1 um, tail 10 uA |
 | Current of both level shifters and the CMFB | 150.0 uA |
 
@@ -145,8 +147,8 @@ designed temperature coefficient.  This plan uses only the gain.
   of 45 uA.  A copy of R in the bias would save about a quarter of the range,
   about 11 uA a side.  But it needs a voltage reference and an amplifier
   to turn a voltage across R into a current.
-- With that preamplifier gain, the CM error stays within 8.7 mV at every
-  point and resistor corner in the plan's figures, and within 14.8 mV on
+- With that preamplifier gain, the CM error stays within 7.3 mV at every
+  point and resistor corner in the plan's figures, and within 11.3 mV on
   the bench, with Ip between 26 % and 93 % of its range in the plan.  The
   preamplifier costs 10 uA and one pole in the CM loop, which gets its own
   compensation in any case.
@@ -161,38 +163,38 @@ typical resistors, which lie between the two rows.
 
 | Corner | T (C) | R corner | R (kOhm) | Stack (V) | Fine drop needed (V) | Range offered (V) | Ip (uA) | Ip in its range | CM error (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | high | 22.13 | 2.321 | +0.521 | -0.111 to +0.885 | 28.5 | 63 % | +1.5 |
-| tt | -40 | low | 16.58 | 2.311 | +0.511 | -0.083 to +0.663 | 35.9 | 80 % | +4.7 |
+| tt | -40 | high | 22.13 | 2.321 | +0.521 | -0.111 to +0.885 | 28.5 | 63 % | +1.3 |
+| tt | -40 | low | 16.58 | 2.311 | +0.511 | -0.083 to +0.663 | 35.9 | 80 % | +3.9 |
 | tt | 27 | high | 22.76 | 2.180 | +0.380 | -0.114 to +0.911 | 21.7 | 48 % | -0.2 |
-| tt | 27 | low | 17.05 | 2.173 | +0.373 | -0.085 to +0.682 | 26.9 | 60 % | +1.8 |
-| tt | 85 | high | 23.51 | 2.068 | +0.268 | -0.118 to +0.941 | 16.4 | 36 % | -2.3 |
-| tt | 85 | low | 17.62 | 2.063 | +0.263 | -0.088 to +0.705 | 19.9 | 44 % | -1.2 |
-| ss | -40 | high | 22.13 | 2.427 | +0.627 | -0.111 to +0.885 | 33.3 | 74 % | +2.8 |
-| ss | -40 | low (crossed) | 16.58 | 2.413 | +0.613 | -0.083 to +0.663 | 42.0 | 93 % | +8.7 |
-| ss | 27 | high | 22.76 | 2.288 | +0.488 | -0.114 to +0.911 | 26.4 | 59 % | +1.2 |
-| ss | 27 | low (crossed) | 17.05 | 2.278 | +0.478 | -0.085 to +0.682 | 33.0 | 73 % | +4.5 |
-| ss | 85 | high | 23.51 | 2.177 | +0.377 | -0.118 to +0.941 | 21.0 | 47 % | -0.6 |
-| ss | 85 | low (crossed) | 17.62 | 2.170 | +0.370 | -0.088 to +0.705 | 26.0 | 58 % | +1.7 |
-| ff | -40 | high (crossed) | 22.13 | 2.215 | +0.415 | -0.111 to +0.885 | 23.7 | 53 % | +0.3 |
-| ff | -40 | low | 16.58 | 2.208 | +0.408 | -0.083 to +0.663 | 29.6 | 66 % | +2.2 |
-| ff | 27 | high (crossed) | 22.76 | 2.072 | +0.272 | -0.114 to +0.911 | 16.9 | 38 % | -1.7 |
-| ff | 27 | low | 17.05 | 2.068 | +0.268 | -0.085 to +0.682 | 20.7 | 46 % | -0.7 |
-| ff | 85 | high (crossed) | 23.51 | 1.958 | +0.158 | -0.118 to +0.941 | 11.7 | 26 % | -4.2 |
-| ff | 85 | low | 17.62 | 1.956 | +0.156 | -0.088 to +0.705 | 13.8 | 31 % | -4.3 |
-| sf | -40 | high (crossed) | 22.13 | 2.372 | +0.572 | -0.111 to +0.885 | 30.8 | 69 % | +2.1 |
-| sf | -40 | low | 16.58 | 2.360 | +0.560 | -0.083 to +0.663 | 38.8 | 86 % | +6.5 |
+| tt | 27 | low | 17.05 | 2.173 | +0.373 | -0.085 to +0.682 | 26.9 | 60 % | +1.5 |
+| tt | 85 | high | 23.51 | 2.068 | +0.268 | -0.118 to +0.941 | 16.4 | 36 % | -2.0 |
+| tt | 85 | low | 17.62 | 2.063 | +0.263 | -0.088 to +0.705 | 19.9 | 44 % | -1.0 |
+| ss | -40 | high | 22.13 | 2.427 | +0.627 | -0.111 to +0.885 | 33.3 | 74 % | +2.4 |
+| ss | -40 | low (crossed) | 16.58 | 2.413 | +0.613 | -0.083 to +0.663 | 42.0 | 93 % | +7.3 |
+| ss | 27 | high | 22.76 | 2.288 | +0.488 | -0.114 to +0.911 | 26.4 | 59 % | +1.0 |
+| ss | 27 | low (crossed) | 17.05 | 2.278 | +0.478 | -0.085 to +0.682 | 33.0 | 73 % | +3.8 |
+| ss | 85 | high | 23.51 | 2.177 | +0.377 | -0.118 to +0.941 | 21.0 | 47 % | -0.5 |
+| ss | 85 | low (crossed) | 17.62 | 2.170 | +0.370 | -0.088 to +0.705 | 26.0 | 58 % | +1.4 |
+| ff | -40 | high (crossed) | 22.13 | 2.215 | +0.415 | -0.111 to +0.885 | 23.7 | 53 % | +0.2 |
+| ff | -40 | low | 16.58 | 2.208 | +0.408 | -0.083 to +0.663 | 29.6 | 66 % | +1.9 |
+| ff | 27 | high (crossed) | 22.76 | 2.072 | +0.272 | -0.114 to +0.911 | 16.9 | 38 % | -1.4 |
+| ff | 27 | low | 17.05 | 2.068 | +0.268 | -0.085 to +0.682 | 20.7 | 46 % | -0.6 |
+| ff | 85 | high (crossed) | 23.51 | 1.958 | +0.158 | -0.118 to +0.941 | 11.7 | 26 % | -3.6 |
+| ff | 85 | low | 17.62 | 1.956 | +0.156 | -0.088 to +0.705 | 13.8 | 31 % | -3.6 |
+| sf | -40 | high (crossed) | 22.13 | 2.372 | +0.572 | -0.111 to +0.885 | 30.8 | 69 % | +1.8 |
+| sf | -40 | low | 16.58 | 2.360 | +0.560 | -0.083 to +0.663 | 38.8 | 86 % | +5.2 |
 | sf | 27 | high (crossed) | 22.76 | 2.230 | +0.430 | -0.114 to +0.911 | 23.9 | 53 % | +0.4 |
-| sf | 27 | low | 17.05 | 2.222 | +0.422 | -0.085 to +0.682 | 29.7 | 66 % | +3.0 |
-| sf | 85 | high (crossed) | 23.51 | 2.117 | +0.317 | -0.118 to +0.941 | 18.5 | 41 % | -1.5 |
+| sf | 27 | low | 17.05 | 2.222 | +0.422 | -0.085 to +0.682 | 29.7 | 66 % | +2.5 |
+| sf | 85 | high (crossed) | 23.51 | 2.117 | +0.317 | -0.118 to +0.941 | 18.5 | 41 % | -1.3 |
 | sf | 85 | low | 17.62 | 2.112 | +0.312 | -0.088 to +0.705 | 22.7 | 50 % | +0.1 |
-| fs | -40 | high | 22.13 | 2.268 | +0.468 | -0.111 to +0.885 | 26.2 | 58 % | +0.9 |
-| fs | -40 | low (crossed) | 16.58 | 2.260 | +0.460 | -0.083 to +0.663 | 32.8 | 73 % | +3.4 |
-| fs | 27 | high | 22.76 | 2.128 | +0.328 | -0.114 to +0.911 | 19.4 | 43 % | -0.9 |
-| fs | 27 | low (crossed) | 17.05 | 2.122 | +0.322 | -0.085 to +0.682 | 23.9 | 53 % | +0.6 |
-| fs | 85 | high | 23.51 | 2.015 | +0.215 | -0.118 to +0.941 | 14.2 | 31 % | -3.2 |
-| fs | 85 | low (crossed) | 17.62 | 2.012 | +0.212 | -0.088 to +0.705 | 17.0 | 38 % | -2.7 |
+| fs | -40 | high | 22.13 | 2.268 | +0.468 | -0.111 to +0.885 | 26.2 | 58 % | +0.8 |
+| fs | -40 | low (crossed) | 16.58 | 2.260 | +0.460 | -0.083 to +0.663 | 32.8 | 73 % | +2.9 |
+| fs | 27 | high | 22.76 | 2.128 | +0.328 | -0.114 to +0.911 | 19.4 | 43 % | -0.8 |
+| fs | 27 | low (crossed) | 17.05 | 2.122 | +0.322 | -0.085 to +0.682 | 23.9 | 53 % | +0.5 |
+| fs | 85 | high | 23.51 | 2.015 | +0.215 | -0.118 to +0.941 | 14.2 | 31 % | -2.7 |
+| fs | 85 | low (crossed) | 17.62 | 2.012 | +0.212 | -0.088 to +0.705 | 17.0 | 38 % | -2.3 |
 
-Worst CM error: +8.7 mV at ss, -40 C, R low, with Ip at 93 % of its range.
+Worst CM error: +7.3 mV at ss, -40 C, R low, with Ip at 93 % of its range.
 
 ## The bench beside the plan
 
@@ -217,44 +219,43 @@ on the committed record (`test_committed_plan_holds_its_sign_and_error_at_every_
 
 | Corner | T (C) | R corner | Shift, plan (V) | Shift, bench (V) | Fine drop, plan (V) | bench (V) | Range, bench (V) | Ip in range, plan | bench | CM error, plan (mV) | bench (mV) | dV(G)/dVcm_out |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | high | 0.278 | 0.274 | +0.521 | +0.520 | -0.100 to +0.840 | 63 % | 66 % | +1.5 | +2.1 | +74.73 |
-| tt | -40 | low | 0.278 | 0.273 | +0.511 | +0.510 | -0.076 to +0.636 | 80 % | 82 % | +4.7 | +6.3 | +26.44 |
-| tt | 27 | high | 0.413 | 0.405 | +0.380 | +0.384 | -0.107 to +0.874 | 48 % | 50 % | -0.2 | +0.1 | +69.90 |
-| tt | 27 | low | 0.413 | 0.405 | +0.373 | +0.377 | -0.081 to +0.664 | 60 % | 62 % | +1.8 | +2.3 | +39.10 |
-| tt | 85 | high | 0.523 | 0.511 | +0.268 | +0.277 | -0.113 to +0.903 | 36 % | 38 % | -2.3 | -2.0 | +57.78 |
-| tt | 85 | low | 0.523 | 0.511 | +0.263 | +0.272 | -0.085 to +0.690 | 44 % | 46 % | -1.2 | -0.9 | +35.53 |
-| ss | -40 | high | 0.169 | 0.166 | +0.627 | +0.621 | -0.091 to +0.834 | 74 % | 77 % | +2.8 | +3.8 | +57.30 |
-| ss | -40 | low | 0.169 | 0.166 | +0.613 | +0.607 | -0.071 to +0.631 | 93 % | 96 % | +8.7 | +14.8 | +5.51 |
-| ss | 27 | high | 0.303 | 0.298 | +0.488 | +0.488 | -0.104 to +0.869 | 59 % | 61 % | +1.2 | +1.8 | +64.93 |
-| ss | 27 | low | 0.303 | 0.297 | +0.478 | +0.478 | -0.078 to +0.659 | 73 % | 75 % | +4.5 | +5.6 | +30.65 |
-| ss | 85 | high | 0.413 | 0.404 | +0.377 | +0.381 | -0.110 to +0.902 | 47 % | 49 % | -0.6 | -0.1 | +59.08 |
-| ss | 85 | low | 0.413 | 0.404 | +0.370 | +0.374 | -0.083 to +0.686 | 58 % | 59 % | +1.7 | +2.3 | +33.90 |
-| ff | -40 | high | 0.386 | 0.380 | +0.415 | +0.417 | -0.104 to +0.845 | 53 % | 55 % | +0.3 | +0.7 | +84.27 |
-| ff | -40 | low | 0.386 | 0.379 | +0.408 | +0.411 | -0.078 to +0.641 | 66 % | 68 % | +2.2 | +3.0 | +41.85 |
-| ff | 27 | high | 0.522 | 0.511 | +0.272 | +0.280 | -0.110 to +0.877 | 38 % | 40 % | -1.7 | -1.4 | +69.04 |
-| ff | 27 | low | 0.522 | 0.511 | +0.268 | +0.276 | -0.083 to +0.668 | 46 % | 48 % | -0.7 | -0.5 | +41.77 |
-| ff | 85 | high | 0.633 | 0.616 | +0.158 | +0.172 | -0.116 to +0.897 | 26 % | 28 % | -4.2 | -4.0 | +51.46 |
-| ff | 85 | low | 0.633 | 0.616 | +0.156 | +0.170 | -0.087 to +0.694 | 31 % | 33 % | -4.3 | -4.1 | +32.60 |
-| sf | -40 | high | 0.171 | 0.171 | +0.572 | +0.566 | -0.093 to +0.840 | 69 % | 71 % | +2.1 | +2.7 | +70.58 |
-| sf | -40 | low | 0.171 | 0.170 | +0.560 | +0.554 | -0.072 to +0.636 | 86 % | 88 % | +6.5 | +14.4 | +11.66 |
-| sf | 27 | high | 0.308 | 0.304 | +0.430 | +0.429 | -0.105 to +0.876 | 53 % | 54 % | +0.4 | +0.8 | +70.11 |
-| sf | 27 | low | 0.308 | 0.304 | +0.422 | +0.422 | -0.079 to +0.664 | 66 % | 67 % | +3.0 | +3.8 | +32.11 |
-| sf | 85 | high | 0.419 | 0.412 | +0.317 | +0.321 | -0.112 to +0.909 | 41 % | 42 % | -1.5 | -1.3 | +60.07 |
-| sf | 85 | low | 0.419 | 0.412 | +0.312 | +0.316 | -0.084 to +0.692 | 50 % | 52 % | +0.1 | +0.3 | +35.37 |
-| fs | -40 | high | 0.386 | 0.377 | +0.468 | +0.472 | -0.102 to +0.839 | 58 % | 61 % | +0.9 | +1.5 | +77.38 |
-| fs | -40 | low | 0.386 | 0.377 | +0.460 | +0.464 | -0.077 to +0.636 | 73 % | 76 % | +3.4 | +4.5 | +36.66 |
-| fs | 27 | high | 0.520 | 0.506 | +0.328 | +0.338 | -0.109 to +0.870 | 43 % | 46 % | -0.9 | -0.5 | +68.62 |
-| fs | 27 | low | 0.520 | 0.507 | +0.322 | +0.331 | -0.082 to +0.662 | 53 % | 56 % | +0.6 | +1.1 | +40.44 |
-| fs | 85 | high | 0.630 | 0.609 | +0.215 | +0.233 | -0.115 to +0.891 | 31 % | 35 % | -3.2 | -2.8 | +54.61 |
-| fs | 85 | low | 0.630 | 0.609 | +0.212 | +0.229 | -0.086 to +0.688 | 38 % | 41 % | -2.7 | -2.1 | +34.34 |
+| tt | -40 | high | 0.278 | 0.273 | +0.521 | +0.520 | -0.100 to +0.839 | 63 % | 66 % | +1.3 | +2.0 | +82.99 |
+| tt | -40 | low | 0.278 | 0.273 | +0.511 | +0.510 | -0.076 to +0.636 | 80 % | 82 % | +3.9 | +5.1 | +35.19 |
+| tt | 27 | high | 0.413 | 0.406 | +0.380 | +0.383 | -0.107 to +0.872 | 48 % | 50 % | -0.2 | +0.3 | +80.01 |
+| tt | 27 | low | 0.413 | 0.405 | +0.373 | +0.377 | -0.081 to +0.663 | 60 % | 62 % | +1.5 | +2.0 | +46.71 |
+| tt | 85 | high | 0.523 | 0.511 | +0.268 | +0.277 | -0.113 to +0.897 | 36 % | 39 % | -2.0 | -1.5 | +66.68 |
+| tt | 85 | low | 0.523 | 0.511 | +0.263 | +0.272 | -0.085 to +0.690 | 44 % | 46 % | -1.0 | -0.6 | +42.34 |
+| ss | -40 | high | 0.169 | 0.166 | +0.627 | +0.621 | -0.091 to +0.834 | 74 % | 77 % | +2.4 | +3.6 | +60.58 |
+| ss | -40 | low | 0.169 | 0.166 | +0.613 | +0.607 | -0.071 to +0.631 | 93 % | 97 % | +7.3 | +11.3 | +6.65 |
+| ss | 27 | high | 0.303 | 0.298 | +0.488 | +0.487 | -0.104 to +0.867 | 59 % | 61 % | +1.0 | +1.8 | +73.22 |
+| ss | 27 | low | 0.303 | 0.297 | +0.478 | +0.478 | -0.078 to +0.659 | 73 % | 75 % | +3.8 | +4.8 | +36.30 |
+| ss | 85 | high | 0.413 | 0.404 | +0.377 | +0.381 | -0.110 to +0.897 | 47 % | 49 % | -0.5 | +0.1 | +67.67 |
+| ss | 85 | low | 0.413 | 0.404 | +0.370 | +0.374 | -0.083 to +0.686 | 58 % | 59 % | +1.4 | +2.1 | +40.17 |
+| ff | -40 | high | 0.386 | 0.381 | +0.415 | +0.416 | -0.104 to +0.845 | 53 % | 55 % | +0.2 | +0.7 | +95.61 |
+| ff | -40 | low | 0.386 | 0.379 | +0.408 | +0.411 | -0.078 to +0.641 | 66 % | 68 % | +1.9 | +2.5 | +52.65 |
+| ff | 27 | high | 0.522 | 0.511 | +0.272 | +0.280 | -0.110 to +0.874 | 38 % | 40 % | -1.4 | -1.1 | +79.70 |
+| ff | 27 | low | 0.522 | 0.511 | +0.268 | +0.275 | -0.083 to +0.668 | 46 % | 48 % | -0.6 | -0.3 | +50.15 |
+| ff | 85 | high | 0.633 | 0.617 | +0.158 | +0.172 | -0.116 to +0.891 | 26 % | 29 % | -3.6 | -3.2 | +59.56 |
+| ff | 85 | low | 0.633 | 0.616 | +0.156 | +0.169 | -0.087 to +0.694 | 31 % | 33 % | -3.6 | -3.3 | +39.02 |
+| sf | -40 | high | 0.171 | 0.170 | +0.572 | +0.566 | -0.093 to +0.840 | 69 % | 71 % | +1.8 | +2.5 | +78.00 |
+| sf | -40 | low | 0.171 | 0.170 | +0.560 | +0.554 | -0.072 to +0.636 | 86 % | 88 % | +5.2 | +6.6 | +24.71 |
+| sf | 27 | high | 0.308 | 0.304 | +0.430 | +0.429 | -0.105 to +0.874 | 53 % | 55 % | +0.4 | +0.8 | +80.16 |
+| sf | 27 | low | 0.308 | 0.303 | +0.422 | +0.422 | -0.079 to +0.664 | 66 % | 67 % | +2.5 | +3.0 | +44.19 |
+| sf | 85 | high | 0.419 | 0.412 | +0.317 | +0.321 | -0.112 to +0.905 | 41 % | 43 % | -1.3 | -0.9 | +69.24 |
+| sf | 85 | low | 0.419 | 0.412 | +0.312 | +0.316 | -0.084 to +0.692 | 50 % | 52 % | +0.1 | +0.4 | +42.96 |
+| fs | -40 | high | 0.386 | 0.378 | +0.468 | +0.472 | -0.102 to +0.838 | 58 % | 61 % | +0.8 | +1.5 | +86.50 |
+| fs | -40 | low | 0.386 | 0.378 | +0.460 | +0.464 | -0.077 to +0.636 | 73 % | 76 % | +2.9 | +3.9 | +42.46 |
+| fs | 27 | high | 0.520 | 0.507 | +0.328 | +0.337 | -0.109 to +0.867 | 43 % | 46 % | -0.8 | -0.2 | +78.66 |
+| fs | 27 | low | 0.520 | 0.507 | +0.322 | +0.331 | -0.082 to +0.662 | 53 % | 56 % | +0.5 | +1.1 | +47.81 |
+| fs | 85 | high | 0.630 | 0.609 | +0.215 | +0.233 | -0.115 to +0.884 | 31 % | 35 % | -2.7 | -2.2 | +63.15 |
+| fs | 85 | low | 0.630 | 0.609 | +0.212 | +0.229 | -0.086 to +0.688 | 38 % | 41 % | -2.3 | -1.7 | +40.79 |
 
-dV(G)/dVcm_out is positive at all 30 points (+5.5 to +84), so the CM
+dV(G)/dVcm_out is positive at all 30 points (+6.7 to +96), so the CM
 loop's sign is right.  The plan and the bench agree on the shift within
 21 mV and on the fine drop within 18 mV.  Ip's place in its range agrees
-within 4 points.  The CM error agrees within 1.6 mV except near the top of
-Ip's range.  There the bench reads more than the plan: +14.8 mV against
-+8.7 mV at ss, -40 C, R low (Ip at 96 %), and +14.4 mV against +6.5 mV at
-sf, -40 C, R low (88 %).  The bench's range is 1.5 to 7 % narrower than the
+within 4 points.  The CM error agrees within 1.4 mV except near the top of
+Ip's range.  There the bench reads more than the plan: +11.3 mV against
++7.3 mV at ss, -40 C, R low (Ip at 97 %).  The bench's range is 1.5 to 7 % narrower than the
 plan's, which moves Ip closer to the end of its range, where the steering
 pair's unbalance grows fastest.  The plan takes every mirrored sink and Ip's
 mirror as exact, which is the likely cause of the narrower range.  This was

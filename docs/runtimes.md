@@ -60,7 +60,9 @@ The level plan's row was measured with `/usr/bin/time -f "%e s wall, %M KB
 max RSS" taskset -c 2,3 .venv/bin/python -m jabsizer levels
 specs/classab_amp.toml --bench --jobs 2` at f1e1a03 (1.08 GB max RSS), and
 with `time` on 8 cores at 695374a, whose plan and bench are the same.  The
-plan alone takes about 100 s of it, in one Python process.
+plan alone takes about 100 s of it, in one Python process.  The sizing and
+the operating point were timed with `/usr/bin/time -f "%e s" taskset -c 6,7`
+and `--jobs 2` at f6a4beb, and with `time` and `--jobs 6` on 8 cores.
 
 | Step | 2 cores, s | 8 cores, s |
 |---|---|---|
@@ -68,6 +70,8 @@ plan alone takes about 100 s of it, in one Python process.
 | `make lut-check` (30 direct simulations) | not run on 2 cores | 87 |
 | `jabsizer levels specs/classab_amp.toml --bench` (the plan, then 30 bench runs) | 321 | 214 |
 | the tests on the coarse set, `pytest -q tests/` (at 77f6442, before the noise check) | 46 | 28 |
+| `jabsizer size specs/classab_amp.toml` (three resistor runs, then the equations at the 15 points) | 15 | 8 |
+| `jabsizer op specs/classab_amp.toml --probe` (the level plan's Ip, 15 `.op` runs, the CM probe at tt, 27 C) | 35 | 29 |
 
 ## `.ci/run`
 
