@@ -50,7 +50,13 @@ this transistor 96 mV inside its triode region at that point, with the
 preamplifier's loads dropping 0.7 V. The level plan now drops 0.85 V across
 them. `jabsizer levels specs/classab_amp.toml --bench --write` was rerun for
 this before f6a4beb, and it changed only those loads, from 140 to 170 kOhm. That lowers the steering
-pair's sources by 0.15 V. The miss stands on signoff/pending.
+pair's sources by 0.15 V. More drop trades this device's headroom for its
+tail's. An `.op` of a scratch copy with 190 kOhm loads (0.95 V) gave the
+steering transistor 79 mV at sf, -40 C, but left the steering tail 32 mV
+past its VDSAT at fs, -40 C. The level plan refuses a 0.925 V drop, because
+at the ends of Ip's range its model puts the steering pair's sources below
+0 V at tt, -40 C. The mending belongs to the CMFB's redesign with its loop,
+and the miss stands on signoff/pending.
 
 Everything else holds. The output common mode stays within +6.1 mV of vcm
 (sf, -40 C). Ip lies between 31 % and 84 % of its range and inside the
@@ -94,6 +100,14 @@ more than 20 pF. The mending, with the cmstep bench and `cm_pm_deg` at the
 15 points, comes with the CM loop's own issue. It must lower the CMFB's gain
 ahead of vctrl or its bandwidth, and the static error budget of the level
 plan must be kept.
+
+Trial runs point the way. On a scratch copy of the cells (not committed), a
+lag-lead network across the preamplifier's outputs, a 22 um square MIM
+(about 1 pF) in series with a 30 um `res_high_po` (about 7 kOhm), gave
+60.7 deg at 30 MHz at tt, 27 C with the same probe. At the other points it
+ranged from 70.7 deg (tt, -40 C) down to -7.2 deg (sf, 85 C), and at ss,
+-40 C the loop crossed unity three times. One network for all corners is
+therefore not yet in sight, and the sizing does not write it.
 
 The sweep starts at 10 kHz. Below about 1 kHz the 1 GOhm paths make the
 summing nodes' common mode follow the output's. That closes a second, slow
