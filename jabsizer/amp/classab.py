@@ -341,6 +341,13 @@ def evaluate(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, des
     current = amp.tail_fingers * plan.unit_current / 2
     first = _stage_one(at, spec, plan, current, design.pair_fingers, design.pair_l, design.load_fingers)
 
+    # Take the tail's current at its own VDS, below the bias diode's.
+    vgs_bias = at.vgs(NFET, plan.unit_current, 1, plan.sink_l, 0.6)
+    vgs_bias = at.vgs(NFET, plan.unit_current, 1, plan.sink_l, vgs_bias)
+    for _ in range(3):
+        current = at.total(NFET, "id_w", amp.tail_fingers, plan.sink_l, vgs_bias, first["source"]) / 2
+        first = _stage_one(at, spec, plan, current, design.pair_fingers, design.pair_l, design.load_fingers)
+
     # Mirror the load into the output PMOS; the NMOS carries the same current.
     vsg = first["vsg"]
     out_p = dict(l_um=plan.output_pmos_l, vgs=vsg, vds=vdd - vcm)
