@@ -196,6 +196,18 @@ def _stage_one(at: _Corner, spec: Spec, plan: LevelPlan, current: float, pair_fi
     }
 
 
+def _biased(at: _Corner, spec: Spec, plan: LevelPlan, tail_fingers: int, pair_fingers: int, pair_l: float, load_fingers: int):
+    """Each side's current and the first stage, with the tail's current taken at its own VDS."""
+    vgs_bias = at.vgs(NFET, plan.unit_current, 1, plan.sink_l, 0.6)
+    vgs_bias = at.vgs(NFET, plan.unit_current, 1, plan.sink_l, vgs_bias)
+    current = tail_fingers * plan.unit_current / 2
+    first = _stage_one(at, spec, plan, current, pair_fingers, pair_l, load_fingers)
+    for _ in range(3):
+        current = at.total(NFET, "id_w", tail_fingers, plan.sink_l, vgs_bias, first["source"]) / 2
+        first = _stage_one(at, spec, plan, current, pair_fingers, pair_l, load_fingers)
+    return current, first
+
+
 def _noise(bias: dict) -> dict:
     # Keep VDS on the full noise grid, which starts at 0.1 V; noise moves little with VDS in saturation.
     return dict(bias, vds=max(bias["vds"], 0.1))
@@ -268,30 +280,30 @@ def choose_pair(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, 
     typical = _Corner(tables, widths, "tt", 27)
     hot = [(c, t) for c, t in points if t == NOISE_TEMP_C]
     points = [(c, t) for c, t in points]
-    tried = []
     for tail_units in TAIL_UNIT_CANDIDATES:
-        current = tail_units * plan.unit_current / 2
-        load = load_fingers_for(typical, spec, plan, current)
+        nominal = tail_units * plan.unit_current / 2
         for l_um in PAIR_L_CANDIDATES_UM:
             for fingers in PAIR_FINGER_CANDIDATES:
-                first = _stage_one(typical, spec, plan, current, fingers, l_um, load)
+                # Mirror the loads from the tail's own current, then bias the stage with them.
+                load = load_fingers_for(typical, spec, plan, nominal)
+                current = _biased(typical, spec, plan, tail_units, fingers, l_um, load)[0]
+                load = load_fingers_for(typical, spec, plan, current)
+                current, first = _biased(typical, spec, plan, tail_units, fingers, l_um, load)
                 rcm = rcm_for(first)
                 offset = offset_sigma(kit, plan, widths, first, fingers, l_um, load)
                 if offset > aim:
                     continue
                 noise = max(
-                    input_noise(_stage_one(_Corner(tables, widths, c, t), spec, plan, current, fingers, l_um, load), rcm, t)
+                    input_noise(_biased(_Corner(tables, widths, c, t), spec, plan, tail_units, fingers, l_um, load)[1], rcm, t)
                     for c, t in hot
                 )
                 if noise > noise_aim:
-                    tried.append((tail_units, l_um, fingers, noise, offset))
                     continue
                 margin = min(
-                    _tail_margin(at, plan, _stage_one(at, spec, plan, current, fingers, l_um, load)["source"])
+                    _tail_margin(at, plan, _biased(at, spec, plan, tail_units, fingers, l_um, load)[1]["source"])
                     for at in (_Corner(tables, widths, c, t) for c, t in points)
                 )
                 if margin < TAIL_MARGIN_V:
-                    tried.append((tail_units, l_um, fingers, noise, offset))
                     continue
                 return PairChoice(l_um, fingers, tail_units, load, noise, offset, margin)
     raise SizingError(
@@ -338,15 +350,7 @@ def evaluate(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, des
     at = _Corner(tables, widths, corner, temp)
     vdd, vcm = spec.vdd_v, spec.vcm_v
     amp = design.amp
-    current = amp.tail_fingers * plan.unit_current / 2
-    first = _stage_one(at, spec, plan, current, design.pair_fingers, design.pair_l, design.load_fingers)
-
-    # Take the tail's current at its own VDS, below the bias diode's.
-    vgs_bias = at.vgs(NFET, plan.unit_current, 1, plan.sink_l, 0.6)
-    vgs_bias = at.vgs(NFET, plan.unit_current, 1, plan.sink_l, vgs_bias)
-    for _ in range(3):
-        current = at.total(NFET, "id_w", amp.tail_fingers, plan.sink_l, vgs_bias, first["source"]) / 2
-        first = _stage_one(at, spec, plan, current, design.pair_fingers, design.pair_l, design.load_fingers)
+    current, first = _biased(at, spec, plan, amp.tail_fingers, design.pair_fingers, design.pair_l, design.load_fingers)
 
     # Mirror the load into the output PMOS; the NMOS carries the same current.
     vsg = first["vsg"]
@@ -455,9 +459,8 @@ def size(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, resisto
     fc = crossover_hz(spec)
     progress(f"size: loop crossover {fc / 1e6:.1f} MHz; choosing the input pair")
     pair = choose_pair(spec, tables, widths, kit, plan, points)
-    current = pair.tail_units * plan.unit_current / 2
     typical = _Corner(tables, widths, "tt", 27)
-    first = _stage_one(typical, spec, plan, current, pair.fingers, pair.l_um, pair.load_fingers)
+    first = _biased(typical, spec, plan, pair.tail_units, pair.fingers, pair.l_um, pair.load_fingers)[1]
     rcm = rcm_for(first)
 
     # Size Cc for the crossover at the feedback factor with the pair's own capacitance.
