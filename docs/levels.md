@@ -76,7 +76,7 @@ scale it by 0.85 to 1.15.
 
 Run: `jabsizer levels specs/classab_amp.toml --design
 designs/classab_amp.toml --bench --write --jobs 6` (what `make levels` runs)
-before f6a4beb, on the full tables, with the preamplifier's loads sized for
+before 6b91d84, on the full tables, with the preamplifier's loads sized for
 a 0.85 V drop.  It wrote the plan into the sizing record's `[levels]` table,
 and `make cells` wrote `cells/level_shifter.spice` and `cells/cmfb.spice`
 from it.  The earlier runs of `make levels`, at f6536d8 and c11efe4, sized

@@ -22,34 +22,34 @@ It holds the amplifier to four things at each point:
 ## The 15 points
 
 Run: `jabsizer op specs/classab_amp.toml --probe --runs build/op` at
-f6a4beb, with the schematic and record of that commit.
+989fefe, with the schematic and record of that commit.
 
 | Point | Output CM less vcm (mV) | Ip, p and n side (% of range) | Ip planned (%, R high to low) | Output stage (uA, p and n side) | Iq total (mA) | Least signal-path margin (mV) | Least sink margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt -40 C | +2.7 | 69%, 69% | 63% to 80% | 93.0, 93.0 | 0.445 | 207 (xcmfb.xm2a) | 121 (xin.xmt) |
-| tt 27 C | +0.7 | 52%, 52% | 48% to 60% | 96.1, 96.1 | 0.457 | 293 (xcmfb.xm2a) | 138 (xin.xmt) |
-| tt 85 C | -1.5 | 39%, 39% | 36% to 44% | 98.6, 98.6 | 0.465 | 304 (xin.xload.xma) | 150 (xin.xmt) |
-| ss -40 C | +3.3 | 73%, 73% | 74% to 93% | 91.0, 91.0 | 0.437 | 288 (xcmfb.xm2a) | 103 (xin.xmt) |
-| ss 27 C | +1.6 | 58%, 58% | 59% to 73% | 94.3, 94.3 | 0.450 | 374 (xcmfb.xm2a) | 120 (xcmfb.xmt2) |
-| ss 85 C | -0.1 | 46%, 46% | 47% to 58% | 96.5, 96.5 | 0.458 | 397 (xin.xload.xma) | 122 (xcmfb.xmt2) |
-| ff -40 C | +2.2 | 64%, 64% | 53% to 66% | 94.9, 94.9 | 0.453 | 122 (xcmfb.xm2a) | 138 (xin.xmt) |
-| ff 27 C | -0.5 | 45%, 45% | 38% to 46% | 98.2, 98.2 | 0.464 | 197 (xcmfb.xm2b) | 156 (xin.xmt) |
-| ff 85 C | -3.6 | 31%, 31% | 26% to 31% | 101.2, 101.2 | 0.473 | 212 (xin.xload.xma) | 168 (xin.xmt) |
-| sf -40 C | +6.1 | 84%, 84% | 69% to 86% | 92.1, 92.1 | 0.444 | 14 (xcmfb.xm2a) | 146 (xin.xmt) |
-| sf 27 C | +2.7 | 65%, 65% | 53% to 66% | 95.2, 95.2 | 0.456 | 102 (xcmfb.xm2a) | 164 (xin.xmt) |
-| sf 85 C | +0.1 | 50%, 50% | 41% to 50% | 97.4, 97.4 | 0.464 | 183 (xcmfb.xm2a) | 176 (xin.xmt) |
-| fs -40 C | +1.3 | 57%, 57% | 58% to 73% | 93.6, 93.6 | 0.446 | 385 (xcmfb.xm2a) | 96 (xin.xmt) |
-| fs 27 C | -0.5 | 43%, 43% | 43% to 53% | 97.4, 97.4 | 0.458 | 260 (xin.xload.xma) | 113 (xin.xmt) |
-| fs 85 C | -2.4 | 32%, 32% | 31% to 38% | 101.4, 101.4 | 0.469 | 145 (xin.xload.xma) | 119 (xcmfb.xmt2) |
+| tt -40 C | +2.7 | 68%, 68% | 63% to 80% | 91.3, 91.3 | 0.431 | 207 (xcmfb.xm2a) | 114 (xin.xmt) |
+| tt 27 C | +0.6 | 52%, 52% | 48% to 60% | 94.5, 94.5 | 0.443 | 293 (xcmfb.xm2a) | 131 (xin.xmt) |
+| tt 85 C | -1.6 | 39%, 39% | 36% to 44% | 96.9, 96.9 | 0.451 | 304 (xin.xload.xma) | 142 (xin.xmt) |
+| ss -40 C | +3.3 | 72%, 72% | 74% to 93% | 89.3, 89.3 | 0.423 | 289 (xcmfb.xm2a) | 97 (xin.xmt) |
+| ss 27 C | +1.5 | 57%, 57% | 59% to 73% | 92.6, 92.6 | 0.435 | 374 (xcmfb.xm2a) | 113 (xin.xmt) |
+| ss 85 C | -0.1 | 46%, 46% | 47% to 58% | 94.8, 94.8 | 0.443 | 396 (xin.xload.xma) | 122 (xcmfb.xmt2) |
+| ff -40 C | +2.2 | 64%, 64% | 53% to 66% | 93.3, 93.3 | 0.439 | 122 (xcmfb.xm2a) | 132 (xin.xmt) |
+| ff 27 C | -0.6 | 45%, 45% | 38% to 46% | 96.5, 96.5 | 0.450 | 196 (xcmfb.xm2b) | 149 (xin.xmt) |
+| ff 85 C | -3.7 | 31%, 31% | 26% to 31% | 99.5, 99.5 | 0.459 | 211 (xin.xload.xma) | 160 (xin.xmt) |
+| sf -40 C | +6.0 | 84%, 84% | 69% to 86% | 90.5, 90.5 | 0.430 | 15 (xcmfb.xm2a) | 139 (xin.xmt) |
+| sf 27 C | +2.6 | 64%, 64% | 53% to 66% | 93.6, 93.6 | 0.442 | 102 (xcmfb.xm2a) | 156 (xin.xmt) |
+| sf 85 C | +0.0 | 49%, 49% | 41% to 50% | 95.7, 95.7 | 0.450 | 184 (xcmfb.xm2a) | 167 (xin.xmt) |
+| fs -40 C | +1.3 | 57%, 57% | 58% to 73% | 91.9, 91.9 | 0.431 | 385 (xcmfb.xm2a) | 89 (xin.xmt) |
+| fs 27 C | -0.5 | 42%, 42% | 43% to 53% | 95.7, 95.7 | 0.444 | 260 (xin.xload.xma) | 106 (xin.xmt) |
+| fs 85 C | -2.5 | 31%, 31% | 31% to 38% | 99.6, 99.6 | 0.455 | 145 (xin.xload.xma) | 116 (xin.xmt) |
 
 One point misses. At sf, -40 C the steering transistor whose drain is vctrl
-(`xcmfb.xm2a`) is 14 mV past its VDSAT, against the 50 mV asked. There Ip
+(`xcmfb.xm2a`) is 15 mV past its VDSAT, against the 50 mV asked. There Ip
 sits at 84 % of its range, so the slow PMOS diode pulls vctrl lowest while
 the fast NMOS leaves the steering pair's sources highest. The first run had
 this transistor 96 mV inside its triode region at that point, with the
 preamplifier's loads dropping 0.7 V. The level plan now drops 0.85 V across
 them. `jabsizer levels specs/classab_amp.toml --bench --write` was rerun for
-this before f6a4beb, and it changed only those loads, from 140 to 170 kOhm. That lowers the steering
+this before 6b91d84, and it changed only those loads, from 140 to 170 kOhm. That lowers the steering
 pair's sources by 0.15 V. More drop trades this device's headroom for its
 tail's. An `.op` of a scratch copy with 190 kOhm loads (0.95 V) gave the
 steering transistor 79 mV at sf, -40 C, but left the steering tail 32 mV
@@ -58,13 +58,14 @@ at the ends of Ip's range its model puts the steering pair's sources below
 0 V at tt, -40 C. The mending belongs to the CMFB's redesign with its loop,
 and the miss stands on signoff/pending.
 
-Everything else holds. The output common mode stays within +6.1 mV of vcm
+Everything else holds. The output common mode stays within +6.0 mV of vcm
 (sf, -40 C). Ip lies between 31 % and 84 % of its range and inside the
-level plan's span at every point. The output stage carries 91 to 101 uA a
-side, against the 100 uA planned. The tool's equations predict 100 to 109 uA,
-because they take the mirror from the tables without the load's drain
-voltage. The total current is 0.437 to 0.473 mA, against 0.454 to 0.472 mA
-predicted.
+level plan's span at every point but one: at ss, -40 C it sits at 72 %, two
+points below the plan's 74 %, within the 6 points the plan's own bench is
+held to. The output stage carries 89 to 100 uA a side, and the equations
+predict 89 to 100 uA (94.4 against 94.5 uA at tt, 27 C). The total current
+is 0.423 to 0.459 mA, against 0.434 to 0.459 mA predicted (0.443 against
+0.447 mA at tt, 27 C).
 
 ## The common-mode loop at tt, 27 C
 
@@ -77,18 +78,18 @@ this: Cs = 750 fF from static inputs, Cf = 250 fF with 1 GOhm across it, and
 
 | Figure | tt, 27 C |
 |---|---|
-| CM loop gain at 10 kHz | 5073 (74.1 dB) |
-| crossover | 118.5 MHz |
-| phase margin | -104.9 deg (one crossing) |
+| CM loop gain at 10 kHz | 5306 (74.5 dB) |
+| crossover | 117.9 MHz |
+| phase margin | -104.1 deg (one crossing) |
 
 **The CM loop as sized is unstable.** Its gain of about 5000 holds Ip where
 the level plan wants it to within a few millivolts of the output common
-mode, but it falls too late. In the same run the loop gain falls past
-1 MHz with two poles: at 3.4 MHz it is still 393 at -168 deg. The sense
-capacitors' zero lifts the phase back to -130 deg at 10 MHz, where the gain
-is 16. It then falls with the CMFB's own poles and crosses unity at
-118.5 MHz at -285 deg. The margin stands on signoff/pending as
-`jabsizer:cm_loop:margin`.
+mode, but it falls too late. In a run of the same deck at 6b91d84 (the
+pair then 64 fingers with an 80 uA tail) the loop gain fell past 1 MHz with
+two poles: at 3.4 MHz it was still 393 at -168 deg. The sense capacitors'
+zero lifted the phase back to -130 deg at 10 MHz, where the gain was 16. It
+then fell with the CMFB's own poles and crossed unity at 118.5 MHz at
+-285 deg. The margin stands on signoff/pending as `jabsizer:cm_loop:margin`.
 
 The two fixes named in the plan do not fit this CMFB. CM-only Miller
 capacitors from both outputs to each NMOS gate load that gate for the
@@ -101,7 +102,8 @@ more than 20 pF. The mending, with the cmstep bench and `cm_pm_deg` at the
 ahead of vctrl or its bandwidth, and the static error budget of the level
 plan must be kept.
 
-Trial runs point the way. On a scratch copy of the cells (not committed), a
+Trial runs point the way. On a scratch copy of the cells at 69e89c0 (not
+committed), a
 lag-lead network across the preamplifier's outputs, a 22 um square MIM
 (about 1 pF) in series with a 30 um `res_high_po` (about 7 kOhm), gave
 60.7 deg at 30 MHz at tt, 27 C with the same probe. At the other points it

@@ -15,14 +15,14 @@ switch; 11 stretch rows.
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
 | M1 | DC stack does not fit 1.8 V over temperature | first run: the stack from the device tables at the 15 points, beside direct sweeps and the plan's figures (*The DC level plan*, `make stack`); then the level plan's run at the 15 points and both resistor corners, `make levels` at f6536d8 and again at c11efe4 (*The DC level plan*); tests `test_output_pmos_forced_to_pfet_01v8_is_refused` and `test_budget_too_small_is_refused` (a stack that cannot fit, and a budget too small, are refused and the message names the worst point) | 2 tables; 3 DC level plan | covered |
-| O1 / L1 | fine-drop sign reversed, follower unbiased | the sign on `level_shifter` and `cmfb` together (see R3): the level plan's bench at the 30 points, `make levels` at f6536d8, at c11efe4 and again before f6a4beb, dV(G)/dVcm_out from +6.7 to +96 in the last (*The DC level plan*), and again in `test_committed_plan_holds_its_sign_and_error_at_every_point`; I_f > Ip,max - In held by the plan (`test_follower_that_could_cut_off_is_refused`); still open: a 20 mV step on vcm moving the whole amplifier's output common mode the same way | 3 level plan (sign); 3 benches at schematic level (vcm step) | partly covered; open, `jabsizer:review:O1_L1` |
+| O1 / L1 | fine-drop sign reversed, follower unbiased | the sign on `level_shifter` and `cmfb` together (see R3): the level plan's bench at the 30 points, `make levels` at f6536d8, at c11efe4 and again before 6b91d84, dV(G)/dVcm_out from +6.7 to +96 in the last (*The DC level plan*), and again in `test_committed_plan_holds_its_sign_and_error_at_every_point`; I_f > Ip,max - In held by the plan (`test_follower_that_could_cut_off_is_refused`); still open: a 20 mV step on vcm moving the whole amplifier's output common mode the same way | 3 level plan (sign); 3 benches at schematic level (vcm step) | partly covered; open, `jabsizer:review:O1_L1` |
 | O2 | no bench saw the CM loop | `cmstep` on the extracted netlist and `cm_pm_deg` (Tian probe in vctrl) at schematic level, checked against each other, in the datasheet with runs named | 3 cmstep at schematic level; 5 extracted; 9 datasheet | open, `jabsizer:review:O2` |
 | O3 / B2 | 1 GOhm across Cf holds a 250 us time constant | ideal-amplifier (VCVS) run of `step` settles within 0.08 mV; `op` agrees with `.op` within 2 % | 3 binding benches | open, `jabsizer:review:O3_B2` |
 | O4 / L2 | iqdev unreadable after extraction, blind to common faults | `iqdev` on the extracted netlist at tt prints; a test with a wrong finger count and one with a railed output print nothing | 3 iqdev bench; 5 extracted netlist | open, `jabsizer:review:O4_L2` |
 | O5 / B1 | Gm matching planned where Gm has no effect | gm-match run (2.5 kOhm differential load or open loop, signed IM3 phasor); IM3 floor run on a linear model | 6 Gm matching | open, `jabsizer:review:O5_B1` |
 | B3 | tool's unity-gain frequency was GBW | `jabsizer check-predictions` at 5 corners, \|A\| = 1 and GBW apart, gain in V/V | 3 predictions against ngspice | open, `jabsizer:review:B3` |
 | B4 / L3 | planted faults may not leave their rows | fault figures predicted at every corner before each entry; signoff's faults check, an uncaught entry listed under `classab_amp:faults:NAME` | 3 predictions; 5, 6, 7 fault entries with their parts | open, `jabsizer:review:B4_L3` |
-| B5 | first-cut input pair missed noise and offset | the pair sized from noise at 85 C with its loads, flicker and the local CM resistors, from offset with the 40-sample margin (aim 1.71 mV) and with Cc at the beta of its own input capacitance: `jabsizer size` at f6a4beb predicts 13.4 nV/rtHz at 85 C and 1.06 to 1.21 mV sigma (*The equation sizing*, *Predictions of the equation sizing*); still open: the measured noise and offset beside them (no noise or offset bench yet) | 3 equation sizing; 11 noise and offset rows | partly covered; open, `jabsizer:review:B5` |
+| B5 | first-cut input pair missed noise and offset | the pair sized from noise at 85 C with its loads, flicker and the local CM resistors, from offset with the 40-sample margin (aim 1.71 mV) and with Cc at the beta of its own input capacitance: `jabsizer size` at edc3ce2 predicts 13.4 nV/rtHz at 85 C and 1.05 to 1.19 mV sigma (*The equation sizing*, *Predictions of the equation sizing*); still open: the measured noise and offset beside them (no noise or offset bench yet) | 3 equation sizing; 11 noise and offset rows | partly covered; open, `jabsizer:review:B5` |
 | L4 | refinement on schematic limits; grids returning their edges | refine run record with measured guard bands; a test with the optimum on a search bound, refused; Wn grid edge an error | 4 refinement; 6 Wn grid | open, `jabsizer:review:L4` |
 | L5 | offset and settling could read well on a wrong signal | tests: a known 5 mV offset source; a stuck output; a clipped step; a three-pole loop at -20 deg; a loop with two crossings | 3 benches and their measuring code; 11 offset row | open, `jabsizer:review:L5` |
 | B6 | sign-off run time on 2 cores not measured | the measured `signoff run` times of this step, written with the run in docs/runtimes.md; each step that adds a bench adds its time there | 1 `signoff run` in CI; then each step that adds a bench | covered |
@@ -35,7 +35,7 @@ start-up.
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
-| R1 | the Ip window ignored the CMFB's own static error | the level plan computes the CM error at each point and resistor corner from the CMFB as drawn and refuses a plan past 20 mV: `test_error_just_past_the_budget_at_one_resistor_corner_is_refused` (20.1 mV at one corner refused, 19.9 mV accepted); the plan run, `make levels` at f6536d8, at c11efe4 and again before f6a4beb, worst +7.3 mV (plan) and +11.3 mV (bench) at ss, -40 C, R low in the last; the whole amplifier's `.op` at the 15 points, output common mode within +6.1 mV of vcm (`jabsizer op` at f6a4beb, *Operating point*) | 3 DC level plan | covered |
+| R1 | the Ip window ignored the CMFB's own static error | the level plan computes the CM error at each point and resistor corner from the CMFB as drawn and refuses a plan past 20 mV: `test_error_just_past_the_budget_at_one_resistor_corner_is_refused` (20.1 mV at one corner refused, 19.9 mV accepted); the plan run, `make levels` at f6536d8, at c11efe4 and again before 6b91d84, worst +7.3 mV (plan) and +11.3 mV (bench) at ss, -40 C, R low in the last; the whole amplifier's `.op` at the 15 points, output common mode within +6.0 mV of vcm (`jabsizer op` at 989fefe, *Operating point*) | 3 DC level plan | covered |
 | R2 | the level plan paired each process corner with its own resistor corner only | every point at both resistor corners in the plan and its bench (`make levels` at f6536d8 and again at c11efe4); `test_plan_that_fits_only_the_matched_resistor_corner_is_refused` | 3 DC level plan | covered |
 | R3 | dV(G)/dIp > 0 could not fail | the sign on `level_shifter` and `cmfb` together: dV(G)/dVcm_out at the 30 points of the plan's bench, positive at every one; `test_swapped_cmfb_inputs_fail_the_sign_check` applies the deliberate test bug `tests/cases/levels/swapped_cmfb_inputs.patch`, which swaps the preamplifier's inputs, and the check fails on it | 3 DC level plan | covered |
 
@@ -108,4 +108,4 @@ and F3 come with the CM loop and start-up benches.
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
-| F2 | DC gain has little margin with 0.5 um loads | `jabsizer size` weighs the loads' and output PMOS's length against the gain row plus 6 dB for extraction: at f6a4beb its worst predicted gain over the 15 points is 54.2 dB at L = 0.5 um and 65.8 dB at 1 um, so 1 um is kept (*The equation sizing*); `test_predictions_against_the_square_law_case` holds the gain equation to a hand-worked case; still open: the loop bench's measured gain at the 15 points | 3 equation sizing; 3 loop bench | partly covered; open, `jabsizer:review:F2` |
+| F2 | DC gain has little margin with 0.5 um loads | `jabsizer size` weighs the loads' and output PMOS's length against the gain row plus 6 dB for extraction: at edc3ce2 its worst predicted gain over the 15 points is 53.7 dB at L = 0.5 um and 65.5 dB at 1 um, so 1 um is kept (*The equation sizing*); `test_predictions_against_the_square_law_case` holds the gain equation to a hand-worked case; still open: the loop bench's measured gain at the 15 points | 3 equation sizing; 3 loop bench | partly covered; open, `jabsizer:review:F2` |

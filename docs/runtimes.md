@@ -62,7 +62,7 @@ specs/classab_amp.toml --bench --jobs 2` at f1e1a03 (1.08 GB max RSS), and
 with `time` on 8 cores at 695374a, whose plan and bench are the same.  The
 plan alone takes about 100 s of it, in one Python process.  The sizing and
 the operating point were timed with `/usr/bin/time -f "%e s" taskset -c 6,7`
-and `--jobs 2` at f6a4beb, and with `time` and `--jobs 6` on 8 cores.
+and `--jobs 2` at f6a4beb (before the pair was resized), and with `time` and `--jobs 6` on 8 cores.
 
 | Step | 2 cores, s | 8 cores, s |
 |---|---|---|
