@@ -363,15 +363,20 @@ def write_record(path: str | Path, record: Record, title: str, levels_command: s
     """Write a whole record to `path`, after checking that the text reads back as the same record."""
     path = Path(path)
     text = record_text(record, title, levels_command)
-    check = path.with_name(path.name + ".new")
-    check.write_text(text)
-    try:
-        again = load(check)
-    finally:
-        check.unlink()
+    again = _read_back(path, text)
     if (again.amp, again.cells, again.levels) != (record.amp, record.cells, record.levels):
         raise RecordError(f"{path}: the written record does not read back as the one sized")
     path.write_text(text)
+
+
+def _read_back(path: Path, text: str) -> Record:
+    """The record that `text` holds, read from a file beside `path` before it replaces `path`."""
+    check = path.with_name(path.name + ".new")
+    check.write_text(text)
+    try:
+        return load(check)
+    finally:
+        check.unlink()
 
 
 def write_levels(path: str | Path, plan: LevelPlan, command: str):
@@ -388,11 +393,5 @@ def write_levels(path: str | Path, plan: LevelPlan, command: str):
             start -= 1
         text = "".join(lines[:start])
     new = text.rstrip("\n") + "\n\n" + levels_text(plan, command)
-    # The new text must read back as a record before it replaces the old one.
-    check = path.with_name(path.name + ".new")
-    check.write_text(new)
-    try:
-        load(check)
-    finally:
-        check.unlink()
+    _read_back(path, new)
     path.write_text(new)

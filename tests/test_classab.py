@@ -226,3 +226,22 @@ def test_operating_point_at_tt_27_of_the_committed_design(tmp_path):
     point = operating.read(log, rec, "tt", 27)
     print(f"tt 27 C: CM {point.figures['cm_dev'] * 1e3:+.1f} mV, Ip {point.ip_fraction}, output {point.output_current}")
     assert operating.misses([point]) == []
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("tail_fingers = ", "tail_fingers = 0 #", "amp.tail_fingers"),
+    ("cc_f = ", "cc_fF = ", "amp"),
+])
+def test_garbled_amp_table_fails_naming_its_key(tmp_path, old, new, key):
+    broken = tmp_path / "broken.toml"
+    broken.write_text(DESIGN.read_text().replace(old, new, 1))
+    with pytest.raises(record.RecordError, match=key):
+        record.load(broken)
+
+
+def test_sized_record_reads_back_as_written(tmp_path):
+    rec = record.load(DESIGN)
+    copy = tmp_path / "copy.toml"
+    record.write_record(copy, rec, "copy", "jabsizer levels")
+    again = record.load(copy)
+    assert (again.amp, again.cells, again.levels) == (rec.amp, rec.cells, rec.levels)
