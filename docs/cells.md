@@ -3,13 +3,15 @@
 The amplifier's first central cells and the template test cells, drawn by
 `make layout` from the sizing records (`designs/classab_amp.toml`,
 `designs/templates.toml`) and judged by `signoff run signoff/classab_amp.toml`.
-Figures below come from that run at commit f52505a (SIGNOFF OPEN: drc, lvs,
-pex, lock and rebuilt passed; the spec rows open, no bench yet).
+The pair and load figures below come from `signoff run
+signoff/classab_amp.toml --only drc,lvs,pex,rebuilt` at commit 3d4da27, after
+`jabsizer size` resized both cells (drc, lvs, pex and rebuilt passed); the
+template cells' figures come from the whole run at commit f52505a.
 
 | Cell | Devices (per device) | drc | lvs | area, um2 | wiring, fF |
 |---|---|---|---|---|---|
-| input_pair | 2 x nfet_01v8, 8 fingers of W = 1.75 um, L = 1 um (W x L = 14 um2) | pass | pass | 178.06 | 36.91 |
-| load_pair | 2 x pfet_01v8_lvt, 8 fingers of W = 2 um, L = 1 um | pass | pass | 167.87 | 48.09 |
+| input_pair | 2 x nfet_01v8, 60 fingers of W = 1.75 um, L = 1 um (W x L = 105 um2) | pass | pass | 840.72 | 185.17 |
+| load_pair | 2 x pfet_01v8_lvt, 32 fingers of W = 2 um, L = 1 um | pass | pass | 464.17 | 137.96 |
 | tpl_nmos | 1 x nfet_01v8, 2 fingers of 1.75 um, L = 0.5 um | pass | pass | 39.68 | 5.12 |
 | tpl_pmos | 1 x pfet_01v8, 2 fingers of 2 um, L = 0.5 um | pass | pass | 43.21 | 11.31 |
 | tpl_pmos_lvt | 1 x pfet_01v8_lvt, 2 fingers of 2 um, L = 0.5 um | pass | pass | 43.21 | 11.31 |
@@ -19,7 +21,9 @@ capacitance only: parasitics = "c").
 
 ## input_pair and load_pair
 
-Two rows, ABBA below and BAAB above, each letter a unit of two fingers, one
+Two rows, ABBAABBA... below and BAABBAAB... above (the sizing writes them,
+30 letters a row in input_pair and 16 in load_pair), each letter a unit of
+two fingers, so every column holds one A and one B, one
 diffusion a row with a dummy at each end (D); A and B have one centroid.  A
 dummy has gate, source and drain on the pair's source net, so it drops out
 of the netlist.  The upper row is mirrored, so that the two rows' gates face
