@@ -79,5 +79,6 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
     cells/           schematics, generated from designs/ and committed
     signoff/         classab_amp.toml, the locked classab_amp.limits.toml, pending
     tests/           pytest; cases/ own inputs (records, stand-ins for ngspice, test-bug patches)
-    docs/            device tables, DC level plan, cells, review table, run times, studies, pictures
+    docs/            device tables, DC level plan, equation sizing, predictions, operating point,
+                     cells, review table, run times, studies, pictures
     benches/         ngspice decks (today one study)
