@@ -80,11 +80,15 @@ On a clean clone where signoff finds the lock, with an empty HOME, pinned to two
     git clone REPOSITORY CLONE && cd CLONE
     time taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run
 
-539 s wall at commit f1e1a03 (`nproc` printed 2), ending SIGNOFF OPEN with
-lock, drc, lvs, pex and rebuilt passed.  The 142 tests took 448 s of it.
-The tests of the level plan, new at this commit, make four plans on the
-coarse tables and run the bench on the committed plan at all 30 points.  The
-66 tests before them took 68 s.
+465 s wall at commit a4bf904 (`nproc` printed 2), ending SIGNOFF OPEN with
+lock, drc, lvs, pex and rebuilt passed.  The 214 tests took 370 s of it;
+those of the sizing and the operating point add about 10 s, one `.op` of
+the whole amplifier among them.
+
+At commit f1e1a03 the run took 539 s, the 142 tests 448 s of it.  The tests
+of the level plan, new at that commit, make four plans on the coarse tables
+and run the bench on the committed plan at all 30 points.  The 66 tests
+before them took 68 s.
 
 An earlier run, 170 s wall at commit 6666f31, ended the same way.  Of that, the coarse device tables
 took 52 s, the 66 tests 68 s (the direct simulations that check the tables
@@ -97,7 +101,7 @@ registry most of the rest.  The run at a1bcaa1, before the tables, took
 The plan's budget (*jabsizer: architecture*, 10) gives `signoff run` with
 its faults 25 minutes on 2 cores; today's run takes about 10 s of it.  It
 gives the tables 10 minutes and the tests 10 minutes: the coarse tables that
-CI builds take about 1 minute and the tests about 7.5 minutes (448 s at
-f1e1a03).  No bench and
+CI builds take about 1 minute and the tests about 6 minutes (370 s at
+a4bf904).  No bench and
 no fault runs yet: each step that adds one measures it on the extracted
 netlist and adds its row here.
