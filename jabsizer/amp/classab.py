@@ -198,8 +198,7 @@ def _stage_one(at: _Corner, spec: Spec, plan: LevelPlan, current: float, pair_fi
 
 def _biased(at: _Corner, spec: Spec, plan: LevelPlan, tail_fingers: int, pair_fingers: int, pair_l: float, load_fingers: int):
     """Each side's current and the first stage, with the tail's current taken at its own VDS."""
-    vgs_bias = at.vgs(NFET, plan.unit_current, 1, plan.sink_l, 0.6)
-    vgs_bias = at.vgs(NFET, plan.unit_current, 1, plan.sink_l, vgs_bias)
+    vgs_bias = _bias_vgs(at, plan)
     current = tail_fingers * plan.unit_current / 2
     first = _stage_one(at, spec, plan, current, pair_fingers, pair_l, load_fingers)
     for _ in range(3):
@@ -244,9 +243,13 @@ def load_fingers_for(at: _Corner, spec: Spec, plan: LevelPlan, current: float) -
 
 def _tail_margin(at: _Corner, plan: LevelPlan, source: float) -> float:
     """The tail sink's VDS less its VDSAT, mirrored from the bias diode."""
+    return source - at.devices.value(NFET, "vdsat", plan.sink_l, _bias_vgs(at, plan), max(source, 0.05), 0.0)
+
+
+def _bias_vgs(at: _Corner, plan: LevelPlan) -> float:
+    """The VGS of the bias diode, which every sink mirrors, at one unit current a finger."""
     vgs = at.vgs(NFET, plan.unit_current, 1, plan.sink_l, 0.6)
-    vgs = at.vgs(NFET, plan.unit_current, 1, plan.sink_l, vgs)
-    return source - at.devices.value(NFET, "vdsat", plan.sink_l, vgs, max(source, 0.05), 0.0)
+    return at.vgs(NFET, plan.unit_current, 1, plan.sink_l, vgs)
 
 
 def mim_side(kit, capacitance: float) -> float:

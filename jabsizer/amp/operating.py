@@ -64,19 +64,26 @@ FIGURES = {
 }
 
 
+def _bench(spec: Spec, record: Record, cells: Path, corner, temp: float) -> dict:
+    """What every deck of the amplifier takes: the corner's cards, the cells and the supplies."""
+    return {
+        "corner": corner.name,
+        "temp": temp,
+        "model_lines": record.kit.model_lines(corner.process, corner.res),
+        "cells": Path(cells).resolve(),
+        "vdd": spec.vdd_v,
+        "vcm": spec.vcm_v,
+        "ibias": spec.ibias_a,
+        "input_cm": spec.input_cm_v,
+    }
+
+
 def deck(spec: Spec, record: Record, cells: Path, corner, temp: float, nodes: bool = False) -> str:
     signal, sinks = devices(record)
     return render(
         "op.sp.j2",
-        corner=corner.name,
-        temp=temp,
+        **_bench(spec, record, cells, corner, temp),
         res=corner.res,
-        model_lines=record.kit.model_lines(corner.process, corner.res),
-        cells=Path(cells).resolve(),
-        vdd=spec.vdd_v,
-        vcm=spec.vcm_v,
-        ibias=spec.ibias_a,
-        input_cm=spec.input_cm_v,
         figures=list(FIGURES.items()),
         devices=signal + sinks,
         nodes=nodes,
@@ -247,15 +254,8 @@ def cm_probe(spec: Spec, record: Record, cells: Path, run_dir: Path, corner_name
     nodeset.append(("x1.vcl", nodes["x1.vctrl"]))
     text = render(
         "cm_probe.sp.j2",
-        corner=corner.name,
-        temp=temp,
-        model_lines=record.kit.model_lines(corner.process, corner.res),
+        **_bench(spec, record, cells, corner, temp),
         blocks=TOP_BLOCKS,
-        cells=Path(cells).resolve(),
-        vdd=spec.vdd_v,
-        vcm=spec.vcm_v,
-        ibias=spec.ibias_a,
-        input_cm=spec.input_cm_v,
         cs=spec.cs_f,
         cf=spec.cf_f,
         cload=spec.cload_f,

@@ -52,16 +52,14 @@ class Kit:
         """The subcircuit name of a poly resistor type, checked against the kit's resistor models."""
         if resistor_type not in RESISTOR_TYPES:
             raise KitError(f"resistor type {resistor_type!r} is not supported (known: {', '.join(RESISTOR_TYPES)})")
-        name = MODEL_PREFIX + resistor_type
-        path = self.root / RESISTOR_MODELS
-        if not path.is_file() or not re.search(rf"^\.subckt\s+{re.escape(name)}\s", path.read_text(), re.MULTILINE):
-            raise KitError(f"kit {self.name}: {path} defines no {name}")
-        return name
+        return self._subcircuit(RESISTOR_MODELS, MODEL_PREFIX + resistor_type)
 
     def capacitor(self) -> str:
         """The subcircuit name of the MIM capacitor, checked against the kit's capacitor models."""
-        name = MODEL_PREFIX + MIM_CAPACITOR
-        path = self.root / CAPACITOR_MODELS
+        return self._subcircuit(CAPACITOR_MODELS, MODEL_PREFIX + MIM_CAPACITOR)
+
+    def _subcircuit(self, relative: Path, name: str) -> str:
+        path = self.root / relative
         if not path.is_file() or not re.search(rf"^\.subckt\s+{re.escape(name)}\s", path.read_text(), re.MULTILINE):
             raise KitError(f"kit {self.name}: {path} defines no {name}")
         return name
