@@ -15,7 +15,7 @@ NETLIST_DIR ?= build/cells
 LUT_JOBS    ?=
 LUT_FLAGS   := $(if $(LUT_JOBS),--jobs $(LUT_JOBS))
 
-.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels size op netlist cells layout images signoff test demo clean
+.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels size op benches netlist cells layout images signoff test demo clean
 
 setup: $(VENV)/.installed
 
@@ -58,10 +58,15 @@ size: setup
 	$(PY) -m jabsizer size $(SPEC) --design $(DESIGN) --write --predictions docs/predictions.md $(LUT_FLAGS)
 	$(MAKE) cells
 
-# The sized amplifier's operating point at the 15 points, and its CM loop's
-# margin at tt, 27 C (docs/operating-point.md).
+# The sized amplifier's operating point at the 15 points, and the margins of
+# its CM and differential loops there (docs/operating-point.md).
 op: setup
 	$(PY) -m jabsizer op $(SPEC) --design $(DESIGN) --probe $(LUT_FLAGS)
+
+# The transient benches that signoff runs (benches/cmstep.sp and
+# benches/iq_mismatch.sp), from the record and the spec file.
+benches: setup
+	$(PY) -m jabsizer benches $(DESIGN) --spec $(SPEC) --out benches
 
 # Schematics of the record's cells, written apart from the layout.  The
 # committed copies in cells/ are what signoff's LVS reads; its [[rebuilt]]

@@ -18,6 +18,7 @@ from jabsizer.record import RecordError
 from jabsizer.spec import SpecError
 from jabsizer.amp.classab import SizingError
 from jabsizer.amp.levels import LevelsError
+from jabsizer.benchpost import BenchError
 
 
 def _netlist(args):
@@ -135,6 +136,9 @@ def _size(args):
         print(f"| {name} | {current * 1e6:.1f} |")
     print(f"\nsize: worst predicted gain by the loads' length: " + ", ".join(f"L {l:g} um {g:.1f} dB" for l, g in sizing.gain_by_l.items()))
     print(f"\n{classab.format_predictions(sizing.points)}\n")
+    from jabsizer.amp import cmloop
+
+    print(f"{cmloop.format_sizes(sizing.cm.cm)}\n\n{cmloop.format_points(sizing.cm.points)}\n")
     command = f"jabsizer size {args.spec}"
     if args.write:
         title = (
@@ -173,13 +177,74 @@ def _op(args):
     for line in wrong:
         print(f"op: miss: {line}")
     if args.probe:
-        margin = operating.cm_probe(spec, rec, Path(args.cells), runs)
-        print(
-            f"op: CM loop at tt 27 C, broken at vctrl: loop gain {margin.dc_gain:.0f} at "
-            f"{operating.PROBE_START_HZ:g} Hz, crossover {margin.crossover_hz / 1e6:.1f} MHz, "
-            f"margin {margin.margin_deg:.1f} deg over {margin.crossings} crossing(s)"
-        )
+        import time
+
+        from jabsizer.amp import probes
+
+        started = time.monotonic()
+        found = probes.run(spec, rec, Path(args.cells), runs, jobs)
+        print(f"\n{probes.format_points(found)}\n")
+        print(f"probe: {len(found)} points, {jobs} at a time, in {time.monotonic() - started:.0f} s")
+        missed = probes.misses(found, spec)
+        for line in missed:
+            print(f"probe: miss: {line}")
+        wrong += missed
+    if args.write_typical:
+        _write_typical(args, rec, points)
     return 1 if wrong else 0
+
+
+def _write_typical(args, rec, points):
+    """The output stage's current at tt, 27 C into the record, with the run that made it."""
+    import subprocess
+    from dataclasses import replace
+
+    typical = next((p for p in points if (p.corner, p.temp) == ("tt", 27)), None)
+    if typical is None:
+        raise RecordError(f"{args.design}: typical: the spec file has no point tt, 27 C")
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "no commit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    run = f"jabsizer op {args.spec} on the schematic at {commit}{' with uncommitted changes' if dirty else ''}"
+    current = sum(typical.output_current) / 2
+    title = Path(args.design).read_text().splitlines()[0].lstrip("# ")
+    record_mod.write_record(args.design, replace(rec, typical=record_mod.Typical(current, run)), title, f"jabsizer levels {args.spec}")
+    print(f"wrote the typical output-stage current {current * 1e6:.2f} uA into {args.design}")
+
+
+def _benches(args):
+    from jabsizer import benches
+    from jabsizer import spec as spec_mod
+
+    spec = spec_mod.load(args.spec)
+    rec = record_mod.load(args.design)
+    step = benches.vcm_step(rec, args.vcm_step)
+    command = f"jabsizer benches {args.design} --spec {args.spec}" + (f" --vcm-step {args.vcm_step:g}" if args.vcm_step is not None else "")
+    paths = benches.write(spec, rec, Path(args.out), step, command)
+    for path in paths:
+        print(f"wrote {path}")
+    if not args.direct:
+        return 0
+    from jabsizer import benchpost
+
+    typical = benchpost.typical_current(rec, args.output_current_typ)
+    for run in benches.run(paths, spec, rec, Path(args.cells), Path(args.runs), args.corner, args.temp, typical, args.jobs):
+        print(f"\n{run.name} ({run.seconds:.1f} s of ngspice):")
+        for line in run.outcome.lines():
+            print(f"  {line}")
+    return 0
+
+
+def _post(args):
+    import os
+
+    from jabsizer import benchpost
+
+    rec = record_mod.load(args.design)
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
+    typical = benchpost.typical_current(rec, args.output_current_typ)
+    for line in benchpost.post(args.bench, folder, rec, typical).lines():
+        print(line)
+    return 0
 
 
 def _spec_arguments(parser, runs: str, design_help: str, coarse_help: str):
@@ -230,14 +295,34 @@ def main(argv=None):
     p = sub.add_parser("op", help="the sized amplifier's operating point at every corner and temperature")
     _spec_arguments(p, "build/op", "the sized record", "the level plan's Ip from the coarse tables")
     p.add_argument("--cells", default="cells", help="folder of the amplifier's schematics")
-    p.add_argument("--probe", action="store_true", help="also break the CM loop at vctrl at tt, 27 C")
+    p.add_argument("--write-typical", action="store_true", help="write the output stage's current at tt, 27 C into the record")
+    p.add_argument("--probe", action="store_true", help="also probe the CM loop at vctrl and the differential loop at the outputs, at every point")
     p.set_defaults(run=_op)
+    p = sub.add_parser("benches", help="write the transient benches (cmstep, iq_mismatch) from a sizing record")
+    p.add_argument("design")
+    p.add_argument("--spec", default="specs/classab_amp.toml")
+    p.add_argument("--out", default="benches")
+    p.add_argument("--vcm-step", type=float, default=None, metavar="V", help="the small vcm step, while the record has no [cm] vcm_step_v")
+    p.add_argument("--run", dest="direct", action="store_true", help="also run each deck through ngspice with the kit's models and the cells")
+    p.add_argument("--cells", default="cells", help="with --run: folder of the amplifier's schematics")
+    p.add_argument("--runs", default="build/benches", help="with --run: folder of the ngspice runs")
+    p.add_argument("--corner", default="tt", help="with --run: a corner of the spec file")
+    p.add_argument("--temp", type=float, default=27.0, help="with --run: temperature in C")
+    p.add_argument("--jobs", type=int, default=2, help="with --run: ngspice runs at a time")
+    p.add_argument("--output-current-typ", type=float, default=None, metavar="A", help="the typical output-stage current, while the record has no [typical] output_current_a")
+    p.set_defaults(run=_benches)
+    p = sub.add_parser("post", help="the figures of one transient bench run, from its op.raw and tran.raw")
+    p.add_argument("bench", choices=["cmstep", "iq_mismatch"])
+    p.add_argument("--design", default="designs/classab_amp.toml")
+    p.add_argument("--dir", default=None, help="the run's folder (default: $SIGNOFF_DIR, else the current folder)")
+    p.add_argument("--output-current-typ", type=float, default=None, metavar="A", help="the typical output-stage current, while the record has no [typical] output_current_a")
+    p.set_defaults(run=_post)
     args = parser.parse_args(argv)
     try:
         code = args.run(args)
         if code:
             return code
-    except (RecordError, KitError, CellError, TemplateError, ExportError, LutError, SimError, SpecError, LevelsError, SizingError, FileNotFoundError) as err:
+    except (RecordError, KitError, CellError, TemplateError, ExportError, LutError, SimError, SpecError, LevelsError, SizingError, BenchError, FileNotFoundError) as err:
         print(f"jabsizer: {err}", file=sys.stderr)
         return 2
     return 0

@@ -17,14 +17,22 @@ def _render(record: Record, cell: Cell) -> str:
 
 
 def level_cells(record: Record) -> dict[str, str]:
-    """The level_shifter and cmfb subcircuits of the record's level plan; none without a plan."""
+    """The level_shifter and cmfb subcircuits of the record's level plan; none without a plan.
+
+    Before `jabsizer size` has written [cm], the CMFB takes the provisional compensation, which
+    no DC figure depends on beyond the fast pair's degeneration.
+    """
+    from jabsizer.amp.cmloop import provisional
+
     if record.levels is None:
         return {}
     values = {
         "plan": record.levels,
+        "cm": record.cm if record.cm is not None else provisional(record.levels),
         "source": record.path,
         "model": record.kit.model,
         "resistor": record.kit.resistor,
+        "capacitor": record.kit.capacitor(),
         "widths": dict(record.finger_w_um),
     }
     return {name: render(f"{name}.spice.j2", **values) for name in LEVEL_CELLS}
@@ -36,10 +44,13 @@ def amp_cells(record: Record) -> dict[str, str]:
         return {}
     if record.levels is None:
         raise RecordError(f"{record.path}: amp: the amplifier needs the level plan ([levels]) as well")
+    if record.cm is None:
+        raise RecordError(f"{record.path}: amp: the amplifier needs the CM loop's compensation ([cm]) as well")
     for name in ("input_pair", "load_pair"):
         record.cell(name)
     values = {
         "amp": record.amp,
+        "cm": record.cm,
         "plan": record.levels,
         "source": record.path,
         "model": record.kit.model,

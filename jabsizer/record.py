@@ -20,7 +20,7 @@ from jabsizer import tomlfile
 from jabsizer.kit import Kit, KitError, find_kit
 
 TOP_KEYS = ("kit", "finger_w_um", "cell")
-OPTIONAL_TOP_KEYS = ("amp", "levels")
+OPTIONAL_TOP_KEYS = ("amp", "cm", "typical", "levels")
 FOLLOWER_BODIES = ("vss", "source")
 LEVELS_HEADER = "[levels]"
 CELL_KEYS = ("ports", "rows", "fingers_per_unit", "ring", "device")
@@ -92,15 +92,13 @@ class LevelPlan:
     sense_r_ohm: float
     sense_r_w: float
     sense_r_l: float
-    pre_l: float
-    pre_fingers: int
-    pre_tail_fingers: int
-    pre_load_ohm: float
-    pre_load_w: float
-    pre_load_l: float
-    steer_l: float
-    steer_fingers: int
-    steer_tail_fingers: int
+    fast_l: float  # the CMFB's fast path: a degenerated pair, one tail a side
+    fast_fingers: int
+    fast_tail_fingers: int
+    slow_l: float  # its slow path: a pair with a mirror, behind the filter
+    slow_fingers: int
+    slow_tail_fingers: int
+    mirror_fingers: int
     diode_l: float
     diode_fingers: int
 
@@ -117,16 +115,47 @@ class LevelPlan:
         return self.ip_fingers * self.unit_current
 
     @property
-    def pre_tail(self) -> float:
-        return self.pre_tail_fingers * self.unit_current
+    def fast_tail(self) -> float:
+        """Each of the fast pair's two tails."""
+        return self.fast_tail_fingers * self.unit_current
 
     @property
-    def steer_tail(self) -> float:
-        return self.steer_tail_fingers * self.unit_current
+    def slow_tail(self) -> float:
+        return self.slow_tail_fingers * self.unit_current
+
+    @property
+    def mirror_ratio(self) -> float:
+        """Ip over the current in vctrl's diode."""
+        return self.ip_fingers / self.diode_fingers
 
     def current(self) -> float:
         """Supply current of both level shifters and the CMFB."""
-        return 2 * (self.i_f + self.i_n) + self.pre_tail + self.steer_tail
+        return 2 * (self.i_f + self.i_n) + 2 * self.fast_tail + self.slow_tail
+
+
+@dataclass(frozen=True)
+class CmSizes:
+    """The CM loop's compensation ([cm]): ohm, F, um and V."""
+
+    degeneration_ohm: float  # between the fast pair's sources
+    degeneration_w: float
+    degeneration_l: float
+    filter_r_ohm: float  # in series with each gate of the slow pair
+    filter_r_w: float
+    filter_r_l: float
+    filter_c_f: float  # between the slow pair's gates, a square MIM
+    filter_c_side: float
+    rcm_c_f: float  # across each local CM resistor of the first stage, a square MIM
+    rcm_c_side: float
+    vcm_step_v: float  # the cmstep bench's small step
+
+
+@dataclass(frozen=True)
+class Typical:
+    """The output stage's typical current ([typical]) and the run that made it."""
+
+    output_current_a: float
+    run: str
 
 
 @dataclass(frozen=True)
@@ -161,6 +190,8 @@ class Record:
     cells: tuple[Cell, ...]
     levels: LevelPlan | None = None
     amp: AmpSizes | None = None
+    cm: CmSizes | None = None
+    typical: Typical | None = None
 
     def cell(self, name: str) -> Cell:
         for cell in self.cells:
@@ -221,11 +252,24 @@ class _Reader(tomlfile.Checker):
             cells=tuple(self.cell(name, value, kit, finger_w_um) for name, value in cells.items()),
             levels=self.levels(raw["levels"], kit, finger_w_um) if "levels" in raw else None,
             amp=self.amp(raw["amp"]) if "amp" in raw else None,
+            cm=self.cm(raw["cm"]) if "cm" in raw else None,
+            typical=self.typical(raw["typical"]) if "typical" in raw else None,
         )
 
     def amp(self, raw: Any) -> AmpSizes:
         self.table(raw, "amp", tuple(f.name for f in fields(AmpSizes)))
         return AmpSizes(**{f.name: self.positive(raw[f.name], f"amp.{f.name}", f.type) for f in fields(AmpSizes)})
+
+    def cm(self, raw: Any) -> CmSizes:
+        self.table(raw, "cm", tuple(f.name for f in fields(CmSizes)))
+        return CmSizes(**{f.name: self.positive(raw[f.name], f"cm.{f.name}", f.type) for f in fields(CmSizes)})
+
+    def typical(self, raw: Any) -> Typical:
+        self.table(raw, "typical", tuple(f.name for f in fields(Typical)))
+        run = raw["run"]
+        if not isinstance(run, str) or not run.strip():
+            self.fail("typical.run", f"must name the run that made the figure, got {run!r}")
+        return Typical(self.positive(raw["output_current_a"], "typical.output_current_a", float), run)
 
     def levels(self, raw: Any, kit: Kit, finger_w_um: Mapping[str, float]) -> LevelPlan:
         names = tuple(f.name for f in fields(LevelPlan))
@@ -346,6 +390,12 @@ def record_text(record: Record, title: str, levels_command: str) -> str:
     if record.amp is not None:
         lines += ["", "# Blocks beyond the laid-out cells: resistances in ohm, capacitances in F, sizes in um.", "[amp]"]
         lines += _values(record.amp)
+    if record.cm is not None:
+        lines += ["", "# The CM loop's compensation, from the sizer's model of the CM loop: ohm, F, um, V.", "[cm]"]
+        lines += _values(record.cm)
+    if record.typical is not None:
+        lines += ["", "# The output stage's typical current (A) at tt, 27 C, and the run that made it.", "[typical]"]
+        lines += _values(record.typical)
     for cell in record.cells:
         lines += ["", f"[cell.{cell.name}]", f"ports = {_string_list(cell.ports)}", f"rows = {_string_list(cell.rows)}"]
         lines += [f"fingers_per_unit = {cell.fingers_per_unit}", f'ring = {{ tap = "{cell.ring.tap}", net = "{cell.ring.net}" }}']
@@ -364,7 +414,7 @@ def write_record(path: str | Path, record: Record, title: str, levels_command: s
     path = Path(path)
     text = record_text(record, title, levels_command)
     again = _read_back(path, text)
-    if (again.amp, again.cells, again.levels) != (record.amp, record.cells, record.levels):
+    if (again.amp, again.cm, again.typical, again.cells, again.levels) != (record.amp, record.cm, record.typical, record.cells, record.levels):
         raise RecordError(f"{path}: the written record does not read back as the one sized")
     path.write_text(text)
 

@@ -113,9 +113,9 @@ def plan_of(ip_fingers=16, n_sink_fingers=2, follower_sink_fingers=22) -> LevelP
         pmos="pfet_01v8_lvt", output_current=100e-6, output_pmos_l=1.0, output_pmos_fingers=69, output_nmos_l=0.5,
         output_nmos_fingers=7, follower_body="vss", follower_l=0.5, follower_fingers=10, unit_current=2.5e-6,
         sink_l=1.0, follower_sink_fingers=follower_sink_fingers, n_sink_fingers=n_sink_fingers, ip_fingers=ip_fingers,
-        ip_l=1.0, r_ohm=20e3, r_w=1.41, r_l=85.63, sense_r_ohm=200e3, sense_r_w=0.69, sense_r_l=63.4, pre_l=1.0,
-        pre_fingers=9, pre_tail_fingers=4, pre_load_ohm=140e3, pre_load_w=0.69, pre_load_l=44.38, steer_l=1.0,
-        steer_fingers=9, steer_tail_fingers=4, diode_l=1.0, diode_fingers=4,
+        ip_l=1.0, r_ohm=20e3, r_w=1.41, r_l=85.63, sense_r_ohm=200e3, sense_r_w=0.69, sense_r_l=63.4, fast_l=1.0,
+        fast_fingers=9, fast_tail_fingers=2, slow_l=1.0, slow_fingers=26, slow_tail_fingers=12, mirror_fingers=7,
+        diode_l=1.0, diode_fingers=4,
     )
 
 
@@ -303,10 +303,10 @@ def test_swapped_cmfb_inputs_fail_the_sign_check(spec27, planned_record, tmp_pat
     environment.filters["number"] = spice_number
     cells = level_cells(planned_record)
     patched = environment.get_template("cmfb.spice.j2").render(
-        plan=planned_record.levels, source="a patched copy", model=planned_record.kit.model,
-        resistor=planned_record.kit.resistor, widths=dict(planned_record.finger_w_um),
+        plan=planned_record.levels, cm=planned_record.cm, source="a patched copy", model=planned_record.kit.model,
+        resistor=planned_record.kit.resistor, capacitor=planned_record.kit.capacitor(), widths=dict(planned_record.finger_w_um),
     )
-    assert "XM1A a1 vcm t1" in patched and "XM1A a1 vcm t1" not in cells["cmfb"]
+    assert "XRFA vcm fa" in patched and "XRFA vcm fa" not in cells["cmfb"]
     measured = levels.run_bench(
         spec27, planned_record, tmp_path / "runs", 2, cells=cells["level_shifter"] + patched, points=tt_points(spec27)[:1]
     )

@@ -105,9 +105,12 @@ def test_level_cells_follow_the_plan(tmp_path):
     cmfb = (tmp_path / "cmfb.spice").read_text().splitlines()
     assert cmfb[1] == ".subckt cmfb outp outn vcm vctrl cm vbn vdd vss"
     lines = {line.split()[0]: line.split() for line in cmfb[2:-1]}
-    # The sensed common mode drives the side whose drain feeds the steering device off vctrl's diode.
-    assert lines["XM1A"][1:3] == ["a1", "cm"] and lines["XM1B"][1:3] == ["b1", "vcm"]
-    assert lines["XM2A"][1:3] == ["vctrl", "b1"] and lines["XMDA"][1:3] == ["vctrl", "vctrl"]
+    # The sensed common mode drives the drains on vctrl's diode, directly and through the filter.
+    assert lines["XMFA"][1:3] == ["vctrl", "cm"] and lines["XMFB"][1:3] == ["o2", "vcm"]
+    assert lines["XRFA"][1:3] == ["cm", "fa"] and lines["XMSA"][1:3] == ["vctrl", "fa"]
+    assert lines["XMSB"][1:3] == ["ms", "fb"] and lines["XMMO"][1:3] == ["vctrl", "ms"]
+    assert lines["XMDA"][1:3] == ["vctrl", "vctrl"]
+    assert lines["XMSA"][-1] == f"m={plan['slow_fingers']}" and lines["XMFA"][-1] == f"m={plan['fast_fingers']}"
 
 
 def test_device_named_twice_fails(tmp_path):

@@ -30,7 +30,7 @@ GAIN_L_CANDIDATES_UM = (0.5, 1.0)
 
 # Miller compensation and nulling resistor.
 RZ_W_UM = 1.41
-# Sense capacitors against the gate capacitance of the CMFB's preamplifier.
+# Sense capacitors against the gate capacitance of the CMFB's fast pair.
 SENSE_CAP_RATIO = 2.0
 
 # Start-up: a detector on the output common mode and one pull-down per side.
@@ -341,7 +341,11 @@ def _follower(at: _Corner, spec: Spec, plan: LevelPlan, x: float, vgs_n: float, 
     gds = at.total(NFET, "gds_w", plan.follower_fingers, **bias)
     return {
         "ip": ip,
+        "current": current,
+        "source": source,
         "gm": gm,
+        "gmb": gmb,
+        "gds": gds,
         "gain": gm / (gm + gmb + gds),
         "cgs": at.total(NFET, "cgs_w", plan.follower_fingers, **bias),
         "cgd": at.total(NFET, "cgd_w", plan.follower_fingers, **bias),
@@ -446,6 +450,7 @@ class Sizing:
     points: list[Point]
     gain_by_l: dict  # worst predicted gain (dB) of the loads and output PMOS at each length tried
     notes: list[str]
+    cm: object = None  # cmloop.Design
 
 
 def _corner_points(spec: Spec) -> list[tuple[str, float]]:
@@ -471,10 +476,10 @@ def size(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, resisto
     beta = spec.cf_f / (spec.cf_f + spec.cs_f + cin)
     cc = round(beta * first["gm1"] / (2 * math.pi * fc), 16)
 
-    # Size the CM sense capacitors against the preamplifier's gate.
-    vgs_pre = typical.vgs(NFET, plan.pre_tail / 2, plan.pre_fingers, plan.pre_l, spec.vdd_v / 2)
-    c_pre = typical.total(NFET, "cgg_w", plan.pre_fingers, plan.pre_l, vgs_pre, spec.vdd_v / 2)
-    sense_c = round(SENSE_CAP_RATIO * c_pre, 16)
+    # Size the CM sense capacitors against the fast pair's gate.
+    vgs_fast = typical.vgs(NFET, plan.fast_tail, plan.fast_fingers, plan.fast_l, spec.vdd_v / 2)
+    c_fast = typical.total(NFET, "cgg_w", plan.fast_fingers, plan.fast_l, vgs_fast, spec.vdd_v / 2)
+    sense_c = round(SENSE_CAP_RATIO * c_fast, 16)
 
     # Size the start-up detector to hold its node low at the output common mode, every point.
     detect_current = STARTUP_UNITS * plan.unit_current
@@ -534,7 +539,16 @@ def size(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, resisto
 
     progress("size: predictions at every point")
     evaluated = [evaluate(spec, tables, widths, kit, plan, design, c, t) for c, t in points]
-    return Sizing(design, pair, evaluated, gain_by_l, [])
+
+    # Compensate the CM loop from its model at every point.
+    progress("size: the CM loop's compensation from its model")
+    from jabsizer.amp import cmloop
+
+    try:
+        cm = cmloop.choose(spec, tables, widths, kit, plan, design, resistors, progress)
+    except cmloop.CmLoopError as err:
+        raise SizingError(f"CM loop: {err}") from err
+    return Sizing(design, pair, evaluated, gain_by_l, [], cm)
 
 
 def rows_for(fingers: int, per_unit: int) -> tuple[str, str]:
@@ -569,7 +583,7 @@ def sized_record(record: Record, sizing: Sizing) -> Record:
         else c
         for c in record.cells
     )
-    return replace(record, cells=cells, amp=design.amp)
+    return replace(record, cells=cells, amp=design.amp, cm=sizing.cm.cm if sizing.cm is not None else record.cm)
 
 
 def budget(spec: Spec, plan: LevelPlan, design: Design, point: Point) -> list[tuple[str, float]]:
@@ -578,7 +592,7 @@ def budget(spec: Spec, plan: LevelPlan, design: Design, point: Point) -> list[tu
         ("input pair tail", 2 * point.load_current),
         ("output stages, both sides", 2 * point.output_current),
         ("level shifters, both sides", 2 * (plan.i_f + plan.i_n)),
-        ("CMFB", plan.pre_tail + plan.steer_tail),
+        ("CMFB", 2 * plan.fast_tail + plan.slow_tail),
         ("start-up detector", spec.vdd_v / design.amp.startup_r_ohm),
         ("bias reference", spec.ibias_a),
     ]
@@ -596,7 +610,7 @@ def format_sizes(record: Record, design: Design) -> str:
         ("output_stage", "PMOS", f"{p} L {plan.output_pmos_l:g} um, {plan.output_pmos_fingers} fingers"),
         ("output_stage", "NMOS", f"{n} L {plan.output_nmos_l:g} um, {plan.output_nmos_fingers} fingers"),
         ("level_shifter", "follower, I_f, R, Ip, In", f"{plan.follower_fingers} fingers, {plan.i_f * 1e6:.0f} uA, {plan.r_ohm / 1e3:.0f} kOhm, 0 to {plan.ip_max * 1e6:.0f} uA, {plan.i_n * 1e6:.0f} uA"),
-        ("cmfb", "preamplifier and steering tails", f"{plan.pre_tail * 1e6:.0f} uA and {plan.steer_tail * 1e6:.0f} uA"),
+        ("cmfb", "fast pair's two tails and slow pair's tail", f"{plan.fast_tail * 1e6:.0f} uA each and {plan.slow_tail * 1e6:.0f} uA"),
         ("compensation", "Miller capacitor", f"cap_mim_m3_1 {amp.cc_f * 1e15:.0f} fF ({amp.cc_side:g} um square)"),
         ("compensation", "nulling resistor", f"res_high_po {amp.rz_ohm / 1e3:.2f} kOhm ({amp.rz_w:g} x {amp.rz_l:g} um)"),
         ("compensation", "CM sense capacitors", f"cap_mim_m3_1 {amp.sense_c_f * 1e15:.0f} fF ({amp.sense_c_side:g} um square)"),

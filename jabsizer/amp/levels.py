@@ -42,17 +42,16 @@ IP_L_UM = 1.0
 BIAS_FINGERS = 8
 SINK_L_UM = 1.0
 
-# CMFB: a resistor-loaded preamplifier ahead of the diode-loaded pair whose diode is vctrl
+# CMFB: a degenerated pair as the fast path and a pair with a PMOS mirror as the slow path, both
+# on vctrl's diode.  The fast tails together carry the diode's share at the middle of Ip's range.
 SENSE_R_OHM = 200e3
 SENSE_R_W_UM = 0.69
-PRE_TAIL_UNITS = 4
-PRE_GM_ID = 20.0
-PRE_L_UM = 1.0
-PRE_LOAD_DROP_V = 0.85
-PRE_LOAD_W_UM = 0.69
-STEER_TAIL_UNITS = 4
-STEER_GM_ID = 20.0
-STEER_L_UM = 1.0
+FAST_GM_ID = 20.0
+FAST_L_UM = 1.0
+SLOW_TAIL_UNITS = 12
+SLOW_GM_ID = 20.0
+SLOW_L_UM = 1.0
+MIRROR_GM_ID = 10.0
 DIODE_FINGERS = 4
 DIODE_L_UM = 1.0
 
@@ -151,7 +150,7 @@ def tables_temp(temp: float) -> int:
 
 def measure_resistors(kit: Kit, temps, run_dir: Path, jobs: int) -> Resistors:
     """Each poly resistor type at two lengths, three resistor corners and every temperature."""
-    kinds = {"shift": (SHIFT_RESISTOR, SHIFT_R_W_UM), "sense": (SENSE_RESISTOR, SENSE_R_W_UM), "load": (SENSE_RESISTOR, PRE_LOAD_W_UM)}
+    kinds = {"shift": (SHIFT_RESISTOR, SHIFT_R_W_UM), "sense": (SENSE_RESISTOR, SENSE_R_W_UM)}
     resistors = [{"name": name, "model": kit.resistor(model), "w_um": w} for name, (model, w) in kinds.items()]
     short_um, long_um = 10.0, 50.0
 
@@ -215,7 +214,7 @@ def size(spec: Spec, tables: Tables, widths: dict, resistors: Resistors, candida
     unit = spec.ibias_a / BIAS_FINGERS
     vdd = spec.vdd_v
     follower_design = FOLLOWER_DESIGN_UNITS * unit
-    pre_load = PRE_LOAD_DROP_V / (PRE_TAIL_UNITS * unit / 2)
+    fast_tail_units = DIODE_FINGERS // 2
     return Plan(
         pmos=candidate.pmos,
         output_current=OUTPUT_CURRENT_A,
@@ -238,15 +237,13 @@ def size(spec: Spec, tables: Tables, widths: dict, resistors: Resistors, candida
         sense_r_ohm=SENSE_R_OHM,
         sense_r_w=SENSE_R_W_UM,
         sense_r_l=resistors.length_um("sense", SENSE_R_OHM),
-        pre_l=PRE_L_UM,
-        pre_fingers=_fingers_for(tables, widths, NFET, PRE_GM_ID, PRE_TAIL_UNITS * unit / 2, PRE_L_UM, vdd / 2),
-        pre_tail_fingers=PRE_TAIL_UNITS,
-        pre_load_ohm=round(pre_load, -2),
-        pre_load_w=PRE_LOAD_W_UM,
-        pre_load_l=resistors.length_um("load", round(pre_load, -2)),
-        steer_l=STEER_L_UM,
-        steer_fingers=_fingers_for(tables, widths, NFET, STEER_GM_ID, STEER_TAIL_UNITS * unit / 2, STEER_L_UM, vdd / 4),
-        steer_tail_fingers=STEER_TAIL_UNITS,
+        fast_l=FAST_L_UM,
+        fast_fingers=_fingers_for(tables, widths, NFET, FAST_GM_ID, fast_tail_units * unit, FAST_L_UM, vdd / 2),
+        fast_tail_fingers=fast_tail_units,
+        slow_l=SLOW_L_UM,
+        slow_fingers=_fingers_for(tables, widths, NFET, SLOW_GM_ID, SLOW_TAIL_UNITS * unit / 2, SLOW_L_UM, vdd / 2),
+        slow_tail_fingers=SLOW_TAIL_UNITS,
+        mirror_fingers=_fingers_for(tables, widths, IP_PMOS, MIRROR_GM_ID, SLOW_TAIL_UNITS * unit / 2, DIODE_L_UM, vdd / 2),
         diode_l=DIODE_L_UM,
         diode_fingers=DIODE_FINGERS,
     )
@@ -283,39 +280,33 @@ def _sink_vdsat(dev: _Devices, plan: Plan) -> float:
     return dev.value(NFET, "vdsat", plan.sink_l, vgs, vgs, 0.0)
 
 
-def _preamp_gain(dev: _Devices, plan: Plan, spec: Spec, pre_load: float) -> tuple[float, float]:
-    """The preamplifier's gain and its outputs' common mode, its tail at vcm less its Vgs."""
+def _slow_inputs(dev: _Devices, plan: Plan, spec: Spec, fractions: np.ndarray) -> np.ndarray:
+    """The slow pair's differential input that holds Ip at each fraction of its range.
+
+    vctrl's diode carries one fast tail, plus the slow pair's difference through its mirror.
+    The fast path's own share of the difference is left out, which overstates the error a little.
+    """
     vdd = spec.vdd_v
-    half = plan.pre_tail / 2
-    drain = vdd - half * pre_load
+    slow = plan.slow_tail
+    diode = fractions * plan.diode_fingers * plan.unit_current
+    side_a = slow / 2 + (diode - plan.fast_tail) / 2
+    vctrl = vdd - dev.vgs(IP_PMOS, plan.fast_tail, plan.diode_fingers, plan.diode_l, 0.6, 0.0)
 
     def vgs_at(tail: float) -> float:
-        return dev.vgs(NFET, half, plan.pre_fingers, plan.pre_l, drain - tail, tail)
+        return dev.vgs(NFET, slow / 2, plan.slow_fingers, plan.slow_l, vctrl - tail, tail)
 
-    tail = _settle(lambda t: spec.vcm_v - vgs_at(t), spec.vcm_v - 0.6, f"{dev.corner} {dev.temp} C: the preamplifier's tail")
-    vgs = spec.vcm_v - tail
-    width = plan.pre_fingers * dev.widths[NFET]
-    gm = dev.value(NFET, "gm_w", plan.pre_l, vgs, drain - tail, tail) * width
-    gds = dev.value(NFET, "gds_w", plan.pre_l, vgs, drain - tail, tail) * width
-    return gm / (1 / pre_load + gds), drain
-
-
-def _steer_inputs(dev: _Devices, plan: Plan, spec: Spec, gate: float, fractions: np.ndarray) -> np.ndarray:
-    """The steering pair's differential input that splits its tail x : 1 - x, at each x."""
-    vdd = spec.vdd_v
-    steer = plan.steer_tail
-    vctrl = vdd - dev.vgs(IP_PMOS, steer / 2, plan.diode_fingers, plan.diode_l, 0.6, 0.0)
-
-    def vgs_at(tail: float) -> float:
-        return dev.vgs(NFET, steer / 2, plan.steer_fingers, plan.steer_l, vctrl - tail, tail)
-
-    tail = _settle(lambda t: gate - vgs_at(t), gate - 0.75, f"{dev.corner} {dev.temp} C: the steering pair's tail")
+    tail = _settle(lambda t: spec.vcm_v - vgs_at(t), spec.vcm_v - 0.6, f"{dev.corner} {dev.temp} C: the slow pair's tail")
     vds = vctrl - tail
-    return np.array([
-        dev.vgs(NFET, x * steer, plan.steer_fingers, plan.steer_l, vds, tail)
-        - dev.vgs(NFET, (1 - x) * steer, plan.steer_fingers, plan.steer_l, vds, tail)
-        for x in fractions
-    ])
+    found = []
+    for a in side_a:
+        if not 0 < a < slow:
+            found.append(math.copysign(math.inf, a - slow / 2))
+            continue
+        found.append(
+            dev.vgs(NFET, a, plan.slow_fingers, plan.slow_l, vds, tail)
+            - dev.vgs(NFET, slow - a, plan.slow_fingers, plan.slow_l, vds, tail)
+        )
+    return np.array(found)
 
 
 FRACTIONS = np.linspace(0.01, 0.99, 99)
@@ -346,10 +337,9 @@ def _curves(spec: Spec, tables: Tables, widths: dict, resistors: Resistors, plan
     ip_vdsat = dev.value(IP_PMOS, "vdsat", plan.ip_l, ip_vgs, vdd - vgs_n, 0.0)
     currents = plan.unit_current * np.geomspace(0.25, 2 * IP_MAX_UNITS, 120)
     solved = [_source_node(dev, plan, vdd - vsg_p, vdd, float(i)) for i in currents]
-    cm_error = {}
-    for res in ("high", "low"):
-        gain, drain = _preamp_gain(dev, plan, spec, resistors.value("load", plan.pre_load_ohm, res, temp))
-        cm_error[res] = _steer_inputs(dev, plan, spec, drain, FRACTIONS) / gain
+    # The CMFB holds no resistor in its DC path, so both resistor corners share its error.
+    slow = _slow_inputs(dev, plan, spec, FRACTIONS)
+    cm_error = {"high": slow, "low": slow}
     return _PointCurves(
         corner, temp, vsg_p, vgs_n, _sink_vdsat(dev, plan), ip_vdsat,
         currents, np.array([v for v, _ in solved]), np.array([g for _, g in solved]), cm_error,
@@ -359,7 +349,7 @@ def _curves(spec: Spec, tables: Tables, widths: dict, resistors: Resistors, plan
 def _key(plan: Plan) -> tuple:
     """The parts of a plan that the point curves depend on."""
     return (plan.pmos, plan.output_pmos_fingers, plan.output_nmos_fingers, plan.follower_body, plan.follower_fingers,
-            plan.pre_fingers, plan.pre_load_ohm, plan.steer_fingers, plan.unit_current)
+            plan.fast_tail_fingers, plan.slow_fingers, plan.slow_tail_fingers, plan.diode_fingers, plan.unit_current)
 
 
 class Evaluator:
@@ -413,6 +403,8 @@ def _balance(c: _PointCurves, plan: Plan, res: str, r: float, vdd: float) -> Lev
     if 0 < fraction < 1:
         cm_error = float(np.interp(fraction, FRACTIONS, c.cm_error[res]))
     else:
+        cm_error = math.copysign(math.inf, fraction - 0.5)
+    if not math.isfinite(cm_error):
         cm_error = math.copysign(math.inf, fraction - 0.5)
     margins = {
         f"I_f's sink, under S at {vs:.3f} V,": vs - c.sink_vdsat,
@@ -723,8 +715,8 @@ def format_plan(plan: Plan) -> str:
         ("Ip range", f"0 to {plan.ip_max * 1e6:g} uA (`{IP_PMOS}`, {plan.ip_fingers} fingers, L = {plan.ip_l:g} um, mirrors the CMFB diode of {plan.diode_fingers} fingers)"),
         ("R", f"{plan.r_ohm / 1e3:g} kOhm `{SHIFT_RESISTOR}`, w = {plan.r_w:g} um, l = {plan.r_l:g} um"),
         ("CMFB sense resistors", f"{plan.sense_r_ohm / 1e3:g} kOhm each, `{SENSE_RESISTOR}`, w = {plan.sense_r_w:g} um, l = {plan.sense_r_l:g} um"),
-        ("CMFB preamplifier", f"pair of {plan.pre_fingers} fingers, L = {plan.pre_l:g} um, tail {plan.pre_tail * 1e6:g} uA, loads {plan.pre_load_ohm / 1e3:g} kOhm"),
-        ("CMFB steering pair", f"pair of {plan.steer_fingers} fingers, L = {plan.steer_l:g} um, tail {plan.steer_tail * 1e6:g} uA"),
+        ("CMFB fast pair", f"{plan.fast_fingers} fingers a side, L = {plan.fast_l:g} um, two tails of {plan.fast_tail * 1e6:g} uA"),
+        ("CMFB slow pair", f"{plan.slow_fingers} fingers a side, L = {plan.slow_l:g} um, tail {plan.slow_tail * 1e6:g} uA, mirror of {plan.mirror_fingers} fingers"),
         ("Current of both level shifters and the CMFB", f"{plan.current() * 1e6:.1f} uA"),
     ]
     return "\n".join(["| Part | Plan |", "|---|---|"] + [f"| {a} | {b} |" for a, b in rows])

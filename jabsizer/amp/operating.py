@@ -49,8 +49,9 @@ def devices(record: Record) -> tuple[list[tuple[str, str]], list[tuple[str, str]
             (f"xout{side}.xmn", f"xout{side}.xmn.{nfet}"),
         ]
         sinks += [(f"xls{side}.xmsf", f"xls{side}.xmsf.{nfet}"), (f"xls{side}.xmn", f"xls{side}.xmn.{nfet}")]
-    signal += [(f"xcmfb.{name}", f"xcmfb.{name}.{nfet}") for name in ("xm1a", "xm1b", "xm2a", "xm2b")]
-    sinks += [(f"xcmfb.{name}", f"xcmfb.{name}.{nfet}") for name in ("xmt1", "xmt2")]
+    signal += [(f"xcmfb.{name}", f"xcmfb.{name}.{nfet}") for name in ("xmfa", "xmfb", "xmsa", "xmsb")]
+    signal += [("xcmfb.xmmo", f"xcmfb.xmmo.{pfet}")]
+    sinks += [(f"xcmfb.{name}", f"xcmfb.{name}.{nfet}") for name in ("xmtfa", "xmtfb", "xmts")]
     return signal, sinks
 
 
@@ -242,31 +243,11 @@ def read_loop(path: Path) -> tuple[list[float], list[complex]]:
 
 
 def cm_probe(spec: Spec, record: Record, cells: Path, run_dir: Path, corner_name: str = "tt", temp: float = 27) -> LoopMargin:
-    """The common-mode loop's margin, broken at vctrl, from the operating point's own node voltages."""
-    from jabsizer.netlist import TOP_BLOCKS
+    """The common-mode loop's margin at one point, broken at vctrl (jabsizer.amp.probes)."""
+    from jabsizer.amp import probes
 
     corner = next(c for c in spec.corners if c.name == corner_name)
-    folder = Path(run_dir) / f"op_{corner.name}_{temp:g}"
-    ngspice.run(deck(spec, record, cells, corner, temp, nodes=True), folder)
-    nodes = read_nodes((folder / "nodes.txt").read_text())
-    renamed = {"inp": "sp", "inn": "sn"}
-    nodeset = [(renamed.get(n, n), v) for n, v in nodes.items() if n.startswith("x1.") or n in ("outp", "outn", "inp", "inn")]
-    nodeset.append(("x1.vcl", nodes["x1.vctrl"]))
-    text = render(
-        "cm_probe.sp.j2",
-        **_bench(spec, record, cells, corner, temp),
-        blocks=TOP_BLOCKS,
-        cs=spec.cs_f,
-        cf=spec.cf_f,
-        cload=spec.cload_f,
-        nodeset=nodeset,
-        points=PROBE_POINTS,
-        start=PROBE_START_HZ,
-        stop=PROBE_STOP_HZ,
-    )
-    probe_folder = Path(run_dir) / f"cm_probe_{corner.name}_{temp:g}"
-    log = ngspice.run(text, probe_folder)
-    cm_dev = ngspice.read_prints(log, ["cm_dev"])["cm_dev"]
-    if abs(cm_dev) > CM_BUDGET_V:
-        raise ngspice.SimError(f"the probe's operating point is {cm_dev * 1e3:+.1f} mV from vcm, not the amplifier's own")
-    return loop_margin(*read_loop(probe_folder / "loop.txt"))
+    point = probes.probe(spec, record, cells, run_dir, corner, temp, loops=("CM",))
+    if point.cm is None:
+        raise ngspice.SimError("; ".join(point.failures))
+    return point.cm

@@ -16,3 +16,15 @@ ibias vdd ibias dc {{ ibias | number }}
 vinp {{ inp }} 0 dc {{ input_cm | number }}
 vinn {{ inn }} 0 dc {{ input_cm | number }}
 {%- endmacro %}
+
+{# The AC benches' network: sources ip0 and in0, summing nodes sp and sn, outputs outp and outn #}
+{% macro feedback_network(cs, cf, cload) -%}
+csp ip0 sp {{ cs | number }}
+csn in0 sn {{ cs | number }}
+cfp sp outn {{ cf | number }}
+cfn sn outp {{ cf | number }}
+rfp sp outn 1e9
+rfn sn outp 1e9
+clp outp 0 {{ cload | number }}
+cln outn 0 {{ cload | number }}
+{%- endmacro %}
