@@ -138,7 +138,7 @@ def _size(args):
     print(f"\n{classab.format_predictions(sizing.points)}\n")
     from jabsizer.amp import cmloop
 
-    print(f"{cmloop.format_sizes(sizing.cm.cm)}\n\n{cmloop.format_points(sizing.cm.points)}\n")
+    print(f"{cmloop.format_sizes(sizing.cm.cm, sizing.cm.fine_drop_sigma_v)}\n\n{cmloop.format_points(sizing.cm.points)}\n")
     command = f"jabsizer size {args.spec}"
     if args.write:
         title = (
@@ -185,6 +185,15 @@ def _op(args):
         found = probes.run(spec, rec, Path(args.cells), runs, jobs)
         print(f"\n{probes.format_points(found)}\n")
         print(f"probe: {len(found)} points, {jobs} at a time, in {time.monotonic() - started:.0f} s")
+        from jabsizer.amp import classab, cmloop
+
+        pair, load = rec.cell("input_pair").devices[0], rec.cell("load_pair").devices[0]
+        design = classab.Design(pair.l_um, pair.fingers, load.fingers, rec.amp)
+        model = [
+            cmloop.predict(cmloop.point_values(spec, tables, dict(rec.finger_w_um), rec.levels, design, resistors, c, t), rec.cm, resistors, rec.levels)
+            for c, t in spec.points()
+        ]
+        print(f"\nThe CM loop's model against the probe:\n\n{cmloop.format_against(model, found)}\n")
         missed = probes.misses(found, spec)
         for line in missed:
             print(f"probe: miss: {line}")

@@ -29,6 +29,8 @@ RESISTOR_W_UM = 0.69
 # kit adds for its heads.
 POLY_CAP_F_UM2 = 1.06e-16
 POLY_HEAD_UM = 2.08
+# The output NMOS gates' difference between the sides, from the fine drop's own mismatch (sigma, V).
+FINE_DROP_SIGMA_V = 0.010
 # The small vcm step moves Ip by at most this share of its range.
 STEP_SHARE = 0.1
 
@@ -346,6 +348,7 @@ class Design:
     cm: CmSizes
     points: list  # CmPoint at every point
     tried: int
+    fine_drop_sigma_v: float  # the greatest over the points
 
 
 def _sized(kit, resistors: levels.Resistors, degeneration: float, filter_r: float, filter_c: float, rcm_c: float, step: float) -> CmSizes:
@@ -400,7 +403,16 @@ def choose(spec, tables, widths, kit, plan: LevelPlan, design: classab.Design, r
     if step <= 0:
         raise CmLoopError(f"the CMFB's {strongest * 1e3:.2f} mS leaves no vcm step that moves Ip by {STEP_SHARE:.0%} of its range")
     progress(f"cm loop: {tried} candidates tried; least margin {min(p.margin_deg for p in found):.1f} deg")
-    return Design(_sized(kit, resistors, cm.degeneration_ohm, cm.filter_r_ohm, cm.filter_c_f, cm.rcm_c_f, step), found, tried)
+
+    # Report the fine drop's own mismatch against its rule; no compensation can mend it.
+    sigma = max(fine_drop_sigma(kit, widths, plan, v) for v in points)
+    if sigma > FINE_DROP_SIGMA_V:
+        worst = max(points, key=lambda v: fine_drop_sigma(kit, widths, plan, v))
+        progress(
+            f"cm loop: miss: the output NMOS gates' difference has a sigma of {sigma * 1e3:.1f} mV at "
+            f"{worst.corner} {worst.temp:g} C, past {FINE_DROP_SIGMA_V * 1e3:.0f} mV"
+        )
+    return Design(_sized(kit, resistors, cm.degeneration_ohm, cm.filter_r_ohm, cm.filter_c_f, cm.rcm_c_f, step), found, tried, sigma)
 
 
 def format_points(points: list[CmPoint]) -> str:
@@ -415,7 +427,7 @@ def format_points(points: list[CmPoint]) -> str:
     return "\n".join(lines)
 
 
-def format_sizes(cm: CmSizes) -> str:
+def format_sizes(cm: CmSizes, sigma: float | None = None) -> str:
     rows = [
         ("fast pair's degeneration", f"res_xhigh_po {cm.degeneration_ohm / 1e3:g} kOhm ({cm.degeneration_w:g} x {cm.degeneration_l:g} um)"),
         ("slow pair's filter resistors", f"res_xhigh_po {cm.filter_r_ohm / 1e3:g} kOhm each ({cm.filter_r_w:g} x {cm.filter_r_l:g} um)"),
@@ -423,4 +435,43 @@ def format_sizes(cm: CmSizes) -> str:
         ("across each local CM resistor", f"cap_mim_m3_1 {cm.rcm_c_f * 1e15:.0f} fF ({cm.rcm_c_side:g} um square)"),
         ("cmstep's small vcm step", f"{cm.vcm_step_v * 1e3:.1f} mV"),
     ]
+    if sigma is not None:
+        rows.append(("sigma of the output NMOS gates' difference, greatest", f"{sigma * 1e3:.2f} mV (at most {FINE_DROP_SIGMA_V * 1e3:.0f} mV)"))
     return "\n".join(["| Part | Size |", "|---|---|"] + [f"| {a} | {b} |" for a, b in rows])
+
+
+
+def fine_drop_sigma(kit, widths: dict, plan: LevelPlan, values: PointValues) -> float:
+    """Sigma (V) of the output NMOS gates' difference between the sides, from Ip's and In's devices and the follower.
+
+    A current error in Ip or In flows through R and, through the follower, 1/gm_f.
+    """
+    dev = values.devices
+    ohm = values.resistors["shift"] + 1 / dev["follower"]["gm"]
+
+    def vth(device_type: str, fingers: int, l_um: float) -> float:
+        return kit.vth_mismatch(device_type) / math.sqrt(fingers * widths[device_type] * l_um)
+
+    ip = dev["ip"]["gm"] * vth(PFET, plan.ip_fingers, plan.ip_l) * ohm
+    n = dev["n_sink"]["gm"] * vth(NFET, plan.n_sink_fingers, plan.sink_l) * ohm
+    follower = vth(NFET, plan.follower_fingers, plan.follower_l)
+    return math.sqrt(2) * math.sqrt(ip**2 + n**2 + follower**2)
+
+
+def format_against(model: list[CmPoint], probed: list) -> str:
+    """The model's CM margin and crossover beside the probe's, point by point (probes.ProbePoint)."""
+    found = {(p.corner, p.temp): p for p in probed}
+    lines = [
+        "| Point | Model margin (deg) | Probe margin (deg) | Apart (deg) | Model crossover (MHz) | Probe crossover (MHz) | Apart |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for m in model:
+        p = found.get((m.corner, m.temp))
+        if p is None or p.cm is None:
+            lines.append(f"| {m.corner} {m.temp:g} C | {m.margin_deg:.1f} | no figure | | {m.crossover_hz / 1e6:.1f} | no figure | |")
+            continue
+        lines.append(
+            f"| {m.corner} {m.temp:g} C | {m.margin_deg:.1f} | {p.cm.margin_deg:.1f} | {m.margin_deg - p.cm.margin_deg:+.1f} "
+            f"| {m.crossover_hz / 1e6:.1f} | {p.cm.crossover_hz / 1e6:.1f} | {m.crossover_hz / p.cm.crossover_hz - 1:+.0%} |"
+        )
+    return "\n".join(lines)

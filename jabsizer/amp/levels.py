@@ -53,7 +53,8 @@ SLOW_GM_ID = 20.0
 SLOW_L_UM = 1.0
 MIRROR_GM_ID = 10.0
 DIODE_FINGERS = 4
-DIODE_L_UM = 1.0
+# The diode mirrors into Ip, so it has Ip's length.
+DIODE_L_UM = IP_L_UM
 
 CM_ERROR_BUDGET_V = 0.020
 # Ip keeps this share of its range to spare at each end.

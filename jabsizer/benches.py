@@ -1,0 +1,156 @@
+"""Transient benches of classab_amp"""
+
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from jabsizer import benchpost, ngspice
+from jabsizer.amp import operating
+from jabsizer.benchpost import BenchError
+from jabsizer.decks import render
+from jabsizer.record import Record
+from jabsizer.spec import Spec
+
+RECOVERY_STEP_V = 0.020
+
+
+@dataclass(frozen=True)
+class Timeline:
+    """A bench's events in ns: the power-up ramp, the reset opening, vcm's steps and the end."""
+
+    ramp_ns: int
+    reset_open_ns: int
+    stop_ns: int
+    max_step_ns: int
+    edge_ns: int = 1
+    step_ns: int | None = None
+    recovery_ns: int | None = None
+
+
+# The slowest node of the CM loop has a time constant near 2.5 us, so nothing is
+# measured before 12.5 us and every step is given 15 us.
+CMSTEP = Timeline(ramp_ns=1000, reset_open_ns=10000, step_ns=15000, recovery_ns=30000, stop_ns=45000, max_step_ns=2)
+IQ_MISMATCH = Timeline(ramp_ns=1000, reset_open_ns=10000, stop_ns=15000, max_step_ns=5)
+
+
+def devices(record: Record) -> list[str]:
+    """The ngspice paths under X1 of the level shifters' Ip devices and the output stages."""
+    signal, _ = operating.devices(record)
+    paths = dict(signal)
+    return [paths[label] for label in benchpost.DEVICE_LABELS]
+
+
+def _values(spec: Spec) -> dict:
+    return {
+        "vcm": spec.vcm_v,
+        "ibias": spec.ibias_a,
+        "input_cm": spec.input_cm_v,
+        "cs": spec.cs_f,
+        "cf": spec.cf_f,
+        "cload": spec.cload_f,
+    }
+
+
+def vcm_step(record: Record, given: float | None) -> float:
+    """The small vcm step: the record's [cm] vcm_step_v, or the command line's while the record has none."""
+    recorded = record.cm.vcm_step_v if record.cm is not None else None
+    if recorded is not None and given is not None:
+        raise BenchError(f"{record.path}: cm.vcm_step_v is {recorded} V; give no --vcm-step")
+    step = recorded if recorded is not None else given
+    if step is None:
+        raise BenchError(f"{record.path}: no cm.vcm_step_v in the record; give --vcm-step")
+    if not 0 < abs(step) < RECOVERY_STEP_V:
+        raise BenchError(f"vcm step {step} V: must be nonzero and smaller than the {RECOVERY_STEP_V * 1e3:g} mV recovery step")
+    return step
+
+
+def cmstep_deck(spec: Spec, record: Record, step_v: float, command: str) -> str:
+    line = CMSTEP
+    vcm = spec.vcm_v
+    points = [
+        (line.ramp_ns, vcm),
+        (line.step_ns, vcm),
+        (line.step_ns + line.edge_ns, round(vcm + step_v, 9)),
+        (line.recovery_ns, round(vcm + step_v, 9)),
+        (line.recovery_ns + line.edge_ns, round(vcm + step_v + RECOVERY_STEP_V, 9)),
+    ]
+    return render(
+        "cmstep.sp.j2",
+        command=command,
+        values=_values(spec),
+        timeline=line,
+        vcm_points=points,
+        step_v=step_v,
+        recovery_step_v=RECOVERY_STEP_V,
+        devices=devices(record),
+    )
+
+
+def iq_mismatch_deck(spec: Spec, record: Record, command: str) -> str:
+    return render(
+        "iq_mismatch.sp.j2",
+        command=command,
+        values=_values(spec),
+        timeline=IQ_MISMATCH,
+        vcm_points=[(IQ_MISMATCH.ramp_ns, spec.vcm_v)],
+        devices=devices(record),
+    )
+
+
+def write(spec: Spec, record: Record, out: Path, step_v: float, command: str) -> list[Path]:
+    """Both decks into `out`, rendered in full before either is written."""
+    decks = {
+        "cmstep": cmstep_deck(spec, record, step_v, command),
+        "iq_mismatch": iq_mismatch_deck(spec, record, command),
+    }
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in decks.items():
+        path = out / f"{name}.sp"
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def direct_deck(text: str, model_lines: list[str], temp: float, vdd: float, cells: Path) -> str:
+    """A bench deck made runnable by ngspice alone: the cards signoff would supply, after the title."""
+    title, _, body = text.partition("\n")
+    cards = [
+        "* Models, temperature, supply and cells of a direct run",
+        *model_lines,
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+        f".include {Path(cells).resolve() / 'classab_amp.spice'}",
+    ]
+    return "\n".join([title, *cards, body])
+
+
+@dataclass(frozen=True)
+class Run:
+    name: str
+    seconds: float
+    outcome: benchpost.Outcome
+
+
+def run(paths: list[Path], spec: Spec, record: Record, cells: Path, run_dir: Path, corner_name: str, temp: float, typical_a: float | None, jobs: int, progress=print) -> list[Run]:
+    """Each deck through ngspice at one corner and temperature, then its post-processing."""
+    corner = next((c for c in spec.corners if c.name == corner_name), None)
+    if corner is None:
+        raise BenchError(f"corner {corner_name!r} is not in {spec.path} ({', '.join(c.name for c in spec.corners)})")
+    model_lines = record.kit.model_lines(corner.process, corner.res)
+
+    def one(path: Path) -> Run:
+        name = path.stem
+        folder = Path(run_dir) / f"{name}_{corner.name}_{temp:g}"
+        deck = direct_deck(path.read_text(), model_lines, temp, spec.vdd_v, cells)
+        progress(f"benches: {name} at {corner.name} {temp:g} C in {folder}")
+        start = time.monotonic()
+        ngspice.run(deck, folder)
+        seconds = time.monotonic() - start
+        progress(f"benches: {name} ran in {seconds:.1f} s")
+        return Run(name, seconds, benchpost.post(name, folder, record, typical_a))
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        return list(pool.map(one, paths))

@@ -1,0 +1,319 @@
+"""Figures of the transient benches"""
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from jabsizer import ngspice
+from jabsizer.ngspice import Plot
+from jabsizer.record import Record
+
+# Ip of each side, then each side's output NMOS and PMOS.
+DEVICE_LABELS = ("xlsp.xmp", "xlsn.xmp", "xoutp.xmn", "xoutn.xmn", "xoutp.xmp", "xoutn.xmp")
+IP_LABELS = {"p": "xlsp.xmp", "n": "xlsn.xmp"}
+OUTPUT_LABELS = {"p": "xoutp.xmn", "n": "xoutn.xmn"}
+
+SUPPLY_AGREEMENT = 0.10
+SUPPLY_MARGIN_V = 0.1
+IP_RANGE_PCT = (5.0, 95.0)
+SETTLE_BAND = 0.01
+# The output CM's step against vcm's: outside this, the step did not happen as asked.
+STEP_RATIO = (0.5, 1.5)
+OP_AGREEMENT = 0.02
+CM_LIMIT_MV = 20.0
+# Supply current, initial and final values are means over this much of the record.
+WINDOW_NS = 2500
+RESET_THRESHOLD_V = 0.5
+# vcm counts as moving between two samples that differ by more than this.
+MOVE_V = 1e-6
+STEP_COUNT = {"cmstep": 2, "iq_mismatch": 0}
+
+
+class BenchError(Exception):
+    """A bench run whose files cannot give a decided result."""
+
+
+@dataclass
+class Outcome:
+    """The figures a run prints, in order, and why any were withheld."""
+
+    figures: list[tuple[str, float]] = field(default_factory=list)
+    notes: list[str] = field(default_factory=list)
+
+    def lines(self) -> list[str]:
+        return self.notes + [f"{name} = {value:.6g}" for name, value in self.figures]
+
+
+@dataclass(frozen=True)
+class Edge:
+    time: float
+    before: float
+    after: float
+
+
+@dataclass(frozen=True)
+class Response:
+    step: float  # the measured step, V
+    overshoot_pct: float | None  # None when the response does not settle inside the record
+    settle_ns: float | None
+
+
+def device_vector(record: Record, label: str) -> str:
+    from jabsizer.amp import operating
+
+    signal, _ = operating.devices(record)
+    return f"@m.x1.{dict(signal)[label]}[id]"
+
+
+def _plot(path: Path, name: str) -> Plot:
+    plots = [plot for plot in ngspice.read_raw(path) if plot.name == name]
+    if len(plots) != 1:
+        raise BenchError(f"{path}: holds {len(plots)} plots named {name!r}, not one")
+    return plots[0]
+
+
+def window_mean(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
+    """The time-weighted mean of a waveform between `start` and `stop`."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchError(f"window {start * 1e9:g} to {stop * 1e9:g} ns lies outside the record ({time[0] * 1e9:g} to {time[-1] * 1e9:g} ns)")
+    inside = (time > start) & (time < stop)
+    times = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(times, time, values), times) / (stop - start))
+
+
+def outside_supplies(plot: Plot, rows: np.ndarray) -> str | None:
+    """The node farthest outside 0 V to vdd by more than the margin at `rows`, described; None if none is."""
+    vdd = plot["v(vdd)"][rows]
+    worst = None
+    for name in plot.variables:
+        if not name.startswith("v("):
+            continue
+        values = plot[name][rows]
+        excess = np.maximum(-values, values - vdd)
+        at = int(np.argmax(excess))
+        if excess[at] > SUPPLY_MARGIN_V and (worst is None or excess[at] > worst[0]):
+            worst = (excess[at], name, values[at], at)
+    if worst is None:
+        return None
+    _, name, value, at = worst
+    where = f" at {plot['time'][rows][at] * 1e9:.0f} ns" if "time" in plot.variables else ""
+    return f"{name} is {value:.3f} V{where}, outside 0 V to vdd by more than {SUPPLY_MARGIN_V} V"
+
+
+def supply_up(tran: Plot) -> int:
+    """The first sample at which vdd has reached its final value."""
+    vdd = tran["v(vdd)"]
+    return int(np.argmax(vdd >= vdd[-1] - 1e-6))
+
+
+def reset_opened(tran: Plot) -> float:
+    """The time at which the reset switches opened."""
+    control = tran["v(reset)"]
+    low = np.flatnonzero(control < RESET_THRESHOLD_V)
+    if not control[0] >= RESET_THRESHOLD_V or low.size == 0:
+        raise BenchError("the reset switches were never closed and then opened (v(reset))")
+    return float(tran["time"][low[0]])
+
+
+def vcm_edges(tran: Plot, after: int) -> list[Edge]:
+    """vcm's steps from sample `after` on, each from the last sample before it moves to the first after."""
+    time, vcm = tran["time"], tran["v(vcm)"]
+    moving = np.flatnonzero(np.abs(np.diff(vcm[after:])) > MOVE_V) + after
+    edges = []
+    for group in np.split(moving, np.flatnonzero(np.diff(moving) > 1) + 1):
+        if group.size:
+            edges.append(Edge(float(time[group[0]]), float(vcm[group[0]]), float(vcm[group[-1] + 1])))
+    return edges
+
+
+def step_response(time: np.ndarray, signal: np.ndarray, edge: float, end: float) -> Response:
+    """Overshoot and settling of `signal` after a step at `edge`, the final value read over the window before `end`."""
+    window = WINDOW_NS * 1e-9
+    initial = window_mean(time, signal, edge - window, edge)
+    final = window_mean(time, signal, end - window, end)
+    step = final - initial
+    if step == 0:
+        return Response(0.0, None, None)
+    band = SETTLE_BAND * abs(step)
+    after = (time >= edge) & (time <= end)
+    times, error = time[after], (signal[after] - final) * np.sign(step)
+
+    overshoot = max(0.0, float(error.max())) / abs(step) * 100
+
+    # Check the band is held over the final window
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        return Response(step, overshoot, 0.0)
+    if times[outside[-1]] >= end - window:
+        return Response(step, None, None)
+
+    # Interpolate the last exit from the band
+    last = outside[-1]
+    high, low = abs(error[last]), abs(error[last + 1])
+    exit_time = times[last] + (high - band) / (high - low) * (times[last + 1] - times[last])
+    return Response(step, overshoot, (exit_time - edge) * 1e9)
+
+
+@dataclass(frozen=True)
+class Run:
+    """What both gates read from a run: the plots and the events of the transient."""
+
+    op: Plot
+    tran: Plot
+    up: int  # first sample with vdd at its value
+    reset_open: float
+    edges: list[Edge]
+
+
+def read_run(bench: str, folder: Path, vectors: list[str]) -> Run:
+    folder = Path(folder)
+    op = _plot(folder / "op.raw", "Operating Point")
+    tran = _plot(folder / "tran.raw", "Transient Analysis")
+    for plot, path in ((op, "op.raw"), (tran, "tran.raw")):
+        missing = [name for name in ["v(vdd)", "i(vdd)", "v(outp)", "v(outn)", "v(vcm)", *vectors] if name not in plot.variables]
+        if missing:
+            raise BenchError(f"{folder / path}: no vector {', '.join(missing)}")
+
+        # Refuse a device that is not there, which ngspice saves as zeros without a word
+        for name in vectors:
+            if not np.any(plot[name] != 0):
+                raise BenchError(f"{folder / path}: {name} is 0 at every point, as ngspice saves a device the netlist does not hold")
+    for name in ("time", "v(reset)"):
+        if name not in tran.variables:
+            raise BenchError(f"{folder / 'tran.raw'}: no vector {name}")
+    up = supply_up(tran)
+    edges = vcm_edges(tran, up)
+    if len(edges) != STEP_COUNT[bench]:
+        raise BenchError(f"{folder / 'tran.raw'}: vcm steps {len(edges)} times after the supply is up; {bench} steps it {STEP_COUNT[bench]} times")
+    return Run(op, tran, up, reset_opened(tran), edges)
+
+
+def supply_gate(run: Run, start: float, stop: float) -> str | None:
+    """Why the supply current over the window disagrees with the .op's, or None when it agrees."""
+    if start < run.reset_open:
+        raise BenchError(f"the supply window starts at {start * 1e9:g} ns, before the reset opens at {run.reset_open * 1e9:g} ns")
+    tran = window_mean(run.tran["time"], -run.tran["i(vdd)"], start, stop)
+    op = float(-run.op["i(vdd)"][0])
+    if abs(tran / op - 1) > SUPPLY_AGREEMENT:
+        return f"supply current after the reset {tran * 1e3:.4g} mA, {op * 1e3:.4g} mA at the .op, apart by more than {SUPPLY_AGREEMENT:.0%}"
+    return None
+
+
+def cmstep(folder: Path, record: Record) -> Outcome:
+    ip_vectors = {side: device_vector(record, label) for side, label in IP_LABELS.items()}
+    run = read_run("cmstep", folder, list(ip_vectors.values()))
+    tran, time = run.tran, run.tran["time"]
+    small, recovery = run.edges
+    end = float(time[-1])
+    outcome = Outcome()
+
+    # Check both gates
+    window = WINDOW_NS * 1e-9
+    reasons = [
+        outside_supplies(run.op, np.arange(1)),
+        outside_supplies(tran, np.arange(run.up, len(time))),
+        supply_gate(run, small.time - window, small.time),
+    ]
+    reasons = [f"cmstep: nothing printed: {reason}" for reason in reasons if reason]
+    if reasons:
+        outcome.notes += reasons
+        return outcome
+
+    common = (tran["v(outp)"] + tran["v(outn)"]) / 2
+
+    # Measure the small step and Ip through it
+    response = step_response(time, common, small.time, recovery.time)
+    during = (time >= small.time) & (time <= recovery.time)
+    ip_max = record.levels.ip_max
+    ip_pct = {side: np.abs(tran[vector][during]) / ip_max * 100 for side, vector in ip_vectors.items()}
+    extreme_side = max(ip_pct, key=lambda side: np.abs(ip_pct[side] - 50).max())
+    extreme = ip_pct[extreme_side][np.argmax(np.abs(ip_pct[extreme_side] - 50))]
+    low, high = IP_RANGE_PCT
+    ip_inside = all(values.min() >= low and values.max() <= high for values in ip_pct.values())
+    if _step_happened(response, small, "small step", outcome):
+        if response.settle_ns is None:
+            outcome.notes.append("cmstep: no cm_overshoot_pct or cm_settle_ns: the output CM does not settle inside the small step's record")
+        elif ip_inside:
+            outcome.figures += [("cm_overshoot_pct", response.overshoot_pct), ("cm_settle_ns", response.settle_ns)]
+        else:
+            outcome.notes.append(f"cmstep: no cm_overshoot_pct: Ip of side {extreme_side} reached {extreme:.1f} % of its range, outside {low:g} to {high:g} %")
+            outcome.figures.append(("cm_settle_ns", response.settle_ns))
+    outcome.figures.append(("ip_peak_pct", float(extreme)))
+
+    # Measure the recovery from the large step
+    response = step_response(time, common, recovery.time, end)
+    if _step_happened(response, recovery, "recovery step", outcome):
+        if response.settle_ns is None:
+            outcome.notes.append("cmstep: no cm_recovery_ns: the output CM does not settle inside the record")
+        else:
+            outcome.figures.append(("cm_recovery_ns", response.settle_ns))
+    return outcome
+
+
+def _step_happened(response: Response, edge: Edge, label: str, outcome: Outcome) -> bool:
+    applied = edge.after - edge.before
+    low, high = STEP_RATIO
+    if low <= response.step / applied <= high:
+        return True
+    outcome.notes.append(
+        f"cmstep: no figure of the {label}: the output CM moved {response.step * 1e3:.4g} mV for a {applied * 1e3:.4g} mV step on vcm"
+    )
+    return False
+
+
+def iq_mismatch(folder: Path, record: Record, typical_a: float) -> Outcome:
+    vectors = {side: device_vector(record, label) for side, label in OUTPUT_LABELS.items()}
+    run = read_run("iq_mismatch", folder, list(vectors.values()))
+    tran, time = run.tran, run.tran["time"]
+    end = float(time[-1])
+    start = end - WINDOW_NS * 1e-9
+    outcome = Outcome()
+
+    # Check the transient inside the supplies, and against a physical .op
+    reason = outside_supplies(tran, np.arange(run.up, len(time)))
+    op_fault = outside_supplies(run.op, np.arange(1))
+    if op_fault is None and reason is None:
+        reason = supply_gate(run, start, end)
+    if reason:
+        outcome.notes.append(f"iq_mismatch: nothing printed: {reason}")
+        return outcome
+    if op_fault:
+        outcome.notes.append(f"iq_mismatch: the .op is not physical ({op_fault}), so the supply current is not compared")
+
+    # Average each side's output current and the output CM
+    current = {side: window_mean(time, np.abs(tran[vector]), start, end) for side, vector in vectors.items()}
+    common = window_mean(time, (tran["v(outp)"] + tran["v(outn)"]) / 2 - tran["v(vcm)"], start, end)
+    cm_mv = common * 1e3
+    op_current = {side: abs(float(run.op[vector][0])) for side, vector in vectors.items()}
+    disagree = op_fault is not None or any(abs(op_current[side] / current[side] - 1) > OP_AGREEMENT for side in current)
+
+    outcome.figures += [("iq_out_p_ua", current["p"] * 1e6), ("iq_out_n_ua", current["n"] * 1e6), ("cm_mv", cm_mv)]
+    if abs(cm_mv) <= CM_LIMIT_MV:
+        deviation = max(abs(current[side] / typical_a - 1) for side in current)
+        outcome.figures.append(("iq_out_mm_pct", deviation * 100))
+    else:
+        outcome.notes.append(f"iq_mismatch: no iq_out_mm_pct: the output CM is {cm_mv:.1f} mV from vcm, beyond {CM_LIMIT_MV:g} mV")
+    outcome.figures.append(("op_disagree", 1.0 if disagree else 0.0))
+    return outcome
+
+
+def post(bench: str, folder: Path, record: Record, typical_a: float | None) -> Outcome:
+    """The figures of one run of `bench` in `folder`."""
+    if record.levels is None:
+        raise BenchError(f"{record.path}: levels: no level plan, so no Ip range")
+    if bench == "cmstep":
+        return cmstep(folder, record)
+    if bench == "iq_mismatch":
+        if typical_a is None or not typical_a > 0:
+            raise BenchError(f"iq_mismatch needs the typical output-stage current, got {typical_a}")
+        return iq_mismatch(folder, record, typical_a)
+    raise BenchError(f"no bench {bench!r} ({', '.join(STEP_COUNT)})")
+
+
+def typical_current(record: Record, given: float | None) -> float | None:
+    """The record's [typical] output_current_a, or the command line's while the record has none."""
+    recorded = record.typical.output_current_a if record.typical is not None else None
+    if recorded is not None and given is not None:
+        raise BenchError(f"{record.path}: typical.output_current_a is {recorded} A; give no --output-current-typ")
+    return recorded if recorded is not None else given
