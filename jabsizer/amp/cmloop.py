@@ -20,7 +20,7 @@ POINTS_PER_DECADE = 40
 # Margin aimed at every point; the row asks 50 deg.
 MARGIN_AIM_DEG = 60.0
 # Candidates of the compensation, searched least MIM area first.
-DEGENERATION_OHM = (20e3, 30e3, 40e3, 50e3, 60e3, 80e3, 100e3, 130e3, 160e3)
+DEGENERATION_OHM = (20e3, 30e3, 40e3, 50e3, 60e3, 80e3, 100e3, 130e3, 160e3, 220e3)
 FILTER_C_F = (0.5e-12, 1.0e-12, 1.5e-12, 2.0e-12, 3.0e-12)
 FILTER_R_OHM = (250e3, 400e3, 600e3, 900e3, 1.3e6, 2.0e6)
 RCM_C_F = (0.1e-12, 0.2e-12, 0.3e-12, 0.5e-12)
@@ -112,6 +112,37 @@ class Network:
         rhs = -matrix[:, keep, d]
         solved = np.linalg.solve(reduced, rhs[..., None])[..., 0]
         return solved[:, keep.index(p)]
+
+
+    def step(self, drive: str, probes: tuple[str, ...], stop_s: float, dt_s: float) -> tuple[np.ndarray, np.ndarray]:
+        """The mean of the probes' voltages after `drive` steps from 0 to 1 at t = 0, by backward Euler."""
+        size = len(self.index)
+        conductance = np.zeros((size, size))
+        capacitance = np.zeros((size, size))
+        for r, k, g, c in self.stamps:
+            conductance[r, k] += g
+            capacitance[r, k] += c
+        d = self.index[drive]
+        keep = [i for i in range(size) if i != d]
+        columns = [keep.index(self.index[p]) for p in probes]
+        g_rr, c_rr = conductance[np.ix_(keep, keep)], capacitance[np.ix_(keep, keep)]
+        g_rd, c_rd = conductance[keep, d], capacitance[keep, d]
+        advance = np.linalg.inv(g_rr + c_rr / dt_s)
+        steps = int(round(stop_s / dt_s))
+        times = np.arange(steps + 1) * dt_s
+        found = np.zeros(steps + 1)
+        state = np.zeros(len(keep))
+        # The first step carries the drive's jump through the capacitors.
+        state = advance @ (c_rr @ state / dt_s - g_rd - c_rd / dt_s)
+        found[1] = state[columns].mean()
+        for n in range(2, steps + 1):
+            state = advance @ (c_rr @ state / dt_s - g_rd)
+            found[n] = state[columns].mean()
+        return times, found
+
+    def dc(self, drive: str, probes: tuple[str, ...]) -> float:
+        """The mean of the probes' voltages for a volt held on `drive`."""
+        return float(np.mean([self.transfer(np.array([1e-3]), drive, p)[0].real for p in probes]))
 
 
 def _device(at, device_type: str, fingers: int, l_um: float, vgs: float, vds: float, vsb: float = 0.0) -> dict:
@@ -224,12 +255,15 @@ def point_values(spec, tables, widths, plan: LevelPlan, design: classab.Design, 
     )
 
 
-def network(values: PointValues, cm: CmSizes, resistors: levels.Resistors) -> Network:
+def network(values: PointValues, cm: CmSizes, resistors: levels.Resistors, closed: bool = False) -> Network:
     """Both halves of the amplifier in its closed-loop bench, the CM loop broken at vctrl.
 
     The level shifters' Ip gates sit on vcl, driven from outside; vctrl carries a copy of their
-    capacitance, so the CMFB sees the load it has when the loop is closed.
+    capacitance, so the CMFB sees the load it has when the loop is closed.  Closed, the gates sit
+    on vctrl itself and vcm is a node of its own, to be driven.
     """
+    control = "vctrl" if closed else "vcl"
+    reference = "vcm" if closed else "0"
     dev, r, c = values.devices, values.resistors, values.capacitors
 
     def ohm(value: float) -> float:
@@ -270,7 +304,7 @@ def network(values: PointValues, cm: CmSizes, resistors: levels.Resistors) -> Ne
         net.branch(s, "0", g=dev["follower_sink"]["gds"])
         poly(s, g, r["shift"], values.areas["shift"])
         net.branch(g, "0", g=dev["n_sink"]["gds"])
-        net.mos(g, "vcl", "0", "0", dev["ip"])
+        net.mos(g, control, "0", "0", dev["ip"])
 
         # Sense the output common mode
         poly(out, "cm", r["sense"], values.areas["sense"])
@@ -279,7 +313,7 @@ def network(values: PointValues, cm: CmSizes, resistors: levels.Resistors) -> Ne
 
     # Place the CMFB's fast path
     net.mos("vctrl", "cm", "sa", "0", dev["fast"])
-    net.mos("o2", "0", "sb", "0", dev["fast"])
+    net.mos("o2", reference, "sb", "0", dev["fast"])
     net.branch("sa", "0", g=dev["fast_tail"]["gds"])
     net.branch("sb", "0", g=dev["fast_tail"]["gds"])
     poly("sa", "sb", ohm(cm.degeneration_ohm), area(cm.degeneration_w, cm.degeneration_l))
@@ -287,7 +321,7 @@ def network(values: PointValues, cm: CmSizes, resistors: levels.Resistors) -> Ne
 
     # Place its slow path behind the filter
     poly("cm", "fa", ohm(cm.filter_r_ohm), area(cm.filter_r_w, cm.filter_r_l))
-    poly("fb", "0", ohm(cm.filter_r_ohm), area(cm.filter_r_w, cm.filter_r_l))
+    poly("fb", reference, ohm(cm.filter_r_ohm), area(cm.filter_r_w, cm.filter_r_l))
     net.branch("fa", "fb", c=cm.filter_c_f)
     net.mos("vctrl", "fa", "ts", "0", dev["slow_a"])
     net.mos("ms", "fb", "ts", "0", dev["slow_b"])
@@ -295,9 +329,10 @@ def network(values: PointValues, cm: CmSizes, resistors: levels.Resistors) -> Ne
     net.branch("ms", "0", g=dev["mirror"]["gm"] + dev["mirror"]["gds"], c=2 * dev["mirror"]["cgg"])
     net.mos("vctrl", "ms", "0", "0", dict(dev["mirror"], cgs=0.0, cgd=0.0))
 
-    # Load vctrl with its diode and the Ip gates' copy
-    net.branch("vctrl", "0", g=dev["diode"]["gm"] + dev["diode"]["gds"], c=dev["diode"]["cgg"] + 2 * dev["ip"]["cgs"])
-    net.branch("vctrl", "0", c=2 * dev["ip"]["cgd"])
+    # Load vctrl with its diode and, broken, the Ip gates' copy
+    net.branch("vctrl", "0", g=dev["diode"]["gm"] + dev["diode"]["gds"], c=dev["diode"]["cgg"])
+    if not closed:
+        net.branch("vctrl", "0", c=2 * (dev["ip"]["cgs"] + dev["ip"]["cgd"]))
     return net
 
 
@@ -312,6 +347,22 @@ def loop_gain(values: PointValues, cm: CmSizes, resistors: levels.Resistors) -> 
     return freqs, -network(values, cm, resistors).transfer(freqs, "vcl", "vctrl")
 
 
+STEP_STOP_S = 3e-6
+STEP_DT_S = 0.2e-9
+# Overshoot aimed at every point; the project's own row asks 20 %.  The model read 7 to 9 points
+# below cmstep at the 15 points of the first compensation (11.5 against 18.4 % at tt 27 C).
+OVERSHOOT_AIM_PCT = 8.0
+
+
+def overshoot_pct(values: PointValues, cm: CmSizes, resistors: levels.Resistors) -> float:
+    """Overshoot of the output common mode after a step on vcm, in % of its final value."""
+    net = network(values, cm, resistors, closed=True)
+    outputs = ("out_p", "out_n")
+    _, response = net.step("vcm", outputs, STEP_STOP_S, STEP_DT_S)
+    final = net.dc("vcm", outputs)
+    return max(0.0, 100 * (response.max() - final) / final)
+
+
 @dataclass(frozen=True)
 class CmPoint:
     corner: str
@@ -321,6 +372,7 @@ class CmPoint:
     margin_deg: float
     crossings: int
     transconductance_s: float  # output CM to Ip at DC, the side's own
+    overshoot_pct: float | None = None  # after a step on vcm
 
 
 def predict(values: PointValues, cm: CmSizes, resistors: levels.Resistors, plan: LevelPlan) -> CmPoint:
@@ -368,7 +420,9 @@ def _sized(kit, resistors: levels.Resistors, degeneration: float, filter_r: floa
 
 
 def choose(spec, tables, widths, kit, plan: LevelPlan, design: classab.Design, resistors: levels.Resistors, progress=print) -> Design:
-    """The least MIM area, then the greatest least margin, with one crossing and the aim at every point."""
+    """The least MIM area, then the greatest least margin, with one crossing, the margin and the overshoot aimed at every point."""
+    from dataclasses import replace
+
     points = [point_values(spec, tables, widths, plan, design, resistors, corner, temp) for corner, temp in spec.points()]
     candidates = sorted(
         ((rcm_c, filter_c, filter_r, degeneration) for rcm_c in RCM_C_F for filter_c in FILTER_C_F
@@ -390,19 +444,27 @@ def choose(spec, tables, widths, kit, plan: LevelPlan, design: classab.Design, r
         least = min(p.margin_deg for p in found)
         if any(p.crossings != 1 for p in found) or least < MARGIN_AIM_DEG:
             continue
-        if best is None or least > min(p.margin_deg for p in best[1]):
-            best = (cm, found)
-            area = filter_c + 2 * rcm_c
+        if best is not None and least <= min(p.margin_deg for p in best[1]):
+            continue
+        found = [replace(p, overshoot_pct=overshoot_pct(v, cm, resistors)) for p, v in zip(found, points)]
+        if max(p.overshoot_pct for p in found) > OVERSHOOT_AIM_PCT:
+            continue
+        best = (cm, found)
+        area = filter_c + 2 * rcm_c
     if best is None:
         raise CmLoopError(
-            f"no compensation among the {tried} candidates gives one crossing with {MARGIN_AIM_DEG:g} deg at every point"
+            f"no compensation among the {tried} candidates gives one crossing with {MARGIN_AIM_DEG:g} deg "
+            f"and at most {OVERSHOOT_AIM_PCT:g} % overshoot at every point"
         )
     cm, found = best
     strongest = max(p.transconductance_s for p in found)
     step = math.floor(STEP_SHARE * plan.ip_max / strongest * 1e4) / 1e4
     if step <= 0:
         raise CmLoopError(f"the CMFB's {strongest * 1e3:.2f} mS leaves no vcm step that moves Ip by {STEP_SHARE:.0%} of its range")
-    progress(f"cm loop: {tried} candidates tried; least margin {min(p.margin_deg for p in found):.1f} deg")
+    progress(
+        f"cm loop: {tried} candidates tried; least margin {min(p.margin_deg for p in found):.1f} deg, "
+        f"most overshoot {max(p.overshoot_pct for p in found):.1f} %"
+    )
 
     # Report the fine drop's own mismatch against its rule; no compensation can mend it.
     sigma = max(fine_drop_sigma(kit, widths, plan, v) for v in points)
@@ -417,12 +479,14 @@ def choose(spec, tables, widths, kit, plan: LevelPlan, design: classab.Design, r
 
 def format_points(points: list[CmPoint]) -> str:
     lines = [
-        "| Point | Loop gain at 10 kHz | Crossover (MHz) | Margin (deg) | Crossings | Output CM to Ip at DC (mS) |",
-        "|---|---|---|---|---|---|",
+        "| Point | Loop gain at 10 kHz | Crossover (MHz) | Margin (deg) | Crossings | Output CM to Ip at DC (mS) | Overshoot (%) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for p in points:
+        overshoot = "" if p.overshoot_pct is None else f"{p.overshoot_pct:.1f}"
         lines.append(
-            f"| {p.corner} {p.temp:g} C | {p.dc_gain:.0f} | {p.crossover_hz / 1e6:.1f} | {p.margin_deg:.1f} | {p.crossings} | {p.transconductance_s * 1e3:.2f} |"
+            f"| {p.corner} {p.temp:g} C | {p.dc_gain:.0f} | {p.crossover_hz / 1e6:.1f} | {p.margin_deg:.1f} | {p.crossings} "
+            f"| {p.transconductance_s * 1e3:.2f} | {overshoot} |"
         )
     return "\n".join(lines)
 
