@@ -174,6 +174,7 @@ class PointValues:
     ip: float
     diode_current: float
     res: str
+    output_current: float = 0.0
 
 
 def point_values(spec, tables, widths, plan: LevelPlan, design: classab.Design, resistors: levels.Resistors, corner, temp: float) -> PointValues:
@@ -252,6 +253,7 @@ def point_values(spec, tables, widths, plan: LevelPlan, design: classab.Design, 
         ip=ip,
         diode_current=diode_current,
         res=corner.res,
+        output_current=output_current,
     )
 
 
@@ -401,6 +403,7 @@ class Design:
     points: list  # CmPoint at every point
     tried: int
     fine_drop_sigma_v: float  # the greatest over the points
+    output_spread: float = 0.0  # sigma of a side's output-stage current over typical, at the typical point
 
 
 def _sized(kit, resistors: levels.Resistors, degeneration: float, filter_r: float, filter_c: float, rcm_c: float, step: float) -> CmSizes:
@@ -474,7 +477,10 @@ def choose(spec, tables, widths, kit, plan: LevelPlan, design: classab.Design, r
             f"cm loop: miss: the output NMOS gates' difference has a sigma of {sigma * 1e3:.1f} mV at "
             f"{worst.corner} {worst.temp:g} C, past {FINE_DROP_SIGMA_V * 1e3:.0f} mV"
         )
-    return Design(_sized(kit, resistors, cm.degeneration_ohm, cm.filter_r_ohm, cm.filter_c_f, cm.rcm_c_f, step), found, tried, sigma)
+    typical = min(points, key=lambda v: (v.corner != "tt", abs(v.temp - 27)))
+    spread = output_spread(kit, widths, plan, typical)
+    progress(f"cm loop: predicted sigma of a side's output-stage current at {typical.corner} {typical.temp:g} C: {spread:.1%}")
+    return Design(_sized(kit, resistors, cm.degeneration_ohm, cm.filter_r_ohm, cm.filter_c_f, cm.rcm_c_f, step), found, tried, sigma, spread)
 
 
 def format_points(points: list[CmPoint]) -> str:
@@ -539,3 +545,17 @@ def format_against(model: list[CmPoint], probed: list) -> str:
             f"| {m.crossover_hz / 1e6:.1f} | {p.cm.crossover_hz / 1e6:.1f} | {m.crossover_hz / p.cm.crossover_hz - 1:+.0%} |"
         )
     return "\n".join(lines)
+
+
+def output_spread(kit, widths: dict, plan: LevelPlan, values: PointValues) -> float:
+    """Sigma of one side's output-stage current over its typical, from the fine drop's mismatch alone.
+
+    A side's NMOS gate moved by dV_G is met by its first-stage output x, so that the PMOS and the
+    NMOS still carry one current: dI = gm_p gm_n dV_G / (gm_p + a gm_n).
+    """
+    dev = values.devices
+    follower = dev["follower"]
+    a = follower["gm"] / (follower["gm"] + follower["gmb"] + follower["gds"])
+    gm_p, gm_n = dev["out_p"]["gm"], dev["out_n"]["gm"]
+    side = fine_drop_sigma(kit, widths, plan, values) / math.sqrt(2)
+    return gm_p * gm_n * side / (gm_p + a * gm_n) / values.output_current

@@ -79,7 +79,7 @@ def _bench(spec: Spec, record: Record, cells: Path, corner, temp: float) -> dict
     }
 
 
-def deck(spec: Spec, record: Record, cells: Path, corner, temp: float, nodes: bool = False) -> str:
+def deck(spec: Spec, record: Record, cells: Path, corner, temp: float, nodes: bool = False, nodeset=None) -> str:
     signal, sinks = devices(record)
     return render(
         "op.sp.j2",
@@ -88,7 +88,58 @@ def deck(spec: Spec, record: Record, cells: Path, corner, temp: float, nodes: bo
         figures=list(FIGURES.items()),
         devices=signal + sinks,
         nodes=nodes,
+        nodeset=nodeset or [],
     )
+
+
+# An operating point whose output common mode lies this far from vcm is taken for a wrong
+# branch of the DC solution (ff 85 C once ended with both outputs at the supply), and rerun.
+WRONG_BRANCH_V = 0.1
+SUPPLY_MARGIN_V = 0.1
+TOP_NETS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd")
+
+
+def _wrong_branch(nodes: dict, spec: Spec) -> str | None:
+    # Judge node voltages only; `print all` also lists the deck's own vectors.
+    voltages = {n: v for n, v in nodes.items() if n.startswith("x1.") or n in TOP_NETS}
+    outside = [n for n, v in voltages.items() if not -SUPPLY_MARGIN_V <= v <= spec.vdd_v + SUPPLY_MARGIN_V]
+    if outside:
+        return f"node {outside[0]} at {nodes[outside[0]]:+.3f} V lies outside the supplies"
+    for name in ("outp", "outn"):
+        if name not in nodes:
+            raise ngspice.SimError(f"the operating point printed no node {name}")
+    cm = (nodes["outp"] + nodes["outn"]) / 2 - spec.vcm_v
+    if abs(cm) > WRONG_BRANCH_V:
+        return f"output common mode {cm * 1e3:+.0f} mV from vcm"
+    return None
+
+
+def settled(spec: Spec, record: Record, cells: Path, folder: Path, corner, temp: float, progress=print) -> tuple[str, dict]:
+    """The log and node voltages of one point's `.op`, rerun from the typical point's nodes on a wrong branch."""
+    folder = Path(folder)
+    (folder / "nodes.txt").unlink(missing_ok=True)
+    log = ngspice.run(deck(spec, record, cells, corner, temp, nodes=True), folder)
+    nodes = read_nodes((folder / "nodes.txt").read_text())
+    wrong = _wrong_branch(nodes, spec)
+    if wrong is None:
+        return log, nodes
+    typical = next((c for c in spec.corners if c.process == "tt"), spec.corners[0])
+    seed_temp = min(spec.temps_c, key=lambda t: abs(t - 27))
+    if (typical.name, seed_temp) == (corner.name, temp):
+        raise ngspice.SimError(f"{corner.name} {temp:g} C: the operating point is on a wrong branch: {wrong}")
+    seed_folder = folder / "seed"
+    (seed_folder / "nodes.txt").unlink(missing_ok=True)
+    ngspice.run(deck(spec, record, cells, typical, seed_temp, nodes=True), seed_folder)
+    seed = read_nodes((seed_folder / "nodes.txt").read_text())
+    progress(f"op: {corner.name} {temp:g} C: {wrong}; rerun from the nodes of {typical.name} {seed_temp:g} C")
+    nodeset = [(n, v) for n, v in seed.items() if n.startswith("x1.") or n in ("outp", "outn")]
+    (folder / "nodes.txt").unlink(missing_ok=True)
+    log = ngspice.run(deck(spec, record, cells, corner, temp, nodes=True, nodeset=nodeset), folder)
+    nodes = read_nodes((folder / "nodes.txt").read_text())
+    wrong = _wrong_branch(nodes, spec)
+    if wrong is not None:
+        raise ngspice.SimError(f"{corner.name} {temp:g} C: the operating point is on a wrong branch from either start: {wrong}")
+    return log, nodes
 
 
 @dataclass(frozen=True)
@@ -127,7 +178,7 @@ def run(spec: Spec, record: Record, cells: Path, run_dir: Path, jobs: int, progr
     def one(item):
         corner, temp = item
         folder = Path(run_dir) / f"{corner.name}_{temp:g}"
-        log = ngspice.run(deck(spec, record, cells, corner, temp), folder)
+        log, _ = settled(spec, record, cells, folder, corner, temp, progress)
         return read(log, record, corner.name, temp)
 
     found = []

@@ -99,10 +99,8 @@ def probe(spec: Spec, record: Record, cells: Path, run_dir: Path, corner: Corner
 
     # Find the operating point
     op_folder = run_dir / f"op_{name}"
-    (op_folder / "nodes.txt").unlink(missing_ok=True)
     try:
-        ngspice.run(operating.deck(spec, record, cells, corner, temp, nodes=True), op_folder)
-        nodes = operating.read_nodes((op_folder / "nodes.txt").read_text())
+        _, nodes = operating.settled(spec, record, cells, op_folder, corner, temp, progress=lambda line: None)
         cm_seeds, dm_seeds = _seeds(nodes)
     except (ngspice.SimError, OSError) as err:
         return ProbePoint(corner.name, temp, None, None, (f"operating point: {err}",))
