@@ -16,7 +16,7 @@ switch; 11 stretch rows.
 |---|---|---|---|---|
 | M1 | DC stack does not fit 1.8 V over temperature | first run: the stack from the device tables at the 15 points, beside direct sweeps and the plan's figures (*The DC level plan*, `make stack`); then the level plan's run at the 15 points and both resistor corners, `make levels` at f6536d8 and again at c11efe4 (*The DC level plan*); tests `test_output_pmos_forced_to_pfet_01v8_is_refused` and `test_budget_too_small_is_refused` (a stack that cannot fit, and a budget too small, are refused and the message names the worst point) | 2 tables; 3 DC level plan | covered |
 | O1 / L1 | fine-drop sign reversed, follower unbiased | the sign on `level_shifter` and `cmfb` together (see R3): the level plan's bench at the 30 points, `make levels` at f6536d8, at c11efe4 and again before 6b91d84, dV(G)/dVcm_out from +6.7 to +96 in the last (*The DC level plan*), and again in `test_committed_plan_holds_its_sign_and_error_at_every_point`; I_f > Ip,max - In held by the plan (`test_follower_that_could_cut_off_is_refused`); still open: a 20 mV step on vcm moving the whole amplifier's output common mode the same way | 3 level plan (sign); 3 benches at schematic level (vcm step) | partly covered; open, `jabsizer:review:O1_L1` |
-| O2 | no bench saw the CM loop | `cmstep` on the extracted netlist and `cm_pm_deg` (Tian probe in vctrl) at schematic level, checked against each other, in the datasheet with runs named | 3 cmstep at schematic level; 5 extracted; 9 datasheet | open, `jabsizer:review:O2` |
+| O2 | no bench saw the CM loop | schematic part: `cm_pm_deg` (Tian probe in vctrl) and cmstep at the 15 points, side by side with a second-order loop's overshoot for the measured margin (*The common-mode loop*, runs at 8d5b243); still open: `cmstep` on the extracted netlist and both in the datasheet | 3 cmstep at schematic level; 5 extracted; 9 datasheet | schematic part covered; open, `jabsizer:review:O2` |
 | O3 / B2 | 1 GOhm across Cf holds a 250 us time constant | ideal-amplifier (VCVS) run of `step` settles within 0.08 mV; `op` agrees with `.op` within 2 % | 3 binding benches | open, `jabsizer:review:O3_B2` |
 | O4 / L2 | iqdev unreadable after extraction, blind to common faults | `iqdev` on the extracted netlist at tt prints; a test with a wrong finger count and one with a railed output print nothing | 3 iqdev bench; 5 extracted netlist | open, `jabsizer:review:O4_L2` |
 | O5 / B1 | Gm matching planned where Gm has no effect | gm-match run (2.5 kOhm differential load or open loop, signed IM3 phasor); IM3 floor run on a linear model | 6 Gm matching | open, `jabsizer:review:O5_B1` |
@@ -103,9 +103,33 @@ Pending: `jabsizer:review:second_2_switch_well` and
 
 ## First sketch before sizing
 
-Row F2 of *Design review of the plan*, part "First sketch before sizing".  F1
-and F3 come with the CM loop and start-up benches.
+Rows F1 and F2 of *Design review of the plan*, part "First sketch before
+sizing".  F3 comes with the start-up bench.
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
+| F1 | the CM loop is nearly unstable as first drawn | the CMFB shaped in frequency and compensated by the sizer from its model of the CM loop (*The common-mode loop*); `cm_pm_deg` by the tool's Tian probe at the 15 points, 61.5 to 80.7 deg with one crossing (`jabsizer op --probe` at 8d5b243); cmstep's overshoot, 14.8 % at worst, under the row `cm_overshoot` (`signoff sim ... cmstep --schematic` at 8d5b243), set beside the margin | 3 cmstep at schematic level | covered on the schematic |
 | F2 | DC gain has little margin with 0.5 um loads | `jabsizer size` weighs the loads' and output PMOS's length against the gain row plus 6 dB for extraction: at edc3ce2 its worst predicted gain over the 15 points is 53.7 dB at L = 0.5 um and 65.5 dB at 1 um, so 1 um is kept (*The equation sizing*); `test_predictions_against_the_square_law_case` holds the gain equation to a hand-worked case; still open: the loop bench's measured gain at the 15 points | 3 equation sizing; 3 loop bench | partly covered; open, `jabsizer:review:F2` |
+
+## The measured CM loop
+
+Rows C1 to C6, D1, D2 and E1 to E3 of *Design review of the plan*, parts "The
+measured CM loop", "Review of the CM-loop plan" and "Can the four rules be met
+together?".  The runs named are `jabsizer op specs/classab_amp.toml --probe`,
+`signoff sim signoff/classab_amp.toml cmstep --schematic` and `signoff sim
+signoff/classab_amp.toml iq_mismatch --schematic --corner tt`, each at 8d5b243.
+
+| Id | Finding | Test or run that covers it | Step | State |
+|---|---|---|---|---|
+| C1 | the CM loop as sized is unstable | the sizer designs the CM loop from its model at every point (`jabsizer/amp/cmloop.py`); the probe at the 15 points gives 61.5 to 80.7 deg, one crossing each; `test_model_against_the_probe_at_tt_27` holds the model to the probe within 10 deg and 25 % at tt 27 C; the model is further apart at five cold points (`jabsizer:cm_loop:model_apart`) and is not held against the first CMFB (`jabsizer:cm_loop:model_first_cmfb`) | 3 | covered on the schematic; two rows open |
+| C2 | the first stage's CM node resonates | 0.2 pF MIM across each local CM resistor, chosen by the sizer; the model holds x's CM impedance with them, and the probe shows one crossing at every point | 3 | covered on the schematic |
+| C3 | a second, positive CM loop inside the plant | the model holds the tail's output resistance and Cf with the 1 GOhm paths; the probe starts at 10 kHz, above that loop's corner, and cmstep, a transient with the reset open, settles at every point (0.34 to 1.0 us to 1 %) | 3 | covered on the schematic |
+| C4 | CM Miller capacitors broke the output current under mismatch | no capacitor on G; the row `iq_out_mismatch` (40 samples, every sample within 35 %): 11.04 % at worst, with the spread predicted first (3.7 % sigma, measured 3.8 and 3.4 %); the Pelgrom rule on the gates' difference is met at tt 27 C (9.5 mV) but not at ss -40 C (14.9 mV, `jabsizer:cm_loop:fine_drop_sigma`) | 3 | row met on the schematic; rule open |
+| C5 | a slow PI CMFB cost area, current and robustness | no node of the CMFB below 1 uA: the least branch is vctrl's diode at Ip over 4.5 (3.1 uA at ff 85 C); the output CM within -1.99 to +4.39 mV in 40 samples (row `iq_out_mismatch_cm`); power-up with the slowest node stands with the start-up issue | 3 | covered at tt 27 C; power-up open |
+| C6 | an `.op` can return a point no circuit reaches | the transient benches print nothing while a node lies past the supplies by 0.1 V (`test_transient_benches.py`, with a stored `.op` at -0.5 V); the tool's `.op` is rerun from the typical point's nodes on such a branch (`test_op_branch.py`; ff 85 C once put a node past the supplies) | 3 | covered |
+| D1 | a 20 mV vcm step measures slewing | the small step is sized in the record so that Ip moves at most 10 % of its range at the strongest point (2.8 mV at 1.59 mS, ff -40 C, in the model of `jabsizer size` at 906e103), checked by `test_small_vcm_step_moves_ip_by_a_tenth_of_its_range_at_most`; cmstep withholds its overshoot when Ip leaves 5 to 95 % (tested at 94 and 96 %); the 20 mV step prints only its recovery | 3 | covered |
+| D2 | a row every sample must pass fails on solver artefacts | each sample's point comes from the power-up transient with the reset closed and the `.op` is a cross-check; 14 of 40 samples' `.op` disagreed, and every sample printed | 3 | covered |
+| E1 | CM-only capacitors with matched fine-drop devices | not taken: the route chosen puts no capacitor on G | 3 | recorded |
+| E2 | the thesis's flat CMFB leaves a large static error | the route chosen keeps its degenerated pair as the fast path and adds the slow path, which holds the static error within 11.8 mV at the 15 points (op at 8d5b243) | 3 | covered |
+| E3 | a CMFB shaped in frequency met every rule at the scale checked | the route taken, with sizes from the sizer's model; the 40-sample row is met; start-up, mismatch away from tt 27 C and the crossings are not shown yet | 3 | taken; parts open with other issues |
+

@@ -73,6 +73,20 @@ and `--jobs 2` at f6a4beb (before the pair was resized), and with `time` and `--
 | `jabsizer size specs/classab_amp.toml` (three resistor runs, then the equations at the 15 points) | 15 | 8 |
 | `jabsizer op specs/classab_amp.toml --probe` (the level plan's Ip, 15 `.op` runs, the CM probe at tt, 27 C) | 35 | 29 |
 
+## The CM loop's runs
+
+Measured at 8d5b243 (the same cells at a748f8d), pinned to two cores with
+`taskset -c 6,7`, with `/usr/bin/time -f "%e s wall, %M KB max RSS"`.  One
+run each.  Each cmstep run writes a `tran.raw` of about 28 MB in its run
+folder, so the 15 points take about 420 MB under build/.
+
+| Run | Command | 2 cores, s | max RSS |
+|---|---|---|---|
+| cmstep at the 15 points | `signoff sim signoff/classab_amp.toml cmstep --schematic -j 2` | 65 | 206 MB |
+| the 40-sample row iq_out_mismatch | `signoff sim signoff/classab_amp.toml iq_mismatch --schematic --corner tt -j 2` | 42 | 155 MB |
+| the `.op` and both probes at the 15 points | `jabsizer op specs/classab_amp.toml --probe --jobs 2` (the probes alone: 20 s) | 39 | 1.24 GB |
+| the sizing, with the CM loop's search over 780 candidates | `jabsizer size specs/classab_amp.toml --jobs 4`, 8 cores, not pinned (at 906e103) | 259 | not measured |
+
 ## `.ci/run`
 
 On a clean clone where signoff finds the lock, with an empty HOME, pinned to two cores:
