@@ -15,7 +15,7 @@ NETLIST_DIR ?= build/cells
 LUT_JOBS    ?=
 LUT_FLAGS   := $(if $(LUT_JOBS),--jobs $(LUT_JOBS))
 
-.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels size op benches netlist cells layout images signoff test demo clean
+.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels size op benches bench-decks netlist cells layout images signoff test demo clean
 
 setup: $(VENV)/.installed
 
@@ -65,8 +65,13 @@ op: setup
 
 # The transient benches that signoff runs (benches/cmstep.sp and
 # benches/iq_mismatch.sp), from the record and the spec file.
-benches: setup
-	$(PY) -m jabsizer benches $(DESIGN) --spec $(SPEC) --out benches
+BENCH_DIR ?= build/benches
+bench-decks: setup
+	$(PY) -m jabsizer benches $(DESIGN) --spec $(SPEC) --out $(BENCH_DIR)
+
+# Regenerate the committed decks after the record changes.
+benches:
+	$(MAKE) bench-decks BENCH_DIR=benches
 
 # Schematics of the record's cells, written apart from the layout.  The
 # committed copies in cells/ are what signoff's LVS reads; its [[rebuilt]]
@@ -85,7 +90,7 @@ layout: setup
 images: layout
 	for r in $(RECORDS); do $(PY) -m jabsizer render $$r --gds $(GDS_DIR) --out docs/img || exit 1; done
 
-signoff: netlist layout
+signoff: netlist bench-decks layout
 	signoff run $(SIGNOFF_CFG)
 
 test: setup lut-coarse
