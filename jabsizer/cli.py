@@ -194,6 +194,13 @@ def _op(args):
             for c, t in spec.points()
         ]
         print(f"\nThe CM loop's model against the probe:\n\n{cmloop.format_against(model, found)}\n")
+        from jabsizer.amp import shifter
+
+        flat = shifter.flatness(spec, rec, Path(args.cells), runs / "shifter", jobs=jobs, progress=lambda line: None)
+        print(f"\nThe level shifter's gain from 10 Hz to 10 MHz:\n\n{shifter.format_points(flat)}\n")
+        for line in shifter.misses(flat):
+            print(f"shifter: miss: {line}")
+            wrong.append(line)
         missed = probes.misses(found, spec)
         for line in missed:
             print(f"probe: miss: {line}")
