@@ -49,6 +49,15 @@ the CMFB takes 20 uA more (40 uA in all at tt, 27 C) and adds about 1200 um2
 of MIM (the 2 pF filter and the two 0.2 pF capacitors) and about 900 um2 of
 `res_xhigh_po`, most of it the filter's resistors.
 
+## The plan's four rules
+
+| Rule | Figure | Run | Held |
+|---|---|---|---|
+| The output NMOS gates' difference between the sides, from the fine drop's own mismatch, at most 10 mV sigma by Pelgrom | 9.5 mV at tt, 27 C, 14.9 mV at ss, -40 C | `jabsizer size` at 906e103 | no, at 6 of the 15 points |
+| No CMFB node below 1 uA | least branch vctrl's diode, Ip over 4.5: 3.1 uA at ff, 85 C | `jabsizer op` at 8d5b243 | yes |
+| The CMFB's own offset inside the 20 mV CM budget | output CM -1.99 to +4.39 mV over 40 samples at tt, 27 C, static error at most 11.8 mV at the 15 points | `signoff sim` and `jabsizer op` at 8d5b243 | yes at tt, 27 C; other points not run under mismatch |
+| The level shifter's gain flat within 3 % from DC to 10 MHz with the CM plan's capacitance on G | at most 0.43 % (ss, 85 C); the plan puts no capacitor on G, so G carries the output NMOS alone | `jabsizer op --probe` at eb281ef | yes |
+
 ## The model of the loop
 
 `jabsizer/amp/cmloop.py` builds both halves of the amplifier in its

@@ -113,7 +113,7 @@ sizing".  F3 comes with the start-up bench.
 
 ## The measured CM loop
 
-Rows C1 to C6, D1, D2 and E1 to E3 of *Design review of the plan*, parts "The
+Rows C1 to C6, D1, D2, D5 and E1 to E3 of *Design review of the plan*, parts "The
 measured CM loop", "Review of the CM-loop plan" and "Can the four rules be met
 together?".  The runs named are `jabsizer op specs/classab_amp.toml --probe`,
 `signoff sim signoff/classab_amp.toml cmstep --schematic` and `signoff sim
@@ -129,6 +129,7 @@ signoff/classab_amp.toml iq_mismatch --schematic --corner tt`, each at 8d5b243.
 | C6 | an `.op` can return a point no circuit reaches | the transient benches print nothing while a node lies past the supplies by 0.1 V (`test_transient_benches.py`, with a stored `.op` at -0.5 V); the tool's `.op` is rerun from the typical point's nodes on such a branch (`test_op_branch.py`; ff 85 C once put a node past the supplies) | 3 | covered |
 | D1 | a 20 mV vcm step measures slewing | the small step is sized in the record so that Ip moves at most 10 % of its range at the strongest point (2.8 mV at 1.59 mS, ff -40 C, in the model of `jabsizer size` at 906e103), checked by `test_small_vcm_step_moves_ip_by_a_tenth_of_its_range_at_most`; cmstep withholds its overshoot when Ip leaves 5 to 95 % (tested at 94 and 96 %); the 20 mV step prints only its recovery | 3 | covered |
 | D2 | a row every sample must pass fails on solver artefacts | each sample's point comes from the power-up transient with the reset closed and the `.op` is a cross-check; 14 of 40 samples' `.op` disagreed, and every sample printed | 3 | covered |
+| D5 | with capacitance on G and a bypass across R, the level shifter's gain moves with frequency | no capacitor on G and no bypass; an `.ac` of `level_shifter` with the output NMOS on G at the 15 points (`jabsizer op --probe` at eb281ef): flat within 0.43 % from 10 Hz to 10 MHz; `test_shifter.py` catches a deliberate test bug that adds 2 pF across R and 0.8 pF on G (35.9 %) | 3 | covered |
 | E1 | CM-only capacitors with matched fine-drop devices | not taken: the route chosen puts no capacitor on G | 3 | recorded |
 | E2 | the thesis's flat CMFB leaves a large static error | the route chosen keeps its degenerated pair as the fast path and adds the slow path, which holds the static error within 11.8 mV at the 15 points (op at 8d5b243) | 3 | covered |
 | E3 | a CMFB shaped in frequency met every rule at the scale checked | the route taken, with sizes from the sizer's model; the 40-sample row is met; start-up, mismatch away from tt 27 C and the crossings are not shown yet | 3 | taken; parts open with other issues |

@@ -94,7 +94,13 @@ On a clean clone where signoff finds the lock, with an empty HOME, pinned to two
     git clone REPOSITORY CLONE && cd CLONE
     time taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run
 
-465 s wall at commit a4bf904 (`nproc` printed 2), ending SIGNOFF OPEN with
+561 s wall at commit d19f2c2 (`nproc` printed 2, pinned with `taskset -c
+4,5`), ending SIGNOFF OPEN with lock, drc, lvs, pex and rebuilt passed and
+the spec rows open and on signoff/pending.  The 269 tests took 384 s of it
+and the spec check 118 s, most of that cmstep at the 15 points and the 40
+mismatch samples.
+
+An earlier run took 465 s wall at commit a4bf904 (`nproc` printed 2), ending SIGNOFF OPEN with
 lock, drc, lvs, pex and rebuilt passed.  The 214 tests took 370 s of it;
 those of the sizing and the operating point add about 10 s, one `.op` of
 the whole amplifier among them.
