@@ -20,8 +20,11 @@ equations (*The equation sizing*), writes the whole `classab_amp` schematic
 from the sizing record, predicts its gain, unity-gain frequency, phase
 margin, current, noise and offset at every point (*Predictions of the
 equation sizing*), and runs its operating point at the 15 points
-(*Operating point*).  As sized, the amplifier's common-mode loop is
-unstable; that is on `signoff/pending` with its figure.  It holds its own
+(*Operating point*).  The CMFB is shaped in frequency, a fast degenerated
+pair beside a slow filtered pair, and the sizer chooses its compensation from
+a model of the common-mode loop (*The common-mode loop*).  The loop keeps
+61.5 deg of margin or more at the 15 points in `jabsizer op --probe` at
+e3d54d2.  It holds its own
 SKY130 technology for laygo2 (`jabsizer/layout/tech/`), its own device, tap
 and guard-ring templates, and the amplifier's first central cells drawn from
 the sizing record: `input_pair` and `load_pair`, each in common centroid
@@ -62,18 +65,20 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
 | `make stack` | the output stage's DC stack at the 15 points, from the tables and from direct sweeps |
 | `make levels` | the DC level plan from the spec file and the full tables, its bench at every point, and the plan written into the sizing record |
 | `make size` | the equation sizing of every block from the spec file, the tables and the level plan: the sizing record, the schematics and `docs/predictions.md` |
-| `make op` | the sized amplifier's operating point at the 15 points and its CM loop's margin at tt, 27 C |
+| `make op` | the sized amplifier's operating point at the 15 points, with its CM and differential loops' margins and the level shifter's gain at each |
+| `make bench-decks` | the transient decks that signoff runs (`cmstep`, `iq_mismatch`), written from the record and the spec file into `build/benches/` |
+| `make benches` | the same into `benches/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
 | `make gmid-plot` | `docs/img/gmid.png`, gm/ID against ID/W at L = 0.5 um |
 | `make netlist` | the schematic of every cell of the records into `build/cells/` (jinja2 writer) |
 | `make cells` | the same into `cells/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
 | `make layout` | every cell of the records to `build/gds/` (laygo2, exported with klayout.db) |
 | `make images` | `docs/img/*.png`, a KLayout picture of each cell with its units' letters |
-| `make signoff` | `netlist`, `layout`, then `signoff run signoff/classab_amp.toml` |
+| `make signoff` | `netlist`, `bench-decks`, `layout`, then `signoff run signoff/classab_amp.toml` |
 
 ## Where things are
 
     jabsizer/        record.py spec.py kit/ lut.py ngspice.py stack.py plots.py netlist.py spice/
-                     amp/ (levels.py, classab.py sizing, operating.py, oppoint.py, response.py), layout/ (tech/, templates, cells, export, render) cli.py
+                     amp/ (levels.py, classab.py sizing, cmloop.py CM loop model, operating.py, probes.py, shifter.py, oppoint.py, response.py), benches.py and benchpost.py (transient decks and their figures), layout/ (tech/, templates, cells, export, render) cli.py
     specs/           the chip's spec file
     designs/         sizing records
     cells/           schematics, generated from designs/ and committed
@@ -81,4 +86,4 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
     tests/           pytest; cases/ own inputs (records, stand-ins for ngspice, test-bug patches)
     docs/            device tables, DC level plan, equation sizing, predictions, operating point,
                      cells, review table, run times, studies, pictures
-    benches/         ngspice decks (today one study)
+    benches/         ngspice decks: cmstep and iq_mismatch (written by make benches) and studies/

@@ -58,31 +58,32 @@ The least current wins.  A follower in an isolated well is taken only if it
 saves 10 % of the current, because the deep n-well costs area and hangs its
 capacitance on S.
 
-The CM error comes from the CMFB as drawn.  Its preamplifier, a resistor-loaded
-`nfet_01v8` pair, compares the sensed output common mode with vcm and drives a
-diode-loaded steering pair.  The diode on the steering pair's one side is
-`vctrl`, and Ip mirrors it, so Ip is bounded by construction.  To hold Ip at a
-fraction x of its range, the steering pair must be unbalanced by
-Vgs(x I) - Vgs((1 - x) I).  The plan reads that from the tables, divides it
-by the preamplifier's gain at the point (with its load resistors at the
-resistor corner), and prints the result as the CM error.  In weak inversion
-the unbalance is 2 atanh(2x - 1) n Vt, which is 88 mV at 85 C for x = 0.9.
-The preamplifier's gain brings it inside 20 mV.  Read from the tables with
-typical load resistors, the gain is 12.7 to 15.9 at the four points checked
-(tt 27 C, ss -40 C, tt 85 C and ff 85 C), and the load resistors' corners
-scale it by 0.85 to 1.15.
+The CM error comes from the CMFB as drawn.  The CMFB sums two paths into the
+diode on `vctrl`, and Ip mirrors that diode with a ratio of 18 to 4.  The
+fast path is a degenerated NMOS pair whose sensed side has its drain on
+vctrl, so at balance it puts one of its two 5 uA tails into the diode.  The
+slow path is an NMOS pair with a PMOS mirror, and the difference of its two
+currents enters vctrl.  Its gates sit behind an RC low-pass that carries no
+DC current, so at DC they see the output common mode and vcm.  To hold Ip at
+a fraction x of its range, the diode must carry x times 10 uA, and the slow
+pair must supply that less the fast tail's 5 uA.  The plan reads from the
+tables the unbalance Vgs(Ia) - Vgs(30 uA - Ia) of the slow pair that gives
+this difference, with Ia the current of its side on vctrl, at its own tail
+and at vctrl, and prints it as the CM error.  The fast pair's share of the
+difference is left out, which by itself makes the figure read a little high.
+The model holds no resistor, so both resistor corners share one error curve,
+and their errors differ only because Ip sits at a different place in its
+range.  The compensation of the two paths
+does not enter the static error, and the sizer chooses it from a model of the
+CM loop ([*The common-mode loop*](cm-loop.md)).
 
 ## The plan chosen
 
-Run: `jabsizer levels specs/classab_amp.toml --design
-designs/classab_amp.toml --bench --write --jobs 6` (what `make levels` runs)
-before 6b91d84, on the full tables, with the preamplifier's loads sized for
-a 0.85 V drop.  It wrote the plan into the sizing record's `[levels]` table,
-and `make cells` wrote `cells/level_shifter.spice` and `cells/cmfb.spice`
-from it.  The earlier runs of `make levels`, at f6536d8 and c11efe4, sized
-those loads for 0.7 V (140 kOhm).  The operating point of the whole
-amplifier showed the steering pair short of headroom with them (*Operating
-point*), and the larger drop changed nothing else of the plan.
+Run: `jabsizer levels specs/classab_amp.toml --design <a copy of the sizing
+record> --bench --jobs 3 --runs build/levels_docs` at d19f2c2, on the full
+tables.  The plan it printed equals the sizing record's `[levels]` table, and
+`make cells` writes `cells/level_shifter.spice` and `cells/cmfb.spice` from
+that table.
 
 | Part | Plan |
 |---|---|
@@ -95,40 +96,40 @@ point*), and the larger drop changed nothing else of the plan.
 | Ip range | 0 to 45 uA (`pfet_01v8`, 18 fingers, L = 1 um, mirrors the CMFB diode of 4 fingers) |
 | R | 20 kOhm `res_high_po`, w = 1.41 um, l = 85.63 um |
 | CMFB sense resistors | 200 kOhm each, `res_xhigh_po`, w = 0.69 um, l = 63.4 um |
-| CMFB preamplifier | pair of 9 fingers, L = 1 um, tail 10 uA, loads 170 kOhm |
-| CMFB steering pair | pair of 9 fingers, L = 1 um, tail 10 uA |
-| Current of both level shifters and the CMFB | 150.0 uA |
+| CMFB fast pair | 9 fingers a side, L = 1 um, two tails of 5 uA |
+| CMFB slow pair | 26 fingers a side, L = 1 um, tail 30 uA, mirror of 7 fingers |
+| Current of both level shifters and the CMFB | 170.0 uA |
 
 The candidates, from the same run (current of both level shifters and the
 CMFB):
 
 | Loads and output PMOS | Follower body | R (kOhm) | Level shifters and CMFB (uA) | Outcome |
 |---|---|---|---|---|
-| `pfet_01v8` | vss | 10 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.274 V, is 414 mV short of vdsat + 50 mV |
-| `pfet_01v8` | vss | 12.5 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 419 mV short of vdsat + 50 mV |
-| `pfet_01v8` | vss | 15 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
-| `pfet_01v8` | vss | 20 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 10 |  | with Ip,max = 182.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.267 V, is 407 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 12.5 |  | with Ip,max = 182.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.275 V, is 416 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 15 |  | with Ip,max = 182.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.276 V, is 417 mV short of vdsat + 50 mV |
+| `pfet_01v8` | vss | 20 |  | with Ip,max = 182.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.276 V, is 416 mV short of vdsat + 50 mV |
 | `pfet_01v8` | vss | 30 |  | gate pole 103 MHz is below 3 x the 40 MHz crossover |
-| `pfet_01v8` | source | 10 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.274 V, is 414 mV short of vdsat + 50 mV |
-| `pfet_01v8` | source | 12.5 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 419 mV short of vdsat + 50 mV |
-| `pfet_01v8` | source | 15 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
-| `pfet_01v8` | source | 20 |  | with Ip,max = 192.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.279 V, is 420 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 10 |  | with Ip,max = 182.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.267 V, is 407 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 12.5 |  | with Ip,max = 182.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.275 V, is 416 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 15 |  | with Ip,max = 182.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.276 V, is 417 mV short of vdsat + 50 mV |
+| `pfet_01v8` | source | 20 |  | with Ip,max = 182.5 uA, the most it allows, ss -40 C, R high: I_f's sink, under S at -0.276 V, is 416 mV short of vdsat + 50 mV |
 | `pfet_01v8` | source | 30 |  | gate pole 103 MHz is below 3 x the 40 MHz crossover |
-| `pfet_01v8_lvt` | vss | 10 | 230.0 | accepted |
-| `pfet_01v8_lvt` | vss | 12.5 | 200.0 | accepted |
-| `pfet_01v8_lvt` | vss | 15 | 175.0 | accepted |
-| `pfet_01v8_lvt` | vss | 20 | 150.0 | accepted |
+| `pfet_01v8_lvt` | vss | 10 | 250.0 | accepted |
+| `pfet_01v8_lvt` | vss | 12.5 | 220.0 | accepted |
+| `pfet_01v8_lvt` | vss | 15 | 195.0 | accepted |
+| `pfet_01v8_lvt` | vss | 20 | 170.0 | accepted |
 | `pfet_01v8_lvt` | vss | 30 |  | gate pole 103 MHz is below 3 x the 40 MHz crossover |
-| `pfet_01v8_lvt` | source | 10 | 215.0 | accepted |
-| `pfet_01v8_lvt` | source | 12.5 | 185.0 | accepted |
-| `pfet_01v8_lvt` | source | 15 | 170.0 | accepted |
-| `pfet_01v8_lvt` | source | 20 | 145.0 | accepted |
+| `pfet_01v8_lvt` | source | 10 | 235.0 | accepted |
+| `pfet_01v8_lvt` | source | 12.5 | 205.0 | accepted |
+| `pfet_01v8_lvt` | source | 15 | 190.0 | accepted |
+| `pfet_01v8_lvt` | source | 20 | 165.0 | accepted |
 | `pfet_01v8_lvt` | source | 30 |  | gate pole 103 MHz is below 3 x the 40 MHz crossover |
 
 `pfet_01v8` never fits.  Its stack puts S below vss at ss, -40 C, whatever R
 is.  With `pfet_01v8_lvt` every R up to 20 kOhm fits.  30 kOhm puts the
 gate's pole at 103 MHz, below the 120 MHz asked for.  R = 20 kOhm with the
-follower's body on vss takes 150 uA.  The isolated well would save 5 uA, which
+follower's body on vss takes 170 uA.  The isolated well would save 5 uA, which
 is 3 %.
 
 ## Why gain ahead of vctrl
@@ -147,11 +148,10 @@ designed temperature coefficient.  This plan uses only the gain.
   of 45 uA.  A copy of R in the bias would save about a quarter of the range,
   about 11 uA a side.  But it needs a voltage reference and an amplifier
   to turn a voltage across R into a current.
-- With that preamplifier gain, the CM error stays within 7.3 mV at every
-  point and resistor corner in the plan's figures, and within 11.3 mV on
-  the bench, with Ip between 26 % and 93 % of its range in the plan.  The
-  preamplifier costs 10 uA and one pole in the CM loop, which gets its own
-  compensation in any case.
+- With the slow pair's gain at DC, the CM error stays within 12.8 mV at every
+  point and resistor corner in the plan's figures, and within 15.6 mV on the
+  bench, with Ip between 26 % and 93 % of its range in the plan.  The CMFB
+  costs 40 uA (two fast tails of 5 uA and a slow tail of 30 uA).
 
 ## The plan at the 15 points
 
@@ -163,38 +163,38 @@ typical resistors, which lie between the two rows.
 
 | Corner | T (C) | R corner | R (kOhm) | Stack (V) | Fine drop needed (V) | Range offered (V) | Ip (uA) | Ip in its range | CM error (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | high | 22.13 | 2.321 | +0.521 | -0.111 to +0.885 | 28.5 | 63 % | +1.3 |
-| tt | -40 | low | 16.58 | 2.311 | +0.511 | -0.083 to +0.663 | 35.9 | 80 % | +3.9 |
-| tt | 27 | high | 22.76 | 2.180 | +0.380 | -0.114 to +0.911 | 21.7 | 48 % | -0.2 |
-| tt | 27 | low | 17.05 | 2.173 | +0.373 | -0.085 to +0.682 | 26.9 | 60 % | +1.5 |
-| tt | 85 | high | 23.51 | 2.068 | +0.268 | -0.118 to +0.941 | 16.4 | 36 % | -2.0 |
-| tt | 85 | low | 17.62 | 2.063 | +0.263 | -0.088 to +0.705 | 19.9 | 44 % | -1.0 |
-| ss | -40 | high | 22.13 | 2.427 | +0.627 | -0.111 to +0.885 | 33.3 | 74 % | +2.4 |
-| ss | -40 | low (crossed) | 16.58 | 2.413 | +0.613 | -0.083 to +0.663 | 42.0 | 93 % | +7.3 |
-| ss | 27 | high | 22.76 | 2.288 | +0.488 | -0.114 to +0.911 | 26.4 | 59 % | +1.0 |
-| ss | 27 | low (crossed) | 17.05 | 2.278 | +0.478 | -0.085 to +0.682 | 33.0 | 73 % | +3.8 |
-| ss | 85 | high | 23.51 | 2.177 | +0.377 | -0.118 to +0.941 | 21.0 | 47 % | -0.5 |
-| ss | 85 | low (crossed) | 17.62 | 2.170 | +0.370 | -0.088 to +0.705 | 26.0 | 58 % | +1.4 |
-| ff | -40 | high (crossed) | 22.13 | 2.215 | +0.415 | -0.111 to +0.885 | 23.7 | 53 % | +0.2 |
-| ff | -40 | low | 16.58 | 2.208 | +0.408 | -0.083 to +0.663 | 29.6 | 66 % | +1.9 |
-| ff | 27 | high (crossed) | 22.76 | 2.072 | +0.272 | -0.114 to +0.911 | 16.9 | 38 % | -1.4 |
-| ff | 27 | low | 17.05 | 2.068 | +0.268 | -0.085 to +0.682 | 20.7 | 46 % | -0.6 |
-| ff | 85 | high (crossed) | 23.51 | 1.958 | +0.158 | -0.118 to +0.941 | 11.7 | 26 % | -3.6 |
-| ff | 85 | low | 17.62 | 1.956 | +0.156 | -0.088 to +0.705 | 13.8 | 31 % | -3.6 |
-| sf | -40 | high (crossed) | 22.13 | 2.372 | +0.572 | -0.111 to +0.885 | 30.8 | 69 % | +1.8 |
-| sf | -40 | low | 16.58 | 2.360 | +0.560 | -0.083 to +0.663 | 38.8 | 86 % | +5.2 |
-| sf | 27 | high (crossed) | 22.76 | 2.230 | +0.430 | -0.114 to +0.911 | 23.9 | 53 % | +0.4 |
-| sf | 27 | low | 17.05 | 2.222 | +0.422 | -0.085 to +0.682 | 29.7 | 66 % | +2.5 |
-| sf | 85 | high (crossed) | 23.51 | 2.117 | +0.317 | -0.118 to +0.941 | 18.5 | 41 % | -1.3 |
-| sf | 85 | low | 17.62 | 2.112 | +0.312 | -0.088 to +0.705 | 22.7 | 50 % | +0.1 |
-| fs | -40 | high | 22.13 | 2.268 | +0.468 | -0.111 to +0.885 | 26.2 | 58 % | +0.8 |
-| fs | -40 | low (crossed) | 16.58 | 2.260 | +0.460 | -0.083 to +0.663 | 32.8 | 73 % | +2.9 |
-| fs | 27 | high | 22.76 | 2.128 | +0.328 | -0.114 to +0.911 | 19.4 | 43 % | -0.8 |
-| fs | 27 | low (crossed) | 17.05 | 2.122 | +0.322 | -0.085 to +0.682 | 23.9 | 53 % | +0.5 |
-| fs | 85 | high | 23.51 | 2.015 | +0.215 | -0.118 to +0.941 | 14.2 | 31 % | -2.7 |
-| fs | 85 | low (crossed) | 17.62 | 2.012 | +0.212 | -0.088 to +0.705 | 17.0 | 38 % | -2.3 |
+| tt | -40 | high | 22.13 | 2.321 | +0.521 | -0.111 to +0.885 | 28.5 | 63 % | +3.8 |
+| tt | -40 | low | 16.58 | 2.311 | +0.511 | -0.083 to +0.663 | 35.9 | 80 % | +8.5 |
+| tt | 27 | high | 22.76 | 2.180 | +0.380 | -0.114 to +0.911 | 21.7 | 48 % | -0.6 |
+| tt | 27 | low | 17.05 | 2.173 | +0.373 | -0.085 to +0.682 | 26.9 | 60 % | +3.3 |
+| tt | 85 | high | 23.51 | 2.068 | +0.268 | -0.118 to +0.941 | 16.4 | 36 % | -4.9 |
+| tt | 85 | low | 17.62 | 2.063 | +0.263 | -0.088 to +0.705 | 19.9 | 44 % | -2.0 |
+| ss | -40 | high | 22.13 | 2.427 | +0.627 | -0.111 to +0.885 | 33.3 | 74 % | +7.1 |
+| ss | -40 | low (crossed) | 16.58 | 2.413 | +0.613 | -0.083 to +0.663 | 42.0 | 93 % | +12.8 |
+| ss | 27 | high | 22.76 | 2.288 | +0.488 | -0.114 to +0.911 | 26.4 | 59 % | +2.8 |
+| ss | 27 | low (crossed) | 17.05 | 2.278 | +0.478 | -0.085 to +0.682 | 33.0 | 73 % | +7.7 |
+| ss | 85 | high | 23.51 | 2.177 | +0.377 | -0.118 to +0.941 | 21.0 | 47 % | -1.2 |
+| ss | 85 | low (crossed) | 17.62 | 2.170 | +0.370 | -0.088 to +0.705 | 26.0 | 58 % | +2.9 |
+| ff | -40 | high (crossed) | 22.13 | 2.215 | +0.415 | -0.111 to +0.885 | 23.7 | 53 % | +0.8 |
+| ff | -40 | low | 16.58 | 2.208 | +0.408 | -0.083 to +0.663 | 29.6 | 66 % | +4.7 |
+| ff | 27 | high (crossed) | 22.76 | 2.072 | +0.272 | -0.114 to +0.911 | 16.9 | 38 % | -4.1 |
+| ff | 27 | low | 17.05 | 2.068 | +0.268 | -0.085 to +0.682 | 20.7 | 46 % | -1.3 |
+| ff | 85 | high (crossed) | 23.51 | 1.958 | +0.158 | -0.118 to +0.941 | 11.7 | 26 % | -8.9 |
+| ff | 85 | low | 17.62 | 1.956 | +0.156 | -0.088 to +0.705 | 13.8 | 31 % | -7.1 |
+| sf | -40 | high (crossed) | 22.13 | 2.372 | +0.572 | -0.111 to +0.885 | 30.8 | 69 % | +5.3 |
+| sf | -40 | low | 16.58 | 2.360 | +0.560 | -0.083 to +0.663 | 38.8 | 86 % | +10.4 |
+| sf | 27 | high (crossed) | 22.76 | 2.230 | +0.430 | -0.114 to +0.911 | 23.9 | 53 % | +1.1 |
+| sf | 27 | low | 17.05 | 2.222 | +0.422 | -0.085 to +0.682 | 29.7 | 66 % | +5.5 |
+| sf | 85 | high (crossed) | 23.51 | 2.117 | +0.317 | -0.118 to +0.941 | 18.5 | 41 % | -3.2 |
+| sf | 85 | low | 17.62 | 2.112 | +0.312 | -0.088 to +0.705 | 22.7 | 50 % | +0.2 |
+| fs | -40 | high | 22.13 | 2.268 | +0.468 | -0.111 to +0.885 | 26.2 | 58 % | +2.3 |
+| fs | -40 | low (crossed) | 16.58 | 2.260 | +0.460 | -0.083 to +0.663 | 32.8 | 73 % | +6.5 |
+| fs | 27 | high | 22.76 | 2.128 | +0.328 | -0.114 to +0.911 | 19.4 | 43 % | -2.3 |
+| fs | 27 | low (crossed) | 17.05 | 2.122 | +0.322 | -0.085 to +0.682 | 23.9 | 53 % | +1.1 |
+| fs | 85 | high | 23.51 | 2.015 | +0.215 | -0.118 to +0.941 | 14.2 | 31 % | -6.8 |
+| fs | 85 | low (crossed) | 17.62 | 2.012 | +0.212 | -0.088 to +0.705 | 17.0 | 38 % | -4.5 |
 
-Worst CM error: +7.3 mV at ss, -40 C, R low, with Ip at 93 % of its range.
+Worst CM error: +12.8 mV at ss, -40 C, R low, with Ip at 93 % of its range.
 
 ## The bench beside the plan
 
@@ -210,61 +210,90 @@ bench reads the following:
 | shift | V(X) - V(G) there |
 | fine drop | V(G) - V(S) there |
 | range | the least and greatest V(G) - V(S) over the sweep |
-| Ip in range | the fine drop's place in that range |
+| Ip in range | (fine drop - least drop) In / (-least drop x Ip,max).  The least drop is -In R at Ip = 0, so R is read from it.  The CMFB can drive Ip past Ip,max, so the figure can pass 100 % |
 | dV(G)/dVcm_out | at the balance: positive when a higher output common mode raises G |
 
-The same run ran the bench at every point and both resistor
-corners, and the table below is its output.  The tests run it again
-on the committed record (`test_committed_plan_holds_its_sign_and_error_at_every_point`).
+The same run ran the bench at every point and both resistor corners, and the
+table below is its output.  The greatest drop on the bench lies past the
+plan's range, because the CMFB drives Ip past Ip,max at that end of the
+sweep.  The tests run the bench again on the committed record
+(`test_committed_plan_holds_its_sign_and_error_at_every_point`) and hold it
+to the sign and to 20 mV.
 
 | Corner | T (C) | R corner | Shift, plan (V) | Shift, bench (V) | Fine drop, plan (V) | bench (V) | Range, bench (V) | Ip in range, plan | bench | CM error, plan (mV) | bench (mV) | dV(G)/dVcm_out |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | high | 0.278 | 0.273 | +0.521 | +0.520 | -0.100 to +0.839 | 63 % | 66 % | +1.3 | +2.0 | +82.99 |
-| tt | -40 | low | 0.278 | 0.273 | +0.511 | +0.510 | -0.076 to +0.636 | 80 % | 82 % | +3.9 | +5.1 | +35.19 |
-| tt | 27 | high | 0.413 | 0.406 | +0.380 | +0.383 | -0.107 to +0.872 | 48 % | 50 % | -0.2 | +0.3 | +80.01 |
-| tt | 27 | low | 0.413 | 0.405 | +0.373 | +0.377 | -0.081 to +0.663 | 60 % | 62 % | +1.5 | +2.0 | +46.71 |
-| tt | 85 | high | 0.523 | 0.511 | +0.268 | +0.277 | -0.113 to +0.897 | 36 % | 39 % | -2.0 | -1.5 | +66.68 |
-| tt | 85 | low | 0.523 | 0.511 | +0.263 | +0.272 | -0.085 to +0.690 | 44 % | 46 % | -1.0 | -0.6 | +42.34 |
-| ss | -40 | high | 0.169 | 0.166 | +0.627 | +0.621 | -0.091 to +0.834 | 74 % | 77 % | +2.4 | +3.6 | +60.58 |
-| ss | -40 | low | 0.169 | 0.166 | +0.613 | +0.607 | -0.071 to +0.631 | 93 % | 97 % | +7.3 | +11.3 | +6.65 |
-| ss | 27 | high | 0.303 | 0.298 | +0.488 | +0.487 | -0.104 to +0.867 | 59 % | 61 % | +1.0 | +1.8 | +73.22 |
-| ss | 27 | low | 0.303 | 0.297 | +0.478 | +0.478 | -0.078 to +0.659 | 73 % | 75 % | +3.8 | +4.8 | +36.30 |
-| ss | 85 | high | 0.413 | 0.404 | +0.377 | +0.381 | -0.110 to +0.897 | 47 % | 49 % | -0.5 | +0.1 | +67.67 |
-| ss | 85 | low | 0.413 | 0.404 | +0.370 | +0.374 | -0.083 to +0.686 | 58 % | 59 % | +1.4 | +2.1 | +40.17 |
-| ff | -40 | high | 0.386 | 0.381 | +0.415 | +0.416 | -0.104 to +0.845 | 53 % | 55 % | +0.2 | +0.7 | +95.61 |
-| ff | -40 | low | 0.386 | 0.379 | +0.408 | +0.411 | -0.078 to +0.641 | 66 % | 68 % | +1.9 | +2.5 | +52.65 |
-| ff | 27 | high | 0.522 | 0.511 | +0.272 | +0.280 | -0.110 to +0.874 | 38 % | 40 % | -1.4 | -1.1 | +79.70 |
-| ff | 27 | low | 0.522 | 0.511 | +0.268 | +0.275 | -0.083 to +0.668 | 46 % | 48 % | -0.6 | -0.3 | +50.15 |
-| ff | 85 | high | 0.633 | 0.617 | +0.158 | +0.172 | -0.116 to +0.891 | 26 % | 29 % | -3.6 | -3.2 | +59.56 |
-| ff | 85 | low | 0.633 | 0.616 | +0.156 | +0.169 | -0.087 to +0.694 | 31 % | 33 % | -3.6 | -3.3 | +39.02 |
-| sf | -40 | high | 0.171 | 0.170 | +0.572 | +0.566 | -0.093 to +0.840 | 69 % | 71 % | +1.8 | +2.5 | +78.00 |
-| sf | -40 | low | 0.171 | 0.170 | +0.560 | +0.554 | -0.072 to +0.636 | 86 % | 88 % | +5.2 | +6.6 | +24.71 |
-| sf | 27 | high | 0.308 | 0.304 | +0.430 | +0.429 | -0.105 to +0.874 | 53 % | 55 % | +0.4 | +0.8 | +80.16 |
-| sf | 27 | low | 0.308 | 0.303 | +0.422 | +0.422 | -0.079 to +0.664 | 66 % | 67 % | +2.5 | +3.0 | +44.19 |
-| sf | 85 | high | 0.419 | 0.412 | +0.317 | +0.321 | -0.112 to +0.905 | 41 % | 43 % | -1.3 | -0.9 | +69.24 |
-| sf | 85 | low | 0.419 | 0.412 | +0.312 | +0.316 | -0.084 to +0.692 | 50 % | 52 % | +0.1 | +0.4 | +42.96 |
-| fs | -40 | high | 0.386 | 0.378 | +0.468 | +0.472 | -0.102 to +0.838 | 58 % | 61 % | +0.8 | +1.5 | +86.50 |
-| fs | -40 | low | 0.386 | 0.378 | +0.460 | +0.464 | -0.077 to +0.636 | 73 % | 76 % | +2.9 | +3.9 | +42.46 |
-| fs | 27 | high | 0.520 | 0.507 | +0.328 | +0.337 | -0.109 to +0.867 | 43 % | 46 % | -0.8 | -0.2 | +78.66 |
-| fs | 27 | low | 0.520 | 0.507 | +0.322 | +0.331 | -0.082 to +0.662 | 53 % | 56 % | +0.5 | +1.1 | +47.81 |
-| fs | 85 | high | 0.630 | 0.609 | +0.215 | +0.233 | -0.115 to +0.884 | 31 % | 35 % | -2.7 | -2.2 | +63.15 |
-| fs | 85 | low | 0.630 | 0.609 | +0.212 | +0.229 | -0.086 to +0.688 | 38 % | 41 % | -2.3 | -1.7 | +40.79 |
+| tt | -40 | high | 0.278 | 0.273 | +0.521 | +0.520 | -0.100 to +1.270 | 63 % | 69 % | +3.8 | +5.5 | +31.17 |
+| tt | -40 | low | 0.278 | 0.273 | +0.511 | +0.510 | -0.076 to +0.995 | 80 % | 86 % | +8.5 | +10.8 | +24.24 |
+| tt | 27 | high | 0.413 | 0.405 | +0.380 | +0.384 | -0.107 to +1.211 | 48 % | 51 % | -0.6 | +0.4 | +28.79 |
+| tt | 27 | low | 0.413 | 0.405 | +0.373 | +0.377 | -0.081 to +1.024 | 60 % | 63 % | +3.3 | +4.6 | +22.38 |
+| tt | 85 | high | 0.523 | 0.511 | +0.268 | +0.277 | -0.113 to +1.135 | 36 % | 38 % | -4.9 | -4.5 | +26.94 |
+| tt | 85 | low | 0.523 | 0.511 | +0.263 | +0.272 | -0.085 to +1.033 | 44 % | 46 % | -2.0 | -1.2 | +20.96 |
+| ss | -40 | high | 0.169 | 0.166 | +0.627 | +0.621 | -0.091 to +1.267 | 74 % | 87 % | +7.1 | +9.3 | +30.72 |
+| ss | -40 | low | 0.169 | 0.166 | +0.613 | +0.607 | -0.071 to +0.986 | 93 % | 106 % | +12.8 | +15.6 | +24.10 |
+| ss | 27 | high | 0.303 | 0.297 | +0.488 | +0.488 | -0.104 to +1.262 | 59 % | 63 % | +2.8 | +4.4 | +28.48 |
+| ss | 27 | low | 0.303 | 0.297 | +0.478 | +0.478 | -0.078 to +1.015 | 73 % | 79 % | +7.7 | +9.8 | +22.19 |
+| ss | 85 | high | 0.413 | 0.404 | +0.377 | +0.382 | -0.110 to +1.200 | 47 % | 50 % | -1.2 | -0.2 | +26.78 |
+| ss | 85 | low | 0.413 | 0.404 | +0.370 | +0.374 | -0.083 to +1.044 | 58 % | 61 % | +2.9 | +4.3 | +20.87 |
+| ff | -40 | high | 0.386 | 0.379 | +0.415 | +0.418 | -0.104 to +1.239 | 53 % | 56 % | +0.8 | +1.9 | +31.56 |
+| ff | -40 | low | 0.386 | 0.379 | +0.408 | +0.411 | -0.078 to +1.004 | 66 % | 69 % | +4.7 | +6.1 | +24.47 |
+| ff | 27 | high | 0.522 | 0.511 | +0.272 | +0.280 | -0.110 to +1.149 | 38 % | 39 % | -4.1 | -3.5 | +28.99 |
+| ff | 27 | low | 0.522 | 0.511 | +0.268 | +0.276 | -0.083 to +1.026 | 46 % | 48 % | -1.3 | -0.4 | +22.51 |
+| ff | 85 | high | 0.633 | 0.616 | +0.158 | +0.172 | -0.116 to +1.066 | 26 % | 28 % | -8.9 | -8.6 | +26.90 |
+| ff | 85 | low | 0.633 | 0.616 | +0.156 | +0.170 | -0.087 to +0.995 | 31 % | 33 % | -7.1 | -6.5 | +20.90 |
+| sf | -40 | high | 0.171 | 0.170 | +0.572 | +0.566 | -0.093 to +1.282 | 69 % | 79 % | +5.3 | +6.8 | +31.39 |
+| sf | -40 | low | 0.171 | 0.170 | +0.560 | +0.554 | -0.072 to +0.998 | 86 % | 97 % | +10.4 | +12.4 | +24.48 |
+| sf | 27 | high | 0.308 | 0.304 | +0.430 | +0.430 | -0.105 to +1.267 | 53 % | 57 % | +1.1 | +1.8 | +29.00 |
+| sf | 27 | low | 0.308 | 0.304 | +0.422 | +0.422 | -0.079 to +1.027 | 66 % | 70 % | +5.5 | +6.4 | +22.56 |
+| sf | 85 | high | 0.419 | 0.411 | +0.317 | +0.322 | -0.112 to +1.201 | 41 % | 43 % | -3.2 | -3.0 | +27.20 |
+| sf | 85 | low | 0.419 | 0.412 | +0.312 | +0.316 | -0.084 to +1.055 | 50 % | 53 % | +0.2 | +0.8 | +21.17 |
+| fs | -40 | high | 0.386 | 0.378 | +0.468 | +0.472 | -0.102 to +1.233 | 58 % | 62 % | +2.3 | +4.3 | +30.81 |
+| fs | -40 | low | 0.386 | 0.377 | +0.460 | +0.464 | -0.077 to +0.992 | 73 % | 78 % | +6.5 | +9.1 | +23.91 |
+| fs | 27 | high | 0.520 | 0.506 | +0.328 | +0.338 | -0.109 to +1.146 | 43 % | 46 % | -2.3 | -1.1 | +28.48 |
+| fs | 27 | low | 0.520 | 0.507 | +0.322 | +0.332 | -0.082 to +1.016 | 53 % | 56 % | +1.1 | +2.7 | +22.13 |
+| fs | 85 | high | 0.630 | 0.609 | +0.215 | +0.233 | -0.115 to +1.066 | 31 % | 34 % | -6.8 | -5.9 | +26.60 |
+| fs | 85 | low | 0.630 | 0.609 | +0.212 | +0.229 | -0.086 to +0.991 | 38 % | 41 % | -4.5 | -3.1 | +20.68 |
 
-dV(G)/dVcm_out is positive at all 30 points (+6.7 to +96), so the CM
+dV(G)/dVcm_out is positive at all 30 points (+20.7 to +31.6), so the CM
 loop's sign is right.  The plan and the bench agree on the shift within
-21 mV and on the fine drop within 18 mV.  Ip's place in its range agrees
-within 4 points.  The CM error agrees within 1.4 mV except near the top of
-Ip's range.  There the bench reads more than the plan: +11.3 mV against
-+7.3 mV at ss, -40 C, R low (Ip at 97 %).  The bench's range is 1.5 to 7 % narrower than the
-plan's, which moves Ip closer to the end of its range, where the steering
-pair's unbalance grows fastest.  The plan takes every mirrored sink and Ip's
-mirror as exact, which is the likely cause of the narrower range.  This was
-not checked device by device.  Every bench figure is inside 20 mV.  The
-difference stands on the pending list as `jabsizer:levels:cm_error_model`.
+21 mV and on the fine drop within 18 mV, inside the 25 mV that the tool
+allows for each.  They are further apart on Ip's place in its range and on
+the CM error.  At every point the bench puts Ip 1 to 13 points higher in its
+range than the plan does, and reads the CM error 0.2 to 2.8 mV more positive.
+Leaving out the fast pair's share would by itself make the plan's error the
+larger in size.  That holds where the plan's error is negative.  Where it is
+positive, the bench reads the larger error, by 0.6 to 2.8 mV.  The tool asks
+for 6 points and 2 mV, and the run printed these ten figures as "plan and
+bench apart":
 
-A patch of the tests (`tests/cases/levels/swapped_cmfb_inputs.patch`)
-swaps the preamplifier's two inputs.  With it, the bench's dV(G)/dVcm_out is
-negative and the sign check fails, as it must.
+| Point | Figure | Plan | Bench |
+|---|---|---|---|
+| tt, -40 C, R low | Ip in range | 79.7 % | 86.1 % |
+| tt, -40 C, R low | CM error | +8.5 mV | +10.8 mV |
+| ss, -40 C, R high | Ip in range | 74.1 % | 86.8 % |
+| ss, -40 C, R high | CM error | +7.1 mV | +9.3 mV |
+| ss, -40 C, R low | Ip in range | 93.3 % | 106.3 % |
+| ss, -40 C, R low | CM error | +12.8 mV | +15.6 mV |
+| ss, 27 C, R low | CM error | +7.7 mV | +9.8 mV |
+| sf, -40 C, R high | Ip in range | 68.5 % | 79.0 % |
+| sf, -40 C, R low | Ip in range | 86.2 % | 96.8 % |
+| fs, -40 C, R low | CM error | +6.5 mV | +9.1 mV |
+
+At ss, -40 C, R low the bench puts Ip at 106 % of its range, past Ip,max and
+past the 95 % that the plan holds itself to, where the plan puts it at 93 %.
+The bench still balances there, with a CM error of +15.6 mV.  Every bench CM
+error is inside 20 mV.  The bench's Ip is furthest above the plan's at ss and
+sf, -40 C.  At those four rows the bench's least drop is 82 to 87 % of the
+plan's -In R, against 90 to 99 % at the other rows.  The cause was not traced
+device by device.  The difference stands on the pending list as
+`jabsizer:levels:cm_error_model`.
+
+A patch of the tests (`tests/cases/levels/swapped_cmfb_inputs.patch`) swaps
+the CMFB's inputs in both paths: the gates of the fast pair, and the filter
+resistors ahead of the slow pair, so that the sensed output common mode
+drives the vcm side.  `test_swapped_cmfb_inputs_fail_the_sign_check` applies
+it and runs the bench at tt, 27 C, R high on the test's own plan from the
+coarse tables.  Run by `pytest tests/test_levels.py -k swapped` at e3d54d2, the
+bench read dV(G)/dVcm_out = -22.7 and the sign check failed, as it must.
 
 ## The stack at fixed gm/ID
 

@@ -15,7 +15,7 @@ switch; 11 stretch rows.
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
 | M1 | DC stack does not fit 1.8 V over temperature | first run: the stack from the device tables at the 15 points, beside direct sweeps and the plan's figures (*The DC level plan*, `make stack`); then the level plan's run at the 15 points and both resistor corners, `make levels` at f6536d8 and again at c11efe4 (*The DC level plan*); tests `test_output_pmos_forced_to_pfet_01v8_is_refused` and `test_budget_too_small_is_refused` (a stack that cannot fit, and a budget too small, are refused and the message names the worst point) | 2 tables; 3 DC level plan | covered |
-| O1 / L1 | fine-drop sign reversed, follower unbiased | the sign on `level_shifter` and `cmfb` together (see R3): the level plan's bench at the 30 points, `make levels` at f6536d8, at c11efe4 and again before 6b91d84, dV(G)/dVcm_out from +6.7 to +96 in the last (*The DC level plan*), and again in `test_committed_plan_holds_its_sign_and_error_at_every_point`; I_f > Ip,max - In held by the plan (`test_follower_that_could_cut_off_is_refused`); still open: a 20 mV step on vcm moving the whole amplifier's output common mode the same way | 3 level plan (sign); 3 benches at schematic level (vcm step) | partly covered; open, `jabsizer:review:O1_L1` |
+| O1 / L1 | fine-drop sign reversed, follower unbiased | the sign on `level_shifter` and `cmfb` together (see R3): the level plan's bench at the 30 points, `make levels` at f6536d8, at c11efe4 and again before 6b91d84, dV(G)/dVcm_out from +6.7 to +96 in the last (*The DC level plan*), and again in `test_committed_plan_holds_its_sign_and_error_at_every_point`; I_f > Ip,max - In held by the plan (`test_follower_that_could_cut_off_is_refused`); the whole amplifier: cmstep's 20 mV step on vcm moves the output common mode the same way at the 15 points, or no recovery figure is printed (it printed at every point, `signoff sim ... cmstep --schematic` at 8d5b243, *The common-mode loop*) | 3 level plan (sign); 3 benches at schematic level (vcm step) | covered on the schematic |
 | O2 | no bench saw the CM loop | schematic part: `cm_pm_deg` (Tian probe in vctrl) and cmstep at the 15 points, side by side with a second-order loop's overshoot for the measured margin (*The common-mode loop*, runs at 8d5b243); still open: `cmstep` on the extracted netlist and both in the datasheet | 3 cmstep at schematic level; 5 extracted; 9 datasheet | schematic part covered; open, `jabsizer:review:O2` |
 | O3 / B2 | 1 GOhm across Cf holds a 250 us time constant | ideal-amplifier (VCVS) run of `step` settles within 0.08 mV; `op` agrees with `.op` within 2 % | 3 binding benches | open, `jabsizer:review:O3_B2` |
 | O4 / L2 | iqdev unreadable after extraction, blind to common faults | `iqdev` on the extracted netlist at tt prints; a test with a wrong finger count and one with a railed output print nothing | 3 iqdev bench; 5 extracted netlist | open, `jabsizer:review:O4_L2` |
@@ -35,9 +35,9 @@ start-up.
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
-| R1 | the Ip window ignored the CMFB's own static error | the level plan computes the CM error at each point and resistor corner from the CMFB as drawn and refuses a plan past 20 mV: `test_error_just_past_the_budget_at_one_resistor_corner_is_refused` (20.1 mV at one corner refused, 19.9 mV accepted); the plan run, `make levels` at f6536d8, at c11efe4 and again before 6b91d84, worst +7.3 mV (plan) and +11.3 mV (bench) at ss, -40 C, R low in the last; the whole amplifier's `.op` at the 15 points, output common mode within +6.0 mV of vcm (`jabsizer op` at 989fefe, *Operating point*) | 3 DC level plan | covered |
+| R1 | the Ip window ignored the CMFB's own static error | the level plan computes the CM error at each point and resistor corner from the CMFB as drawn and refuses a plan past 20 mV: `test_error_just_past_the_budget_at_one_resistor_corner_is_refused` (20.1 mV at one corner refused, 19.9 mV accepted); the plan run, `make levels` at f6536d8, at c11efe4 and again before 6b91d84, worst +7.3 mV (plan) and +11.3 mV (bench) at ss, -40 C, R low in the last; with the CMFB shaped in frequency, `jabsizer levels --bench` at d19f2c2, worst +12.8 mV (plan) and +15.6 mV (bench) at the same point (*The DC level plan*); the whole amplifier's `.op` at the 15 points, output common mode within +6.0 mV of vcm (`jabsizer op` at 989fefe, *Operating point*) | 3 DC level plan | covered |
 | R2 | the level plan paired each process corner with its own resistor corner only | every point at both resistor corners in the plan and its bench (`make levels` at f6536d8 and again at c11efe4); `test_plan_that_fits_only_the_matched_resistor_corner_is_refused` | 3 DC level plan | covered |
-| R3 | dV(G)/dIp > 0 could not fail | the sign on `level_shifter` and `cmfb` together: dV(G)/dVcm_out at the 30 points of the plan's bench, positive at every one; `test_swapped_cmfb_inputs_fail_the_sign_check` applies the deliberate test bug `tests/cases/levels/swapped_cmfb_inputs.patch`, which swaps the preamplifier's inputs, and the check fails on it | 3 DC level plan | covered |
+| R3 | dV(G)/dIp > 0 could not fail | the sign on `level_shifter` and `cmfb` together: dV(G)/dVcm_out at the 30 points of the plan's bench, +20.7 to +31.6 (`jabsizer levels --bench` at d19f2c2, *The DC level plan*); `test_swapped_cmfb_inputs_fail_the_sign_check` applies the deliberate test bug `tests/cases/levels/swapped_cmfb_inputs.patch`, which swaps the CMFB's inputs in both paths (the fast pair's gates and the slow pair's filter), and the check fails on it (-22.7 at tt, 27 C, at e3d54d2) | 3 DC level plan | covered |
 
 ## Second review of the plan
 
