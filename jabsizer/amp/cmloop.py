@@ -96,14 +96,19 @@ class Network:
         self.branch(g, s, c=values["cgs"])
         self.branch(g, d, c=values["cgd"])
 
-    def transfer(self, freqs: np.ndarray, drive: str, probe: str) -> np.ndarray:
-        """v(probe) / v(drive) with `drive` held by an ideal source, at every frequency."""
+    def _matrices(self) -> tuple[np.ndarray, np.ndarray]:
         size = len(self.index)
         conductance = np.zeros((size, size))
         capacitance = np.zeros((size, size))
         for r, k, g, c in self.stamps:
             conductance[r, k] += g
             capacitance[r, k] += c
+        return conductance, capacitance
+
+    def transfer(self, freqs: np.ndarray, drive: str, probe: str) -> np.ndarray:
+        """v(probe) / v(drive) with `drive` held by an ideal source, at every frequency."""
+        size = len(self.index)
+        conductance, capacitance = self._matrices()
         d, p = self.index[drive], self.index[probe]
         keep = [i for i in range(size) if i != d]
         omega = 2 * np.pi * np.asarray(freqs)[:, None, None]
@@ -117,11 +122,7 @@ class Network:
     def step(self, drive: str, probes: tuple[str, ...], stop_s: float, dt_s: float) -> tuple[np.ndarray, np.ndarray]:
         """The mean of the probes' voltages after `drive` steps from 0 to 1 at t = 0, by backward Euler."""
         size = len(self.index)
-        conductance = np.zeros((size, size))
-        capacitance = np.zeros((size, size))
-        for r, k, g, c in self.stamps:
-            conductance[r, k] += g
-            capacitance[r, k] += c
+        conductance, capacitance = self._matrices()
         d = self.index[drive]
         keep = [i for i in range(size) if i != d]
         columns = [keep.index(self.index[p]) for p in probes]
