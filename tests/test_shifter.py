@@ -83,7 +83,7 @@ def test_bypass_across_r_breaks_the_flatness(spec, committed, tmp_path):
 
 def test_garbled_log_fails(committed):
     with pytest.raises(ngspice.SimError):
-        shifter.read((CASES / "garbled.log").read_text(), committed, "tt", 27.0)
+        shifter.read((CASES / "garbled_log.txt").read_text(), committed, "tt", 27.0)
 
 
 def test_missing_print_fails(tt27, committed):
