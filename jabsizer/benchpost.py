@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from jabsizer import ngspice
+from jabsizer.amp import operating
 from jabsizer.ngspice import Plot
 from jabsizer.record import Record
 
@@ -15,13 +16,13 @@ IP_LABELS = {"p": "xlsp.xmp", "n": "xlsn.xmp"}
 OUTPUT_LABELS = {"p": "xoutp.xmn", "n": "xoutn.xmn"}
 
 SUPPLY_AGREEMENT = 0.10
-SUPPLY_MARGIN_V = 0.1
+SUPPLY_MARGIN_V = operating.SUPPLY_MARGIN_V
 IP_RANGE_PCT = (5.0, 95.0)
 SETTLE_BAND = 0.01
 # The output CM's step against vcm's: outside this, the step did not happen as asked.
 STEP_RATIO = (0.5, 1.5)
 OP_AGREEMENT = 0.02
-CM_LIMIT_MV = 20.0
+CM_LIMIT_MV = operating.CM_BUDGET_V * 1e3
 # Supply current, initial and final values are means over this much of the record.
 WINDOW_NS = 2500
 RESET_THRESHOLD_V = 0.5
@@ -60,8 +61,6 @@ class Response:
 
 
 def device_vector(record: Record, label: str) -> str:
-    from jabsizer.amp import operating
-
     signal, _ = operating.devices(record)
     return f"@m.x1.{dict(signal)[label]}[id]"
 
