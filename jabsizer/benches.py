@@ -32,6 +32,8 @@ class Timeline:
 # measured before 12.5 us and every step is given 15 us.
 CMSTEP = Timeline(ramp_ns=1000, reset_open_ns=10000, step_ns=15000, recovery_ns=30000, stop_ns=45000, max_step_ns=2)
 IQ_MISMATCH = Timeline(ramp_ns=1000, reset_open_ns=10000, stop_ns=15000, max_step_ns=5)
+# The record runs five time constants of the CMFB's filter (2 R C, 8 us) past the reset.
+POWERUP = Timeline(ramp_ns=100000, reset_open_ns=100000, stop_ns=140000, max_step_ns=5)
 
 
 def devices(record: Record) -> list[str]:
@@ -98,11 +100,23 @@ def iq_mismatch_deck(spec: Spec, record: Record, command: str) -> str:
     )
 
 
+def powerup_deck(spec: Spec, record: Record, command: str, saved: tuple[str, ...] = ()) -> str:
+    """The slow power-up from 0 V; `saved` adds device paths under X1 whose currents a direct run reads."""
+    return render(
+        "powerup.sp.j2",
+        command=command,
+        values=_values(spec),
+        timeline=POWERUP,
+        devices=list(saved),
+    )
+
+
 def write(spec: Spec, record: Record, out: Path, step_v: float, command: str) -> list[Path]:
-    """Both decks into `out`, rendered in full before either is written."""
+    """Every deck into `out`, rendered in full before any is written."""
     decks = {
         "cmstep": cmstep_deck(spec, record, step_v, command),
         "iq_mismatch": iq_mismatch_deck(spec, record, command),
+        "powerup": powerup_deck(spec, record, command),
     }
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

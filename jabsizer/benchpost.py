@@ -28,7 +28,10 @@ WINDOW_NS = 2500
 RESET_THRESHOLD_V = 0.5
 # vcm counts as moving between two samples that differ by more than this.
 MOVE_V = 1e-6
-STEP_COUNT = {"cmstep": 2, "iq_mismatch": 0}
+STEP_COUNT = {"cmstep": 2, "iq_mismatch": 0, "powerup": 0}
+# powerup reads the output CM this long after the reset opens, and counts it started within this band.
+OPEN_READ_NS = 1000
+STARTED_BAND_V = operating.CM_BUDGET_V
 
 
 class BenchError(Exception):
@@ -297,6 +300,66 @@ def iq_mismatch(folder: Path, record: Record, typical_a: float) -> Outcome:
     return outcome
 
 
+def last_entry(time: np.ndarray, error: np.ndarray, band: float) -> float | None:
+    """The time from which |error| stays within `band` to the record's end; None if the end lies outside."""
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        return None
+
+    # Interpolate the crossing into the band
+    last = outside[-1]
+    high, low = abs(error[last]), abs(error[last + 1])
+    return float(time[last] + (high - band) / (high - low) * (time[last + 1] - time[last]))
+
+
+def powerup(folder: Path) -> Outcome:
+    run = read_run("powerup", folder, [])
+    tran, time = run.tran, run.tran["time"]
+    end = float(time[-1])
+    opened = run.reset_open
+    read_at = opened + OPEN_READ_NS * 1e-9
+    window = WINDOW_NS * 1e-9
+    outcome = Outcome()
+    if read_at > end - window:
+        raise BenchError(f"{folder / 'tran.raw'}: the record ends at {end * 1e9:g} ns, before {(read_at + window) * 1e9:g} ns")
+    if opened < time[run.up]:
+        raise BenchError(f"the reset opens at {opened * 1e9:g} ns, before vdd is up at {time[run.up] * 1e9:g} ns")
+
+    # Check the nodes inside the supplies once vdd is up
+    reason = outside_supplies(tran, np.arange(run.up, len(time)))
+    if reason:
+        outcome.notes.append(f"powerup: nothing printed: {reason}")
+        return outcome
+
+    # Read the output CM's error at the last sample with the reset closed, 1 us after it opens, and at the end
+    error = (tran["v(outp)"] + tran["v(outn)"]) / 2 - tran["v(vcm)"]
+    closed = float(error[np.flatnonzero(time < opened)[-1]])
+    after = float(np.interp(read_at, time, error))
+    final = window_mean(time, error, end - window, end)
+    outcome.figures += [
+        ("cm_closed_mv", closed * 1e3),
+        ("cm_open_mv", after * 1e3),
+        ("startup_mv", max(abs(closed), abs(after)) * 1e3),
+        ("cm_final_mv", final * 1e3),
+    ]
+    entered = last_entry(time, error, STARTED_BAND_V)
+    if entered is None:
+        outcome.notes.append(f"powerup: no startup_us: the output CM is {error[-1] * 1e3:.1f} mV from vcm at the record's end, beyond {STARTED_BAND_V * 1e3:g} mV")
+    else:
+        outcome.figures.append(("startup_us", entered * 1e6))
+
+    # Compare the supply current at the end with the .op's
+    op_fault = outside_supplies(run.op, np.arange(1))
+    if op_fault:
+        outcome.notes.append(f"powerup: the .op is not physical ({op_fault}), so the supply current is not compared")
+    else:
+        supply = window_mean(time, -tran["i(vdd)"], end - window, end)
+        outcome.figures.append(("supply_vs_op_pct", (supply / float(-run.op["i(vdd)"][0]) - 1) * 100))
+    return outcome
+
+
 def post(bench: str, folder: Path, record: Record, typical_a: float | None) -> Outcome:
     """The figures of one run of `bench` in `folder`."""
     if record.levels is None:
@@ -307,6 +370,8 @@ def post(bench: str, folder: Path, record: Record, typical_a: float | None) -> O
         if typical_a is None or not typical_a > 0:
             raise BenchError(f"iq_mismatch needs the typical output-stage current, got {typical_a}")
         return iq_mismatch(folder, record, typical_a)
+    if bench == "powerup":
+        return powerup(folder)
     raise BenchError(f"no bench {bench!r} ({', '.join(STEP_COUNT)})")
 
 
