@@ -15,7 +15,7 @@ NETLIST_DIR ?= build/cells
 LUT_JOBS    ?=
 LUT_FLAGS   := $(if $(LUT_JOBS),--jobs $(LUT_JOBS))
 
-.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels size op benches bench-decks netlist cells layout images signoff test demo clean
+.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels size op startup benches bench-decks netlist cells layout images signoff test demo clean
 
 setup: $(VENV)/.installed
 
@@ -62,6 +62,12 @@ size: setup
 # its CM and differential loops there (docs/operating-point.md).
 op: setup
 	$(PY) -m jabsizer op $(SPEC) --design $(DESIGN) --probe $(LUT_FLAGS)
+
+# The start-up prediction at the 15 points, from operating points of the cells and
+# of a copy without the start-up device (tests/faults/no_startup.patch), and the
+# device's disturbance of the running amplifier.
+startup: setup
+	$(PY) -m jabsizer startup $(SPEC) --design $(DESIGN) $(LUT_FLAGS)
 
 # The transient benches that signoff runs (benches/cmstep.sp and
 # benches/iq_mismatch.sp), from the record and the spec file.

@@ -32,6 +32,7 @@ STEP_COUNT = {"cmstep": 2, "iq_mismatch": 0, "powerup": 0}
 # powerup reads the output CM this long after the reset opens, and counts it started within this band.
 OPEN_READ_NS = 1000
 STARTED_BAND_V = operating.CM_BUDGET_V
+CMFB_NODES = ("v(x1.xcmfb.", "v(x1.vctrl)")
 
 
 class BenchError(Exception):
@@ -344,6 +345,14 @@ def powerup(folder: Path) -> Outcome:
         ("startup_mv", max(abs(closed), abs(after)) * 1e3),
         ("cm_final_mv", final * 1e3),
     ]
+    # Find the CMFB node that still moves most after the reading
+    rows = time >= read_at
+    drifts = {name: float(np.ptp(tran[name][rows])) for name in tran.variables if name.startswith(CMFB_NODES)}
+    if drifts:
+        outcome.figures.append(("cmfb_drift_mv", max(drifts.values()) * 1e3))
+    else:
+        outcome.notes.append("powerup: no cmfb_drift_mv: the record holds no node of the CMFB")
+
     entered = last_entry(time, error, STARTED_BAND_V)
     if entered is None:
         outcome.notes.append(f"powerup: no startup_us: the output CM is {error[-1] * 1e3:.1f} mV from vcm at the record's end, beyond {STARTED_BAND_V * 1e3:g} mV")

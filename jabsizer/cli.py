@@ -18,6 +18,7 @@ from jabsizer.record import RecordError
 from jabsizer.spec import SpecError
 from jabsizer.amp.classab import SizingError
 from jabsizer.amp.levels import LevelsError
+from jabsizer.amp.startup import FAULT_PATCH, StartupError
 from jabsizer.benchpost import BenchError
 
 
@@ -227,6 +228,58 @@ def _write_typical(args, rec, points):
     print(f"wrote the typical output-stage current {current * 1e6:.2f} uA into {args.design}")
 
 
+def _startup(args):
+    import subprocess
+    import time
+
+    from jabsizer import ngspice
+    from jabsizer import spec as spec_mod
+    from jabsizer.amp import startup
+
+    spec = spec_mod.load(args.spec)
+    rec = record_mod.load(args.design)
+    if rec.amp is None or rec.levels is None:
+        raise RecordError(f"{args.design}: amp: no sized amplifier; run `jabsizer size {args.spec} --write` first")
+    jobs = args.jobs or cores()
+    runs = Path(args.runs)
+
+    # Name the run
+    command = f"jabsizer startup {args.spec} --design {args.design} --cells {args.cells} --runs {args.runs} --jobs {jobs}" + (" --ramp" if args.ramp else "")
+    if args.patch != FAULT_PATCH:
+        command += f" --patch {args.patch}"
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "no commit"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    run = f"`{command}` at {commit}{' with uncommitted changes' if dirty else ''}"
+
+    # Patch a copy of the cells
+    bare = startup.patched_cells(Path(args.cells), Path(args.patch), runs / "no_startup")
+    print(f"startup: {args.patch} applied to a copy of the cells in {bare}")
+
+    started = time.monotonic()
+    points = startup.run(spec, rec, Path(args.cells), bare, runs, jobs)
+    print(f"startup: {len(points)} points, {ngspice.runs()} ngspice runs, {jobs} at a time, in {time.monotonic() - started:.0f} s")
+    print(f"\n{startup.format_prediction(points, run)}\n")
+    print(f"{startup.format_disturbance(points, run)}\n")
+
+    # Flag a predicted start-up failure, which the limits do not cover
+    for point in points:
+        if startup.stays_off(point) and not startup.conducts(point):
+            print(f"startup: note: {point.label}: stays off without the device, and the device does not conduct with the outputs at 0 V")
+
+    # Run the power-up bench beside the prediction
+    if args.ramp:
+        results = startup.ramps(spec, rec, Path(args.cells), bare, runs, jobs)
+        for result in results:
+            for note in result.device.notes + [f"without the device: {note}" for note in result.bare.notes]:
+                print(f"startup: {result.label}: {note}")
+        print(f"\n{startup.format_ramps(results, points, run)}\n")
+
+    wrong = startup.misses(points)
+    for line in wrong:
+        print(f"startup: miss: {line}")
+    return 1 if wrong else 0
+
+
 def _benches(args):
     from jabsizer import benches
     from jabsizer import spec as spec_mod
@@ -314,6 +367,15 @@ def main(argv=None):
     p.add_argument("--write-typical", action="store_true", help="write the output stage's current at tt, 27 C into the record")
     p.add_argument("--probe", action="store_true", help="also probe the CM loop at vctrl and the differential loop at the outputs, at every point")
     p.set_defaults(run=_op)
+    p = sub.add_parser("startup", help="the start-up prediction and the start-up device's disturbance at every corner and temperature")
+    p.add_argument("spec")
+    p.add_argument("--design", default="designs/classab_amp.toml", help="the sized record")
+    p.add_argument("--runs", default="build/startup", help="folder of the tool's ngspice runs")
+    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time (default: nproc)")
+    p.add_argument("--cells", default="cells", help="folder of the amplifier's schematics")
+    p.add_argument("--ramp", action="store_true", help="also run the power-up bench at every point, with the device and without")
+    p.add_argument("--patch", default=FAULT_PATCH, help="the patch that removes the start-up device from a copy of the cells")
+    p.set_defaults(run=_startup)
     p = sub.add_parser("benches", help="write the transient benches (cmstep, iq_mismatch, powerup) from a sizing record")
     p.add_argument("design")
     p.add_argument("--spec", default="specs/classab_amp.toml")
@@ -338,7 +400,7 @@ def main(argv=None):
         code = args.run(args)
         if code:
             return code
-    except (RecordError, KitError, CellError, TemplateError, ExportError, LutError, SimError, SpecError, LevelsError, SizingError, BenchError, FileNotFoundError) as err:
+    except (RecordError, KitError, CellError, TemplateError, ExportError, LutError, SimError, SpecError, LevelsError, SizingError, BenchError, StartupError, FileNotFoundError) as err:
         print(f"jabsizer: {err}", file=sys.stderr)
         return 2
     return 0

@@ -175,3 +175,18 @@ def test_fault_patch_applies_to_a_copy_only(tmp_path):
     # Check the product untouched
     assert (REPO / "cells" / "startup.spice").read_text() == product
     assert "XMSP xp on" in product and "XMSN xn on" in product
+
+
+def test_cmfb_drift_after_the_reading(tmp_path):
+    print("a CMFB node that still moves 3 mV after the reading, and one that is still")
+    tran = tran_columns(rising(0.005, 0.005))
+    tran["v(x1.xcmfb.fa)"] = 0.9 + 0.003 * (tran["time"] > 120e-6)
+    tran["v(x1.vctrl)"] = np.full(tran["time"].size, 0.7)
+    found = figures(benchpost.powerup(run_folder(tmp_path, tran)))
+    assert found["cmfb_drift_mv"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_record_without_cmfb_nodes_says_so(tmp_path):
+    outcome = benchpost.powerup(run_folder(tmp_path, tran_columns(rising(0.005, 0.005))))
+    assert "cmfb_drift_mv" not in figures(outcome)
+    assert any("no cmfb_drift_mv" in note for note in outcome.notes)
