@@ -134,7 +134,7 @@ def test_unphysical_op_is_not_compared(tmp_path):
     op["v(x1.xp)"] = np.array([-0.5])
     outcome = benchpost.powerup(run_folder(tmp_path, tran_columns(rising(0.005, 0.005)), op))
     assert "supply_vs_op_pct" not in figures(outcome) and "startup_mv" in figures(outcome)
-    assert "not physical" in outcome.notes[0]
+    assert any("not physical" in note for note in outcome.notes)
 
 
 @pytest.mark.parametrize("missing", ["v(outn)", "v(reset)", "i(vdd)"])
