@@ -66,7 +66,8 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
 | `make levels` | the DC level plan from the spec file and the full tables, its bench at every point, and the plan written into the sizing record |
 | `make size` | the equation sizing of every block from the spec file, the tables and the level plan: the sizing record, the schematics and `docs/predictions.md` |
 | `make op` | the sized amplifier's operating point at the 15 points, with its CM and differential loops' margins and the level shifter's gain at each |
-| `make bench-decks` | the transient decks that signoff runs (`cmstep`, `iq_mismatch`), written from the record and the spec file into `build/benches/` |
+| `make startup` | the start-up prediction at the 15 points from operating points with and without the start-up device, and the device's disturbance of the running amplifier (`jabsizer startup --ramp` adds the power-up bench beside it) |
+| `make bench-decks` | the transient decks that signoff runs (`cmstep`, `iq_mismatch`, `powerup`), written from the record and the spec file into `build/benches/` |
 | `make benches` | the same into `benches/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
 | `make gmid-plot` | `docs/img/gmid.png`, gm/ID against ID/W at L = 0.5 um |
 | `make netlist` | the schematic of every cell of the records into `build/cells/` (jinja2 writer) |
@@ -78,12 +79,12 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
 ## Where things are
 
     jabsizer/        record.py spec.py kit/ lut.py ngspice.py stack.py plots.py netlist.py spice/
-                     amp/ (levels.py, classab.py sizing, cmloop.py CM loop model, operating.py, probes.py, shifter.py, oppoint.py, response.py), benches.py and benchpost.py (transient decks and their figures), layout/ (tech/, templates, cells, export, render) cli.py
+                     amp/ (levels.py, classab.py sizing, cmloop.py CM loop model, operating.py, probes.py, shifter.py, startup.py, oppoint.py, response.py), benches.py and benchpost.py (transient decks and their figures), layout/ (tech/, templates, cells, export, render) cli.py
     specs/           the chip's spec file
     designs/         sizing records
     cells/           schematics, generated from designs/ and committed
     signoff/         classab_amp.toml, the locked classab_amp.limits.toml, pending
-    tests/           pytest; cases/ own inputs (records, stand-ins for ngspice, test-bug patches)
+    tests/           pytest; cases/ own inputs (records, stand-ins for ngspice, test-bug patches); faults/ signoff's fault patches
     docs/            device tables, DC level plan, equation sizing, predictions, operating point,
-                     cells, review table, run times, studies, pictures
-    benches/         ngspice decks: cmstep and iq_mismatch (written by make benches) and studies/
+                     CM loop, start-up, cells, review table, run times, studies, pictures
+    benches/         ngspice decks: cmstep, iq_mismatch and powerup (written by make benches) and studies/

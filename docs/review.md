@@ -29,15 +29,15 @@ switch; 11 stretch rows.
 
 ## Review of the changed plan
 
-Rows R1 to R3 of *Design review of the plan*, part "Review of the changed
-plan".  R4 and R5 come with the issues that build check-predictions and
-start-up.
+Rows R1 to R3 and R5 of *Design review of the plan*, part "Review of the
+changed plan".  R4 comes with the issue that builds check-predictions.
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
 | R1 | the Ip window ignored the CMFB's own static error | the level plan computes the CM error at each point and resistor corner from the CMFB as drawn and refuses a plan past 20 mV: `test_error_just_past_the_budget_at_one_resistor_corner_is_refused` (20.1 mV at one corner refused, 19.9 mV accepted); the plan run, `make levels` at f6536d8, at c11efe4 and again before 6b91d84, worst +7.3 mV (plan) and +11.3 mV (bench) at ss, -40 C, R low in the last; with the CMFB shaped in frequency, `jabsizer levels --bench` at d19f2c2, worst +12.8 mV (plan) and +15.6 mV (bench) at the same point (*The DC level plan*); the whole amplifier's `.op` at the 15 points, output common mode within +6.0 mV of vcm (`jabsizer op` at 989fefe, *Operating point*) | 3 DC level plan | covered |
 | R2 | the level plan paired each process corner with its own resistor corner only | every point at both resistor corners in the plan and its bench (`make levels` at f6536d8 and again at c11efe4); `test_plan_that_fits_only_the_matched_resistor_corner_is_refused` | 3 DC level plan | covered |
 | R3 | dV(G)/dIp > 0 could not fail | the sign on `level_shifter` and `cmfb` together: dV(G)/dVcm_out at the 30 points of the plan's bench, +20.7 to +31.6 (`jabsizer levels --bench` at d19f2c2, *The DC level plan*); `test_swapped_cmfb_inputs_fail_the_sign_check` applies the deliberate test bug `tests/cases/levels/swapped_cmfb_inputs.patch`, which swaps the CMFB's inputs in both paths (the fast pair's gates and the slow pair's filter), and the check fails on it (-22.7 at tt, 27 C, at e3d54d2) | 3 DC level plan | covered |
+| R5 | the start-up patch test passed whatever happened | `no_startup` is a `[[fault]]` with fails = "spec:startup", run by signoff's faults check on every run; its figures were predicted first by `jabsizer startup` (the 0 V state at all 15 points) and the bench missed the row without the device at 11 of them (*Start-up*, runs at 55b275c) | 3 | covered |
 
 ## Second review of the plan
 
@@ -64,8 +64,21 @@ Rule now carried: a start-up circuit that forces first-stage current while
 the output common mode is near vss, and lets go once it rises. It is tested
 by a power-up bench at all 15 points (five corners x -40, 27, 85 C) with a slow
 vdd ramp, the outputs and summing nodes starting at 0 V and the input sources
-static. The bench must end with the output common mode at vcm. Pending:
-`jabsizer:review:second_1_startup` (not built yet, listed).
+static. The bench must end with the output common mode at vcm.
+
+Simulation, once `classab_amp` was built: the power-up bench at the 15
+points, with the start-up cell and with its pull-downs removed (*Start-up*,
+`signoff sim signoff/classab_amp.toml powerup --schematic` at 55b275c). The
+case holds. Without the pull-downs the amplifier ends at 0 V at 10 of the 15
+points, ff 85 C among them, and at tt -40 C it is still swinging 1 us after
+the reset opens. With them it starts at every point, within 12.79 mV of vcm.
+The case's chain is not quite the one seen in the runs: the outputs first
+follow vdd up, and the CM loop drops them into the 0 V state late in the
+ramp.
+
+| Id | Finding | Test or run that covers it | Step | State |
+|---|---|---|---|---|
+| S1 | the amplifier can power up locked with both outputs at 0 V | the `startup` cell; the row `startup` on the power-up bench, met at the 15 points (12.79 mV at worst, fs 85 C); the fault `no_startup` (`tests/faults/no_startup.patch`, the pull-downs removed), predicted first by `jabsizer startup` and caught by signoff's faults check, the row missed at 11 points; `test_powerup.py` holds the bench's figures to stored waveforms that reach vcm, stay at 0 V or lack a column | 3 | covered on the schematic; the extracted netlist waits for the layout |
 
 ### Case 2: the switch's p-well on its source destroys the held sample
 
@@ -103,17 +116,18 @@ Pending: `jabsizer:review:second_2_switch_well` and
 
 ## First sketch before sizing
 
-Rows F1 and F2 of *Design review of the plan*, part "First sketch before
-sizing".  F3 comes with the start-up bench.
+Rows F1 to F3 of *Design review of the plan*, part "First sketch before
+sizing".
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
 | F1 | the CM loop is nearly unstable as first drawn | the CMFB shaped in frequency and compensated by the sizer from its model of the CM loop (*The common-mode loop*); `cm_pm_deg` by the tool's Tian probe at the 15 points, 61.5 to 80.7 deg with one crossing (`jabsizer op --probe` at 8d5b243); cmstep's overshoot, 14.8 % at worst, under the row `cm_overshoot` (`signoff sim ... cmstep --schematic` at 8d5b243), set beside the margin | 3 cmstep at schematic level | covered on the schematic |
 | F2 | DC gain has little margin with 0.5 um loads | `jabsizer size` weighs the loads' and output PMOS's length against the gain row plus 6 dB for extraction: at edc3ce2 its worst predicted gain over the 15 points is 53.7 dB at L = 0.5 um and 65.5 dB at 1 um, so 1 um is kept (*The equation sizing*); `test_predictions_against_the_square_law_case` holds the gain equation to a hand-worked case; still open: the loop bench's measured gain at the 15 points | 3 equation sizing; 3 loop bench | partly covered; open, `jabsizer:review:F2` |
+| F3 | a second DC solution with the tail off | the power-up bench shows the state and its way out: without the start-up pull-downs the amplifier ends at 0 V at 10 of 15 points, with them it starts at all 15 (*Start-up*, runs at 55b275c); the transient benches print nothing while a node lies past the supplies; still open: the op bench's agreement with `.op` (the op bench is not built) | 3 start-up; 3 op bench | partly covered; open, `jabsizer:review:F3` |
 
 ## The measured CM loop
 
-Rows C1 to C6, D1, D2, D5 and E1 to E3 of *Design review of the plan*, parts "The
+Rows C1 to C6, D1 to D3, D5 and E1 to E3 of *Design review of the plan*, parts "The
 measured CM loop", "Review of the CM-loop plan" and "Can the four rules be met
 together?".  The runs named are `jabsizer op specs/classab_amp.toml --probe`,
 `signoff sim signoff/classab_amp.toml cmstep --schematic` and `signoff sim
@@ -125,10 +139,11 @@ signoff/classab_amp.toml iq_mismatch --schematic --corner tt`, each at 8d5b243.
 | C2 | the first stage's CM node resonates | 0.2 pF MIM across each local CM resistor, chosen by the sizer; the model holds x's CM impedance with them, and the probe shows one crossing at every point | 3 | covered on the schematic |
 | C3 | a second, positive CM loop inside the plant | the model holds the tail's output resistance and Cf with the 1 GOhm paths; the probe starts at 10 kHz, above that loop's corner, and cmstep, a transient with the reset open, settles at every point (0.34 to 1.0 us to 1 %) | 3 | covered on the schematic |
 | C4 | CM Miller capacitors broke the output current under mismatch | no capacitor on G; the row `iq_out_mismatch` (40 samples, every sample within 35 %): 11.04 % at worst, with the spread predicted first (3.7 % sigma, measured 3.8 and 3.4 %); the Pelgrom rule on the gates' difference is met at tt 27 C (9.5 mV) but not at ss -40 C (14.9 mV, `jabsizer:cm_loop:fine_drop_sigma`) | 3 | row met on the schematic; rule open |
-| C5 | a slow PI CMFB cost area, current and robustness | no node of the CMFB below 1 uA: the least branch is vctrl's diode at Ip over 4.5 (3.1 uA at ff 85 C); the output CM within -1.99 to +4.39 mV in 40 samples (row `iq_out_mismatch_cm`); power-up with the slowest node stands with the start-up issue | 3 | covered at tt 27 C; power-up open |
+| C5 | a slow PI CMFB cost area, current and robustness | no node of the CMFB below 1 uA: the least branch is vctrl's diode at Ip over 4.5 (3.1 uA at ff 85 C); the output CM within -1.99 to +4.39 mV in 40 samples (row `iq_out_mismatch_cm`); at power-up no CMFB node moves by more than 0.26 mV after the reading (`cmfb_drift_mv` at the 15 points, *Start-up*, runs at 55b275c) | 3 | covered on the schematic; mismatch at tt 27 C only |
 | C6 | an `.op` can return a point no circuit reaches | the transient benches print nothing while a node lies past the supplies by 0.1 V (`test_transient_benches.py`, with a stored `.op` at -0.5 V); the tool's `.op` is rerun from the typical point's nodes on such a branch (`test_op_branch.py`; ff 85 C once put a node past the supplies) | 3 | covered |
 | D1 | a 20 mV vcm step measures slewing | the small step is sized in the record so that Ip moves at most 10 % of its range at the strongest point (2.8 mV at 1.59 mS, ff -40 C, in the model of `jabsizer size` at 906e103), checked by `test_small_vcm_step_moves_ip_by_a_tenth_of_its_range_at_most`; cmstep withholds its overshoot when Ip leaves 5 to 95 % (tested at 94 and 96 %); the 20 mV step prints only its recovery | 3 | covered |
 | D2 | a row every sample must pass fails on solver artefacts | each sample's point comes from the power-up transient with the reset closed and the `.op` is a cross-check; 14 of 40 samples' `.op` disagreed, and every sample printed | 3 | covered |
+| D3 | powerup as worded had no DC path for the summing nodes | the reset stays closed through the ramp and opens at its end; the error is read at the last sample with it closed and 1 us after it opens; the supplies gate applies once vdd is up; the prediction says where the device conducts (all 15 points, borne out by the ramp); the bench and its fault take about 200 s of the CI run on 2 cores (*Start-up*, *Run times*) | 3 | covered |
 | D5 | with capacitance on G and a bypass across R, the level shifter's gain moves with frequency | no capacitor on G and no bypass; an `.ac` of `level_shifter` with the output NMOS on G at the 15 points (`jabsizer op --probe` at eb281ef): flat within 0.43 % from 10 Hz to 10 MHz; `test_shifter.py` catches a deliberate test bug that adds 2 pF across R and 0.8 pF on G (35.9 %) | 3 | covered |
 | E1 | CM-only capacitors with matched fine-drop devices | not taken: the route chosen puts no capacitor on G | 3 | recorded |
 | E2 | the thesis's flat CMFB leaves a large static error | the route chosen keeps its degenerated pair as the fast path and adds the slow path, which holds the static error within 11.8 mV at the 15 points (op at 8d5b243) | 3 | covered |

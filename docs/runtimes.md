@@ -87,6 +87,24 @@ folder, so the 15 points take about 420 MB under build/.
 | the `.op` and both probes at the 15 points | `jabsizer op specs/classab_amp.toml --probe --jobs 2` (the probes alone: 20 s) | 39 | 1.24 GB |
 | the sizing, with the CM loop's search over 780 candidates | `jabsizer size specs/classab_amp.toml --jobs 4`, 8 cores, not pinned (at 906e103) | 259 | not measured |
 
+## The start-up runs
+
+Measured at 55b275c, pinned to two cores with `taskset -c 6,7`, with
+`/usr/bin/time -f "%e s wall, %M KB max RSS"`.  One run each.  Each powerup
+run writes a `tran.raw` of about 33 MB, so the 15 points take about 460 MB
+under build/.
+
+| Run | Command | 2 cores, s | max RSS |
+|---|---|---|---|
+| powerup at the 15 points | `signoff sim signoff/classab_amp.toml powerup --schematic -j 2` | 91 | 219 MB |
+| the fault `no_startup` alone | `signoff run signoff/classab_amp.toml --only faults` | 341 | 219 MB |
+| the prediction, the disturbance and both ramps at the 15 points | `jabsizer startup specs/classab_amp.toml --jobs 6 --ramp`, 8 cores, not pinned | 113 | not measured |
+
+Run alone, the faults check first runs the whole clean spec (cmstep,
+iq_mismatch and powerup) and then powerup on the patched copy, which is why
+it takes longer than the two powerup runs.  One powerup run takes about 12 s
+on one core.
+
 ## `.ci/run`
 
 On a clean clone where signoff finds the lock, with an empty HOME, pinned to two cores:
