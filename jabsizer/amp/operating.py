@@ -114,6 +114,12 @@ def _wrong_branch(nodes: dict, spec: Spec) -> str | None:
     return None
 
 
+def typical_point(spec: Spec):
+    """The corner and temperature whose nodes restart an `.op` found on a wrong branch: tt, nearest 27 C."""
+    typical = next((c for c in spec.corners if c.process == "tt"), spec.corners[0])
+    return typical, min(spec.temps_c, key=lambda t: abs(t - 27))
+
+
 def settled(spec: Spec, record: Record, cells: Path, folder: Path, corner, temp: float, progress=print) -> tuple[str, dict]:
     """The log and node voltages of one point's `.op`, rerun from the typical point's nodes on a wrong branch."""
     folder = Path(folder)
@@ -123,8 +129,7 @@ def settled(spec: Spec, record: Record, cells: Path, folder: Path, corner, temp:
     wrong = _wrong_branch(nodes, spec)
     if wrong is None:
         return log, nodes
-    typical = next((c for c in spec.corners if c.process == "tt"), spec.corners[0])
-    seed_temp = min(spec.temps_c, key=lambda t: abs(t - 27))
+    typical, seed_temp = typical_point(spec)
     if (typical.name, seed_temp) == (corner.name, temp):
         raise ngspice.SimError(f"{corner.name} {temp:g} C: the operating point is on a wrong branch: {wrong}")
     seed_folder = folder / "seed"
@@ -181,11 +186,16 @@ def run(spec: Spec, record: Record, cells: Path, run_dir: Path, jobs: int, progr
         log, _ = settled(spec, record, cells, folder, corner, temp, progress)
         return read(log, record, corner.name, temp)
 
+    return each_point(points, one, jobs, "op:", progress)
+
+
+def each_point(points: list, one, jobs: int, what: str, progress=print) -> list:
+    """`one` at every point, `jobs` at a time, in the points' order; each result has a label."""
     found = []
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for point in pool.map(one, points):
-            found.append(point)
-            progress(f"op: {len(found)} of {len(points)} points ({point.label})")
+        for result in pool.map(one, points):
+            found.append(result)
+            progress(f"{what} {len(found)} of {len(points)} points ({result.label})")
     return found
 
 

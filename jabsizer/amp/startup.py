@@ -2,7 +2,6 @@
 
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -138,8 +137,7 @@ def running(spec: Spec, record: Record, cells: Path, folder: Path, corner, temp:
 
     # Seed from tt, 27 C when no seed is given, unless this is that point
     if seed is None:
-        typical = next((c for c in spec.corners if c.process == "tt"), spec.corners[0])
-        seed_temp = min(spec.temps_c, key=lambda t: abs(t - 27))
+        typical, seed_temp = operating.typical_point(spec)
         if (typical.name, seed_temp) == (corner.name, temp):
             raise ngspice.SimError(f"the running operating point is on a wrong branch, undecided: {wrong}")
         seed_folder = folder / "seed"
@@ -193,12 +191,8 @@ def run(spec: Spec, record: Record, cells: Path, bare_cells: Path, run_dir: Path
                 progress(f"startup: {point.label}, {name}: running point {runs.rerun}")
         return point
 
-    found = []
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for point in pool.map(one, points):
-            found.append(point)
-            progress(f"startup: {len(found)} of {len(points)} points ({point.label})")
-    return found
+    return operating.each_point(points, one, jobs, "startup: operating points", progress)
+
 
 
 def bias_per_side(point: Point) -> float:
@@ -388,12 +382,7 @@ def ramps(spec: Spec, record: Record, cells: Path, bare_cells: Path, run_dir: Pa
         corner, temp = item
         return ramp(spec, record, cells, bare_cells, Path(run_dir) / f"{corner.name}_{temp:g}" / "ramp", corner, temp)
 
-    found = []
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for result in pool.map(one, points):
-            found.append(result)
-            progress(f"startup: power-up ramp {len(found)} of {len(points)} points ({result.label})")
-    return found
+    return operating.each_point(points, one, jobs, "startup: power-up ramp", progress)
 
 
 def _figure(outcome: benchpost.Outcome, name: str) -> float | None:
