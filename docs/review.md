@@ -37,7 +37,7 @@ changed plan".  R4 comes with the issue that builds check-predictions.
 | R1 | the Ip window ignored the CMFB's own static error | the level plan computes the CM error at each point and resistor corner from the CMFB as drawn and refuses a plan past 20 mV: `test_error_just_past_the_budget_at_one_resistor_corner_is_refused` (20.1 mV at one corner refused, 19.9 mV accepted); the plan run, `make levels` at f6536d8, at c11efe4 and again before 6b91d84, worst +7.3 mV (plan) and +11.3 mV (bench) at ss, -40 C, R low in the last; with the CMFB shaped in frequency, `jabsizer levels --bench` at d19f2c2, worst +12.8 mV (plan) and +15.6 mV (bench) at the same point (*The DC level plan*); the whole amplifier's `.op` at the 15 points, output common mode within +6.0 mV of vcm (`jabsizer op` at 989fefe, *Operating point*) | 3 DC level plan | covered |
 | R2 | the level plan paired each process corner with its own resistor corner only | every point at both resistor corners in the plan and its bench (`make levels` at f6536d8 and again at c11efe4); `test_plan_that_fits_only_the_matched_resistor_corner_is_refused` | 3 DC level plan | covered |
 | R3 | dV(G)/dIp > 0 could not fail | the sign on `level_shifter` and `cmfb` together: dV(G)/dVcm_out at the 30 points of the plan's bench, +20.7 to +31.6 (`jabsizer levels --bench` at d19f2c2, *The DC level plan*); `test_swapped_cmfb_inputs_fail_the_sign_check` applies the deliberate test bug `tests/cases/levels/swapped_cmfb_inputs.patch`, which swaps the CMFB's inputs in both paths (the fast pair's gates and the slow pair's filter), and the check fails on it (-22.7 at tt, 27 C, at e3d54d2) | 3 DC level plan | covered |
-| R5 | the start-up patch test passed whatever happened | `no_startup` is a `[[fault]]` with fails = "spec:startup", run by signoff's faults check on every run; its figures were predicted first by `jabsizer startup` (the 0 V state at all 15 points) and the bench missed the row without the device at 11 of them (*Start-up*, runs at 55b275c) | 3 | covered |
+| R5 | the start-up patch test passed whatever happened | `no_startup` is a `[[fault]]` with fails = "spec:startup", run by signoff's faults check on every run; its outcome was predicted by `jabsizer startup` from operating points, with criteria fixed before the bench's figures were read (the 0 V state at all 15 points) and the bench missed the row without the device at 11 of them (*Start-up*, runs at 55b275c) | 3 | covered |
 
 ## Second review of the plan
 
@@ -78,7 +78,7 @@ ramp.
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
-| S1 | the amplifier can power up locked with both outputs at 0 V | the `startup` cell; the row `startup` on the power-up bench, met at the 15 points (12.79 mV at worst, fs 85 C); the fault `no_startup` (`tests/faults/no_startup.patch`, the pull-downs removed), predicted first by `jabsizer startup` and caught by signoff's faults check, the row missed at 11 points; `test_powerup.py` holds the bench's figures to stored waveforms that reach vcm, stay at 0 V or lack a column | 3 | covered on the schematic; the extracted netlist waits for the layout |
+| S1 | the amplifier can power up locked with both outputs at 0 V | the `startup` cell; the row `startup` on the power-up bench, met at the 15 points (12.79 mV at worst, fs 85 C); the fault `no_startup` (`tests/faults/no_startup.patch`, the pull-downs removed), predicted by `jabsizer startup` from operating points and caught by signoff's faults check, the row missed at 11 points; `test_powerup.py` holds the bench's figures to stored waveforms that reach vcm, stay at 0 V or lack a column | 3 | covered on the schematic; the extracted netlist waits for the layout |
 
 ### Case 2: the switch's p-well on its source destroys the held sample
 
