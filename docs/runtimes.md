@@ -112,7 +112,14 @@ On a clean clone where signoff finds the lock, with an empty HOME, pinned to two
     git clone REPOSITORY CLONE && cd CLONE
     time taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run
 
-561 s wall at commit d19f2c2 (`nproc` printed 2, pinned with `taskset -c
+943 s wall at commit 209db5c (`nproc` printed 2, pinned with `taskset -c
+0,1`), ending SIGNOFF OPEN with lock, drc, lvs, pex, rebuilt and faults
+passed and the spec rows open and on signoff/pending.  The 329 tests took
+486 s of it, the spec check 261 s (cmstep, the 40 mismatch samples and
+powerup at the 15 points) and the faults check 107 s (powerup at the 15
+points on the copy without the start-up device).
+
+An earlier run took 561 s wall at commit d19f2c2 (`nproc` printed 2, pinned with `taskset -c
 4,5`), ending SIGNOFF OPEN with lock, drc, lvs, pex and rebuilt passed and
 the spec rows open and on signoff/pending.  The 269 tests took 384 s of it
 and the spec check 118 s, most of that cmstep at the 15 points and the 40
@@ -137,9 +144,10 @@ registry most of the rest.  The run at a1bcaa1, before the tables, took
 ## Budget
 
 The plan's budget (*jabsizer: architecture*, 10) gives `signoff run` with
-its faults 25 minutes on 2 cores; today's run takes about 10 s of it.  It
-gives the tables 10 minutes and the tests 10 minutes: the coarse tables that
-CI builds take about 1 minute and the tests about 6 minutes (370 s at
-a4bf904).  No bench and
-no fault runs yet: each step that adds one measures it on the extracted
-netlist and adds its row here.
+its faults 25 minutes on 2 cores; the run at 209db5c takes about 7 minutes
+of it, the spec check 261 s and the faults check 107 s.  It gives the tables
+10 minutes and the tests 10 minutes: the coarse tables that CI builds take
+about 1 minute and the tests about 8 minutes (486 s at 209db5c).  The whole
+`.ci/run` takes 943 s of CI's 60 minutes.  The benches so far run on the
+schematic only: each step that lays out the block measures them on the
+extracted netlist and adds their rows here.
