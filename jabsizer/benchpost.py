@@ -69,7 +69,7 @@ def device_vector(record: Record, label: str) -> str:
     return f"@m.x1.{dict(signal)[label]}[id]"
 
 
-def _plot(path: Path, name: str) -> Plot:
+def read_plot(path: Path, name: str) -> Plot:
     plots = [plot for plot in ngspice.read_raw(path) if plot.name == name]
     if len(plots) != 1:
         raise BenchError(f"{path}: holds {len(plots)} plots named {name!r}, not one")
@@ -151,11 +151,7 @@ def step_response(time: np.ndarray, signal: np.ndarray, edge: float, end: float)
     if times[outside[-1]] >= end - window:
         return Response(step, None, None)
 
-    # Interpolate the last exit from the band
-    last = outside[-1]
-    high, low = abs(error[last]), abs(error[last + 1])
-    exit_time = times[last] + (high - band) / (high - low) * (times[last + 1] - times[last])
-    return Response(step, overshoot, (exit_time - edge) * 1e9)
+    return Response(step, overshoot, (last_entry(times, error, band) - edge) * 1e9)
 
 
 @dataclass(frozen=True)
@@ -171,8 +167,8 @@ class Run:
 
 def read_run(bench: str, folder: Path, vectors: list[str]) -> Run:
     folder = Path(folder)
-    op = _plot(folder / "op.raw", "Operating Point")
-    tran = _plot(folder / "tran.raw", "Transient Analysis")
+    op = read_plot(folder / "op.raw", "Operating Point")
+    tran = read_plot(folder / "tran.raw", "Transient Analysis")
     for plot, path in ((op, "op.raw"), (tran, "tran.raw")):
         missing = [name for name in ["v(vdd)", "i(vdd)", "v(outp)", "v(outn)", "v(vcm)", *vectors] if name not in plot.variables]
         if missing:

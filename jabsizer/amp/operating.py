@@ -120,30 +120,51 @@ def typical_point(spec: Spec):
     return typical, min(spec.temps_c, key=lambda t: abs(t - 27))
 
 
-def settled(spec: Spec, record: Record, cells: Path, folder: Path, corner, temp: float, progress=print) -> tuple[str, dict]:
-    """The log and node voltages of one point's `.op`, rerun from the typical point's nodes on a wrong branch."""
+def settle(spec: Spec, corner, temp: float, folder: Path, make_deck, seed=None) -> tuple[str, dict, str | None]:
+    """One point's `.op` log and nodes, and on a wrong branch the rerun that replaced it.
+
+    `make_deck(corner, temp, nodeset)` writes the deck. The rerun starts from `seed`, a pair of
+    its origin and its nodes, or else from the nodes of the typical point.
+    """
     folder = Path(folder)
     (folder / "nodes.txt").unlink(missing_ok=True)
-    log = ngspice.run(deck(spec, record, cells, corner, temp, nodes=True), folder)
+    log = ngspice.run(make_deck(corner, temp, None), folder)
     nodes = read_nodes((folder / "nodes.txt").read_text())
     wrong = _wrong_branch(nodes, spec)
     if wrong is None:
-        return log, nodes
-    typical, seed_temp = typical_point(spec)
-    if (typical.name, seed_temp) == (corner.name, temp):
-        raise ngspice.SimError(f"{corner.name} {temp:g} C: the operating point is on a wrong branch: {wrong}")
-    seed_folder = folder / "seed"
-    (seed_folder / "nodes.txt").unlink(missing_ok=True)
-    ngspice.run(deck(spec, record, cells, typical, seed_temp, nodes=True), seed_folder)
-    seed = read_nodes((seed_folder / "nodes.txt").read_text())
-    progress(f"op: {corner.name} {temp:g} C: {wrong}; rerun from the nodes of {typical.name} {seed_temp:g} C")
-    nodeset = [(n, v) for n, v in seed.items() if n.startswith("x1.") or n in ("outp", "outn")]
+        return log, nodes, None
+
+    # Seed from the typical point, unless this is that point
+    if seed is None:
+        typical, seed_temp = typical_point(spec)
+        if (typical.name, seed_temp) == (corner.name, temp):
+            raise ngspice.SimError(f"{corner.name} {temp:g} C: the operating point is on a wrong branch, undecided: {wrong}")
+        seed_folder = folder / "seed"
+        (seed_folder / "nodes.txt").unlink(missing_ok=True)
+        ngspice.run(make_deck(typical, seed_temp, None), seed_folder)
+        seed = (f"the nodes of {typical.name} {seed_temp:g} C", read_nodes((seed_folder / "nodes.txt").read_text()))
+    origin, seed_nodes = seed
+    nodeset = [(n, v) for n, v in seed_nodes.items() if n.startswith("x1.") or n in ("outp", "outn", "sp", "sn")]
+
+    # Rerun from the seed
     (folder / "nodes.txt").unlink(missing_ok=True)
-    log = ngspice.run(deck(spec, record, cells, corner, temp, nodes=True, nodeset=nodeset), folder)
+    log = ngspice.run(make_deck(corner, temp, nodeset), folder)
     nodes = read_nodes((folder / "nodes.txt").read_text())
-    wrong = _wrong_branch(nodes, spec)
-    if wrong is not None:
-        raise ngspice.SimError(f"{corner.name} {temp:g} C: the operating point is on a wrong branch from either start: {wrong}")
+    again = _wrong_branch(nodes, spec)
+    if again is not None:
+        raise ngspice.SimError(f"{corner.name} {temp:g} C: the operating point is on a wrong branch from either start, undecided: {again}")
+    return log, nodes, f"{wrong}; rerun from {origin}"
+
+
+def settled(spec: Spec, record: Record, cells: Path, folder: Path, corner, temp: float, progress=print) -> tuple[str, dict]:
+    """The log and node voltages of one point's `.op`, rerun from the typical point's nodes on a wrong branch."""
+
+    def make_deck(at_corner, at_temp, nodeset):
+        return deck(spec, record, cells, at_corner, at_temp, nodes=True, nodeset=nodeset)
+
+    log, nodes, rerun = settle(spec, corner, temp, folder, make_deck)
+    if rerun:
+        progress(f"op: {corner.name} {temp:g} C: {rerun}")
     return log, nodes
 
 

@@ -24,8 +24,9 @@ NMOS_SHIFT_FRACTION = 0.001
 
 KINDS = ("held", "zero", "running")
 FAULT_PATCH = "tests/faults/no_startup.patch"
-NFET = "msky130_fd_pr__nfet_01v8"
-PULLDOWNS = (("pulldown_p", f"@m.x1.xstart.xmsp.{NFET}[id]"), ("pulldown_n", f"@m.x1.xstart.xmsn.{NFET}[id]"))
+# The pull-downs' ngspice paths under X1, and the names their currents print under
+PULLDOWN_PATHS = tuple(f"xstart.{name}.{operating._fet('nfet_01v8')}" for name in ("xmsp", "xmsn"))
+PULLDOWNS = tuple((f"pulldown_{side}", f"@m.x1.{path}[id]") for side, path in zip("pn", PULLDOWN_PATHS))
 
 
 class StartupError(Exception):
@@ -123,38 +124,12 @@ class Point:
 
 
 def running(spec: Spec, record: Record, cells: Path, folder: Path, corner, temp: float, device: bool, seed=None) -> tuple[str, dict, str | None]:
-    """The running `.op`'s log and nodes, and the wrong branch that made it rerun.
+    """The running `.op`'s log and nodes, and the wrong branch that made it rerun, from `seed` or the typical point."""
 
-    The rerun starts from `seed`, a pair of its origin and its nodes, or else from the nodes of tt, 27 C.
-    """
-    folder = Path(folder)
-    (folder / "nodes.txt").unlink(missing_ok=True)
-    log = ngspice.run(deck(spec, record, cells, corner, temp, "running", device), folder)
-    nodes = operating.read_nodes((folder / "nodes.txt").read_text())
-    wrong = operating._wrong_branch(nodes, spec)
-    if wrong is None:
-        return log, nodes, None
+    def make_deck(at_corner, at_temp, nodeset):
+        return deck(spec, record, cells, at_corner, at_temp, "running", device, nodeset)
 
-    # Seed from tt, 27 C when no seed is given, unless this is that point
-    if seed is None:
-        typical, seed_temp = operating.typical_point(spec)
-        if (typical.name, seed_temp) == (corner.name, temp):
-            raise ngspice.SimError(f"the running operating point is on a wrong branch, undecided: {wrong}")
-        seed_folder = folder / "seed"
-        (seed_folder / "nodes.txt").unlink(missing_ok=True)
-        ngspice.run(deck(spec, record, cells, typical, seed_temp, "running", device), seed_folder)
-        seed = (f"the nodes of {typical.name} {seed_temp:g} C", operating.read_nodes((seed_folder / "nodes.txt").read_text()))
-    origin, seed_nodes = seed
-    nodeset = [(n, v) for n, v in seed_nodes.items() if n.startswith("x1.") or n in ("outp", "outn", "sp", "sn")]
-
-    # Rerun from the seed
-    (folder / "nodes.txt").unlink(missing_ok=True)
-    log = ngspice.run(deck(spec, record, cells, corner, temp, "running", device, nodeset), folder)
-    nodes = operating.read_nodes((folder / "nodes.txt").read_text())
-    again = operating._wrong_branch(nodes, spec)
-    if again is not None:
-        raise ngspice.SimError(f"the running operating point is on a wrong branch from either start, undecided: {again}")
-    return log, nodes, f"{wrong}; rerun from {origin}"
+    return operating.settle(spec, corner, temp, folder, make_deck, seed)
 
 
 def one_point(spec: Spec, record: Record, cells: Path, bare_cells: Path, folder: Path, corner, temp: float) -> Point:
@@ -192,7 +167,6 @@ def run(spec: Spec, record: Record, cells: Path, bare_cells: Path, run_dir: Path
         return point
 
     return operating.each_point(points, one, jobs, "startup: operating points", progress)
-
 
 
 def bias_per_side(point: Point) -> float:
@@ -354,18 +328,17 @@ def _ramp_run(spec: Spec, record: Record, cells: Path, folder: Path, corner, tem
 def ramp(spec: Spec, record: Record, cells: Path, bare_cells: Path, folder: Path, corner, temp: float) -> Ramp:
     """The power-up bench at one point on both netlists; with the device, the tail and the pull-downs are saved too."""
     folder = Path(folder)
-    tail = f"{dict(operating.devices(record)[1])['xin.xmt']}"
-    pulls = tuple(vector[len("@m.x1."):-len("[id]")] for _, vector in PULLDOWNS)
-    device = _ramp_run(spec, record, cells, folder / "device", corner, temp, (tail, *pulls))
+    tail = dict(operating.devices(record)[1])["xin.xmt"]
+    device = _ramp_run(spec, record, cells, folder / "device", corner, temp, (tail, *PULLDOWN_PATHS))
     bare = _ramp_run(spec, record, bare_cells, folder / "no_startup", corner, temp, ())
 
     # Read the tail at the .op and the pull-downs through the ramp
-    op = ngspice.read_raw(folder / "device" / "op.raw")[0]
-    tran = next(plot for plot in ngspice.read_raw(folder / "device" / "tran.raw") if plot.name == "Transient Analysis")
+    op = benchpost.read_plot(folder / "device" / "op.raw", "Operating Point")
+    tran = benchpost.read_plot(folder / "device" / "tran.raw", "Transient Analysis")
     bias = abs(float(op[f"@m.x1.{tail}[id]"][0])) / 2
     if not bias > 0:
         raise StartupError(f"{corner.name} {temp:g} C: the first stage's tail carries no current at the .op")
-    pull = np.maximum(*(np.abs(tran[f"@m.x1.{path}[id]"]) for path in pulls))
+    pull = np.maximum(*(np.abs(tran[f"@m.x1.{path}[id]"]) for path in PULLDOWN_PATHS))
     if not np.any(pull != 0):
         raise StartupError(f"{corner.name} {temp:g} C: the pull-downs' current is 0 at every point, as ngspice saves a device the netlist does not hold")
     above = np.flatnonzero(pull > CONDUCTS_FRACTION * bias)

@@ -1,15 +1,12 @@
 {# Conditions every transient bench of classab_amp shares #}
 {% macro conditions(values, timeline, vcm_points, static_inputs=false) -%}
-{% if static_inputs %}
-* The supply and the bias ramp from 0 while vcm and the inputs hold their levels.
+* The supply and the bias ramp from 0{% if not static_inputs %}, and vcm and the inputs with them{% endif %}.
 * Each source's dc value is its final one, so the .op sees the final supplies
 * with the reset closed.
 vdd vdd 0 dc {vdd} pwl(0 0 {{ timeline.ramp_ns }}n {vdd})
+{% if static_inputs %}
 vcm vcm 0 dc {{ values.vcm | number }}
 {% else %}
-* Supplies, bias and inputs ramp together from 0.  Each source's dc value is its
-* final one, so the .op sees the final supplies with the reset closed.
-vdd vdd 0 dc {vdd} pwl(0 0 {{ timeline.ramp_ns }}n {vdd})
 vcm vcm 0 dc {{ values.vcm | number }} pwl(0 0{% for time_ns, level in vcm_points %} {{ time_ns }}n {{ level | number }}{% endfor %})
 {% endif %}
 * The bias reference is drawn from vdd, so the supply's current includes it.
