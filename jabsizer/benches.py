@@ -26,12 +26,18 @@ class Timeline:
     edge_ns: int = 1
     step_ns: int | None = None
     recovery_ns: int | None = None
+    hold_ns: int | None = None
 
 
 # The slowest node of the CM loop has a time constant near 2.5 us, so nothing is
 # measured before 12.5 us and every step is given 15 us.
 CMSTEP = Timeline(ramp_ns=1000, reset_open_ns=10000, step_ns=15000, recovery_ns=30000, stop_ns=45000, max_step_ns=2)
 IQ_MISMATCH = Timeline(ramp_ns=1000, reset_open_ns=10000, stop_ns=15000, max_step_ns=5)
+# The reset opens as in cmstep, once the CM loop's slow node has settled; each edge of the
+# step is held 150 ns, where its final value is read.
+STEP = Timeline(ramp_ns=1000, reset_open_ns=10000, step_ns=12500, hold_ns=benchpost.HOLD_NS, stop_ns=12820, max_step_ns=2)
+OP = Timeline(ramp_ns=1000, reset_open_ns=10000, stop_ns=15000, max_step_ns=5)
+INPUT_EDGE_NS = 0.1
 # The record runs five time constants of the CMFB's filter (2 R C, 8 us) past the reset.
 POWERUP = Timeline(ramp_ns=100000, reset_open_ns=100000, stop_ns=140000, max_step_ns=5)
 
@@ -100,6 +106,43 @@ def iq_mismatch_deck(spec: Spec, record: Record, command: str) -> str:
     )
 
 
+def step_deck(spec: Spec, record: Record, command: str) -> str:
+    """The differential step: the inputs move through Cs so that the output moves by 0.8 V, then back."""
+    line = STEP
+    gain = spec.cs_f / spec.cf_f
+    half = benchpost.STEP_V / gain / 2
+    low, high = spec.input_cm_v - half, spec.input_cm_v + half
+    back = line.step_ns + line.hold_ns
+    # Cf ties each summing node to the opposite output, so outp - outn follows inp - inn.
+    points = [
+        (line.step_ns, spec.input_cm_v, spec.input_cm_v),
+        (line.step_ns + INPUT_EDGE_NS, round(high, 9), round(low, 9)),
+        (back, round(high, 9), round(low, 9)),
+        (back + INPUT_EDGE_NS, spec.input_cm_v, spec.input_cm_v),
+    ]
+    return render(
+        "step.sp.j2",
+        command=command,
+        values=_values(spec),
+        timeline=line,
+        vcm_points=[(line.ramp_ns, spec.vcm_v)],
+        input_points=points,
+        step_v=benchpost.STEP_V,
+        devices=[],
+    )
+
+
+def op_deck(spec: Spec, record: Record, command: str) -> str:
+    return render(
+        "op_bench.sp.j2",
+        command=command,
+        values=_values(spec),
+        timeline=OP,
+        vcm_points=[(OP.ramp_ns, spec.vcm_v)],
+        devices=[],
+    )
+
+
 def powerup_deck(spec: Spec, record: Record, command: str, saved: tuple[str, ...] = ()) -> str:
     """The slow power-up from 0 V; `saved` adds device paths under X1 whose currents a direct run reads."""
     return render(
@@ -117,6 +160,8 @@ def write(spec: Spec, record: Record, out: Path, step_v: float, command: str) ->
         "cmstep": cmstep_deck(spec, record, step_v, command),
         "iq_mismatch": iq_mismatch_deck(spec, record, command),
         "powerup": powerup_deck(spec, record, command),
+        "step": step_deck(spec, record, command),
+        "op": op_deck(spec, record, command),
     }
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

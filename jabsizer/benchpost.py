@@ -28,7 +28,16 @@ WINDOW_NS = 2500
 RESET_THRESHOLD_V = 0.5
 # vcm counts as moving between two samples that differ by more than this.
 MOVE_V = 1e-6
-STEP_COUNT = {"cmstep": 2, "iq_mismatch": 0, "powerup": 0}
+STEP_COUNT = {"cmstep": 2, "iq_mismatch": 0, "powerup": 0, "step": 0, "op": 0}
+# The differential step: its size, how far the measured one may stray, its band and hold.
+STEP_V = 0.8
+STEP_TOLERANCE = 0.03
+STEP_BAND_V = 0.0008
+HOLD_NS = 150
+# The step and op benches read the supply over this much of the record, at least this long after the reset opens.
+SUPPLY_WINDOW_NS = 1000
+OPEN_BEFORE_NS = 1000
+IQ_AGREEMENT = 0.02
 # powerup reads the output CM this long after the reset opens, and counts it started within this band.
 OPEN_READ_NS = 1000
 STARTED_BAND_V = operating.CM_BUDGET_V
@@ -119,15 +128,18 @@ def reset_opened(tran: Plot) -> float:
     return float(tran["time"][low[0]])
 
 
-def vcm_edges(tran: Plot, after: int) -> list[Edge]:
-    """vcm's steps from sample `after` on, each from the last sample before it moves to the first after."""
-    time, vcm = tran["time"], tran["v(vcm)"]
-    moving = np.flatnonzero(np.abs(np.diff(vcm[after:])) > MOVE_V) + after
+def moves(time: np.ndarray, values: np.ndarray, after: int) -> list[Edge]:
+    """A source's steps from sample `after` on, each from the last sample before it moves to the first after."""
+    moving = np.flatnonzero(np.abs(np.diff(values[after:])) > MOVE_V) + after
     edges = []
     for group in np.split(moving, np.flatnonzero(np.diff(moving) > 1) + 1):
         if group.size:
-            edges.append(Edge(float(time[group[0]]), float(vcm[group[0]]), float(vcm[group[-1] + 1])))
+            edges.append(Edge(float(time[group[0]]), float(values[group[0]]), float(values[group[-1] + 1])))
     return edges
+
+
+def vcm_edges(tran: Plot, after: int) -> list[Edge]:
+    return moves(tran["time"], tran["v(vcm)"], after)
 
 
 def step_response(time: np.ndarray, signal: np.ndarray, edge: float, end: float) -> Response:
@@ -365,6 +377,91 @@ def powerup(folder: Path) -> Outcome:
     return outcome
 
 
+def _opened_before(run: Run, start: float, folder: Path):
+    if start < run.reset_open + OPEN_BEFORE_NS * 1e-9:
+        raise BenchError(f"{folder / 'tran.raw'}: a reading starts at {start * 1e9:g} ns, less than {OPEN_BEFORE_NS:g} ns after the reset opens at {run.reset_open * 1e9:g} ns")
+
+
+def step(folder: Path) -> Outcome:
+    folder = Path(folder)
+    run = read_run("step", folder, [])
+    tran, time = run.tran, run.tran["time"]
+    for name in ("v(inp)", "v(inn)"):
+        if name not in tran.variables:
+            raise BenchError(f"{folder / 'tran.raw'}: no vector {name}")
+    edges = moves(time, tran["v(inp)"] - tran["v(inn)"], run.up)
+    if len(edges) != 2:
+        raise BenchError(f"{folder / 'tran.raw'}: the differential input steps {len(edges)} times after the supply is up, not twice")
+    hold = HOLD_NS * 1e-9
+    if edges[0].time + hold > edges[1].time or edges[1].time + hold > time[-1] * (1 + 1e-9):
+        raise BenchError(f"{folder / 'tran.raw'}: an edge is not held {HOLD_NS} ns before the next edge or the record's end")
+    window = SUPPLY_WINDOW_NS * 1e-9
+    _opened_before(run, edges[0].time - window, folder)
+    outcome = Outcome()
+
+    # Check the gates
+    reasons = [
+        outside_supplies(run.op, np.arange(1)),
+        outside_supplies(tran, np.arange(run.up, len(time))),
+        supply_gate(run, edges[0].time - window, edges[0].time),
+    ]
+    reasons = [f"step: nothing printed: {reason}" for reason in reasons if reason]
+    if reasons:
+        outcome.notes += reasons
+        return outcome
+
+    # Measure each edge against the value at the end of its hold
+    output = tran["v(outp)"] - tran["v(outn)"]
+    steps, settles = [], []
+    for edge in edges:
+        end = edge.time + hold
+        initial, final = float(np.interp(edge.time, time, output)), float(np.interp(end, time, output))
+        inside = (time >= edge.time) & (time < end)
+        times = np.append(time[inside], end)
+        error = np.append(output[inside], final) - final
+        steps.append(final - initial)
+        entered = last_entry(times, error, STEP_BAND_V)
+        settles.append(None if entered is None else (entered - edge.time) * 1e9)
+
+    # Print the step farther from its size, and the settling only when both steps happened
+    worse = max(steps, key=lambda value: abs(abs(value) - STEP_V))
+    outcome.figures.append(("step_v", abs(worse)))
+    if abs(abs(worse) - STEP_V) > STEP_TOLERANCE * STEP_V:
+        outcome.notes.append(f"step: no settle_ns: an edge moved the output by {abs(worse):.4g} V, not {STEP_V:g} V within {STEP_TOLERANCE:.0%}")
+    elif steps[0] * steps[1] >= 0:
+        outcome.notes.append("step: no settle_ns: the output did not step up and back")
+    else:
+        outcome.figures += [("settle_up_ns", settles[0]), ("settle_down_ns", settles[1]), ("settle_ns", max(settles))]
+    return outcome
+
+
+def op(folder: Path) -> Outcome:
+    folder = Path(folder)
+    run = read_run("op", folder, [])
+    tran, time = run.tran, run.tran["time"]
+    end = float(time[-1])
+    start = end - SUPPLY_WINDOW_NS * 1e-9
+    _opened_before(run, start, folder)
+    outcome = Outcome()
+
+    # Check the nodes inside the supplies
+    reasons = [outside_supplies(run.op, np.arange(1)), outside_supplies(tran, np.arange(run.up, len(time)))]
+    reasons = [f"op: nothing printed: {reason}" for reason in reasons if reason]
+    if reasons:
+        outcome.notes += reasons
+        return outcome
+
+    # Compare the supply current at the end with the .op's
+    supply = window_mean(time, -tran["i(vdd)"], start, end)
+    at_op = float(-run.op["i(vdd)"][0])
+    outcome.figures.append(("iq_total_op_ma", at_op * 1e3))
+    if abs(supply / at_op - 1) > IQ_AGREEMENT:
+        outcome.notes.append(f"op: no iq_total_ma: {supply * 1e3:.4g} mA after power-up, {at_op * 1e3:.4g} mA at the .op, apart by more than {IQ_AGREEMENT:.0%}")
+    else:
+        outcome.figures.append(("iq_total_ma", supply * 1e3))
+    return outcome
+
+
 def post(bench: str, folder: Path, record: Record, typical_a: float | None) -> Outcome:
     """The figures of one run of `bench` in `folder`."""
     if record.levels is None:
@@ -377,6 +474,10 @@ def post(bench: str, folder: Path, record: Record, typical_a: float | None) -> O
         return iq_mismatch(folder, record, typical_a)
     if bench == "powerup":
         return powerup(folder)
+    if bench == "step":
+        return step(folder)
+    if bench == "op":
+        return op(folder)
     raise BenchError(f"no bench {bench!r} ({', '.join(STEP_COUNT)})")
 
 

@@ -148,11 +148,20 @@ def _size(args):
         )
         record_mod.write_record(args.design, sized, title, f"jabsizer levels {args.spec}")
         print(f"wrote {args.design}")
+        table = predictions_path(args.design)
+        table.write_text(classab.predictions_table(f"{command} --write", sizing.points))
+        print(f"wrote {table}")
     if args.predictions:
         text = classab.predictions_page(command, sizing)
         Path(args.predictions).write_text(text)
         print(f"wrote {args.predictions}")
     return 0
+
+
+def predictions_path(design) -> Path:
+    """The predictions table that `size --write` keeps beside the sizing record."""
+    design = Path(design)
+    return design.with_name(f"{design.stem}.predictions.csv")
 
 
 def _op(args):
@@ -358,7 +367,7 @@ def main(argv=None):
     p.set_defaults(run=_levels)
     p = sub.add_parser("size", help="size every block of the amplifier by equations, and print the predictions")
     _spec_arguments(p, "build/size", "the sizing record with the level plan", "size on the coarse tables")
-    p.add_argument("--write", action="store_true", help="write the sized record")
+    p.add_argument("--write", action="store_true", help="write the sized record and its predictions table beside it")
     p.add_argument("--predictions", metavar="MD", help="write the predictions at every point to this page")
     p.set_defaults(run=_size)
     p = sub.add_parser("op", help="the sized amplifier's operating point at every corner and temperature")
@@ -390,7 +399,7 @@ def main(argv=None):
     p.add_argument("--output-current-typ", type=float, default=None, metavar="A", help="the typical output-stage current, while the record has no [typical] output_current_a")
     p.set_defaults(run=_benches)
     p = sub.add_parser("post", help="the figures of one transient bench run, from its op.raw and tran.raw")
-    p.add_argument("bench", choices=["cmstep", "iq_mismatch", "powerup"])
+    p.add_argument("bench", choices=["cmstep", "iq_mismatch", "powerup", "step", "op"])
     p.add_argument("--design", default="designs/classab_amp.toml")
     p.add_argument("--dir", default=None, help="the run's folder (default: $SIGNOFF_DIR, else the current folder)")
     p.add_argument("--output-current-typ", type=float, default=None, metavar="A", help="the typical output-stage current, while the record has no [typical] output_current_a")

@@ -1,5 +1,5 @@
 {# Conditions every transient bench of classab_amp shares #}
-{% macro conditions(values, timeline, vcm_points, static_inputs=false) -%}
+{% macro conditions(values, timeline, vcm_points, static_inputs=false, input_points=()) -%}
 * The supply and the bias ramp from 0{% if not static_inputs %}, and vcm and the inputs with them{% endif %}.
 * Each source's dc value is its final one, so the .op sees the final supplies
 * with the reset closed.
@@ -15,8 +15,8 @@ ibias vdd ibias dc {{ values.ibias | number }} pwl(0 0 {{ timeline.ramp_ns }}n {
 vinp inp 0 dc {{ values.input_cm | number }}
 vinn inn 0 dc {{ values.input_cm | number }}
 {% else %}
-vinp inp 0 dc {{ values.input_cm | number }} pwl(0 0 {{ timeline.ramp_ns }}n {{ values.input_cm | number }})
-vinn inn 0 dc {{ values.input_cm | number }} pwl(0 0 {{ timeline.ramp_ns }}n {{ values.input_cm | number }})
+vinp inp 0 dc {{ values.input_cm | number }} pwl(0 0 {{ timeline.ramp_ns }}n {{ values.input_cm | number }}{% for time_ns, plus, minus in input_points %} {{ time_ns | number }}n {{ plus | number }}{% endfor %})
+vinn inn 0 dc {{ values.input_cm | number }} pwl(0 0 {{ timeline.ramp_ns }}n {{ values.input_cm | number }}{% for time_ns, plus, minus in input_points %} {{ time_ns | number }}n {{ minus | number }}{% endfor %})
 {% endif %}
 
 * Feedback network and load
