@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from jabsizer import benchpost, ngspice
+from jabsizer import benchpost, loopbench, ngspice
 from jabsizer.amp import operating
 from jabsizer.benchpost import BenchError
 from jabsizer.decks import render
@@ -162,6 +162,7 @@ def write(spec: Spec, record: Record, out: Path, step_v: float, command: str) ->
         "powerup": powerup_deck(spec, record, command),
         "step": step_deck(spec, record, command),
         "op": op_deck(spec, record, command),
+        "loop": loopbench.deck(spec, command),
     }
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

@@ -464,6 +464,10 @@ def op(folder: Path) -> Outcome:
 
 def post(bench: str, folder: Path, record: Record, typical_a: float | None) -> Outcome:
     """The figures of one run of `bench` in `folder`."""
+    if bench == "loop":
+        from jabsizer import loopbench
+
+        return loopbench.post(folder)
     if record.levels is None:
         raise BenchError(f"{record.path}: levels: no level plan, so no Ip range")
     if bench == "cmstep":

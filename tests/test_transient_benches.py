@@ -115,7 +115,7 @@ def figures(outcome) -> dict[str, float]:
 def test_decks_are_written_for_signoff(tmp_path, rec):
     print("writing every deck from the record and the spec file")
     paths = benches.write(spec.load(REPO / "specs" / "classab_amp.toml"), rec, tmp_path, CM_STEP_V, "test")
-    assert [path.stem for path in paths] == ["cmstep", "iq_mismatch", "powerup", "step", "op"]
+    assert [path.stem for path in paths] == ["cmstep", "iq_mismatch", "powerup", "step", "op", "loop"]
 
     # Check the two decks that ramp everything in 1 us
     for path in paths[:2]:
