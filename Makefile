@@ -15,7 +15,7 @@ NETLIST_DIR ?= build/cells
 LUT_JOBS    ?=
 LUT_FLAGS   := $(if $(LUT_JOBS),--jobs $(LUT_JOBS))
 
-.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels size op startup benches bench-decks netlist cells layout images signoff test demo clean
+.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels size op startup benches bench-decks netlist cells layout images signoff check-predictions test demo clean
 
 setup: $(VENV)/.installed
 
@@ -53,9 +53,10 @@ levels: setup
 	$(PY) -m jabsizer levels $(SPEC) --design $(DESIGN) --bench --write $(LUT_FLAGS)
 
 # Equation sizing of every block from the spec file, the full tables and the
-# record's level plan: the sizing record, its schematics and docs/predictions.md.
+# record's level plan: the sizing record, its predictions table, its schematics
+# and docs/sizing-predictions.md.
 size: setup
-	$(PY) -m jabsizer size $(SPEC) --design $(DESIGN) --write --predictions docs/predictions.md $(LUT_FLAGS)
+	$(PY) -m jabsizer size $(SPEC) --design $(DESIGN) --write --predictions docs/sizing-predictions.md $(LUT_FLAGS)
 	$(MAKE) cells
 
 # The sized amplifier's operating point at the 15 points, and the margins of
@@ -69,8 +70,7 @@ op: setup
 startup: setup
 	$(PY) -m jabsizer startup $(SPEC) --design $(DESIGN) $(LUT_FLAGS)
 
-# The transient benches that signoff runs (benches/cmstep.sp and
-# benches/iq_mismatch.sp), from the record and the spec file.
+# The benches that signoff runs (benches/*.sp), from the record and the spec file.
 BENCH_DIR ?= build/benches
 bench-decks: setup
 	$(PY) -m jabsizer benches $(DESIGN) --spec $(SPEC) --out $(BENCH_DIR)
@@ -98,6 +98,13 @@ images: layout
 
 signoff: netlist bench-decks layout
 	signoff run $(SIGNOFF_CFG)
+
+# The predicted gain, unity-gain frequency and quiescent current against the
+# last signoff run's figures and the tool's own loop runs at the 15 points.
+# PAGE=docs/predictions.md also writes the table there.
+PAGE ?=
+check-predictions: setup
+	$(PY) -m jabsizer check-predictions --spec $(SPEC) --design $(DESIGN) $(if $(PAGE),--page $(PAGE))
 
 test: setup lut-coarse
 	$(PY) -m pytest -q

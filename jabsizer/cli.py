@@ -152,7 +152,7 @@ def _size(args):
         table.write_text(classab.predictions_table(f"{command} --write", sizing.points))
         print(f"wrote {table}")
     if args.predictions:
-        text = classab.predictions_page(command, sizing)
+        text = classab.predictions_page(command, sizing, args.predictions)
         Path(args.predictions).write_text(text)
         print(f"wrote {args.predictions}")
     return 0
@@ -325,6 +325,21 @@ def _post(args):
     return 0
 
 
+def _check_predictions(args):
+    from jabsizer import predictions
+    from jabsizer import spec as spec_mod
+
+    spec = spec_mod.load(args.spec)
+    rec = record_mod.load(args.design)
+    table = Path(args.predictions) if args.predictions else predictions_path(args.design)
+    jobs = args.jobs or cores()
+    command = f"jabsizer check-predictions --values {args.values} --page {args.page}" if args.page else None
+    return predictions.check(
+        spec, rec, table, Path(args.values), args.netlist, Path(args.deck), Path(args.cells), Path(args.runs), jobs, Path(args.pending),
+        page_path=Path(args.page) if args.page else None, command=command,
+    )
+
+
 def _spec_arguments(parser, runs: str, design_help: str, coarse_help: str):
     parser.add_argument("spec")
     parser.add_argument("--design", default="designs/classab_amp.toml", help=design_help)
@@ -404,6 +419,19 @@ def main(argv=None):
     p.add_argument("--dir", default=None, help="the run's folder (default: $SIGNOFF_DIR, else the current folder)")
     p.add_argument("--output-current-typ", type=float, default=None, metavar="A", help="the typical output-stage current, while the record has no [typical] output_current_a")
     p.set_defaults(run=_post)
+    p = sub.add_parser("check-predictions", help="the predicted gain, unity-gain frequency and quiescent current against ngspice at every point")
+    p.add_argument("--spec", default="specs/classab_amp.toml")
+    p.add_argument("--design", default="designs/classab_amp.toml", help="the sized record")
+    p.add_argument("--predictions", default=None, metavar="CSV", help="the predictions table (default: the one that size --write keeps beside --design)")
+    p.add_argument("--values", default="build/signoff/classab_amp/spec/values.csv", help="signoff's spec/values.csv, which holds the measured gain and current")
+    p.add_argument("--netlist", default="schematic", help="read the values.csv lines of this netlist (its last column)")
+    p.add_argument("--deck", default="benches/loop.sp", help="the loop bench, run here for the unity-gain frequency")
+    p.add_argument("--cells", default="cells", help="folder of the amplifier's schematics")
+    p.add_argument("--runs", default="build/predictions", help="folder of the loop runs")
+    p.add_argument("--jobs", type=int, default=None, help="ngspice runs at a time (default: nproc)")
+    p.add_argument("--pending", default="signoff/pending", help="the pending list, which holds the listed misses")
+    p.add_argument("--page", default=None, metavar="MD", help="also write the table as a page of the docs")
+    p.set_defaults(run=_check_predictions)
     args = parser.parse_args(argv)
     try:
         code = args.run(args)

@@ -52,7 +52,7 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
                  # every layout and netlist from source, and `signoff run`
     make test    # set up, build the coarse device tables, then the tests
 
-`.ci/run` calls `make test` and `make signoff`, and prints `signoff/pending`.
+`.ci/run` calls `make test`, `make signoff` and `make check-predictions`, and prints `signoff/pending`.
 
 ## Steps
 
@@ -64,11 +64,12 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
 | `make lut-check` | the full tables against direct simulations of the same devices |
 | `make stack` | the output stage's DC stack at the 15 points, from the tables and from direct sweeps |
 | `make levels` | the DC level plan from the spec file and the full tables, its bench at every point, and the plan written into the sizing record |
-| `make size` | the equation sizing of every block from the spec file, the tables and the level plan: the sizing record, the schematics and `docs/predictions.md` |
+| `make size` | the equation sizing of every block from the spec file, the tables and the level plan: the sizing record, its predictions table (`designs/classab_amp.predictions.csv`), the schematics and `docs/sizing-predictions.md` |
 | `make op` | the sized amplifier's operating point at the 15 points, with its CM and differential loops' margins and the level shifter's gain at each |
 | `make startup` | the start-up prediction at the 15 points from operating points with and without the start-up device, and the device's disturbance of the running amplifier (`jabsizer startup --ramp` adds the power-up bench beside it) |
-| `make bench-decks` | the transient decks that signoff runs (`cmstep`, `iq_mismatch`, `powerup`), written from the record and the spec file into `build/benches/` |
+| `make bench-decks` | the decks that signoff runs (`cmstep`, `iq_mismatch`, `powerup`, `step`, `op`, `loop`), written from the record and the spec file into `build/benches/` |
 | `make benches` | the same into `benches/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
+| `make check-predictions` | the predicted gain, unity-gain frequency and quiescent current against the last signoff run's figures and the tool's own loop runs at the 15 points; fails a figure more than 25 % off that is not on `signoff/pending` (`PAGE=docs/predictions.md` also writes the page) |
 | `make gmid-plot` | `docs/img/gmid.png`, gm/ID against ID/W at L = 0.5 um |
 | `make netlist` | the schematic of every cell of the records into `build/cells/` (jinja2 writer) |
 | `make cells` | the same into `cells/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |

@@ -1,7 +1,7 @@
 # The equation sizing
 
 `make size` (or `python -m jabsizer size specs/classab_amp.toml --write
---predictions docs/predictions.md`) sizes every block of `classab_amp` from
+--predictions docs/sizing-predictions.md`) sizes every block of `classab_amp` from
 the spec file, the full device tables and the level plan that `make levels`
 left in the sizing record. It rewrites `designs/classab_amp.toml` whole,
 keeping the level plan as its last table, and `make cells` then writes the
