@@ -87,5 +87,7 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
     signoff/         classab_amp.toml, the locked classab_amp.limits.toml, pending
     tests/           pytest; cases/ own inputs (records, stand-ins for ngspice, test-bug patches); faults/ signoff's fault patches
     docs/            device tables, DC level plan, equation sizing, predictions, operating point,
-                     CM loop, start-up, cells, review table, run times, studies, pictures
-    benches/         ngspice decks: cmstep, iq_mismatch and powerup (written by make benches) and studies/
+                     CM loop, start-up, loop, step and op benches, cells, review table, run times,
+                     studies, pictures
+    benches/         ngspice decks: cmstep, iq_mismatch, powerup, step, op and loop (written by
+                     make benches) and studies/

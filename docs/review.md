@@ -17,26 +17,27 @@ switch; 11 stretch rows.
 | M1 | DC stack does not fit 1.8 V over temperature | first run: the stack from the device tables at the 15 points, beside direct sweeps and the plan's figures (*The DC level plan*, `make stack`); then the level plan's run at the 15 points and both resistor corners, `make levels` at f6536d8 and again at c11efe4 (*The DC level plan*); tests `test_output_pmos_forced_to_pfet_01v8_is_refused` and `test_budget_too_small_is_refused` (a stack that cannot fit, and a budget too small, are refused and the message names the worst point) | 2 tables; 3 DC level plan | covered |
 | O1 / L1 | fine-drop sign reversed, follower unbiased | the sign on `level_shifter` and `cmfb` together (see R3): the level plan's bench at the 30 points, `make levels` at f6536d8, at c11efe4 and again before 6b91d84, dV(G)/dVcm_out from +6.7 to +96 in the last (*The DC level plan*), and again in `test_committed_plan_holds_its_sign_and_error_at_every_point`; I_f > Ip,max - In held by the plan (`test_follower_that_could_cut_off_is_refused`); the whole amplifier: cmstep's 20 mV step on vcm moves the output common mode the same way at the 15 points, or no recovery figure is printed (it printed at every point, `signoff sim ... cmstep --schematic` at 8d5b243, *The common-mode loop*) | 3 level plan (sign); 3 benches at schematic level (vcm step) | covered on the schematic |
 | O2 | no bench saw the CM loop | schematic part: `cm_pm_deg` (Tian probe in vctrl) and cmstep at the 15 points, side by side with a second-order loop's overshoot for the measured margin (*The common-mode loop*, runs at 8d5b243); still open: `cmstep` on the extracted netlist and both in the datasheet | 3 cmstep at schematic level; 5 extracted; 9 datasheet | schematic part covered; open, `jabsizer:review:O2` |
-| O3 / B2 | 1 GOhm across Cf holds a 250 us time constant | ideal-amplifier (VCVS) run of `step` settles within 0.08 mV; `op` agrees with `.op` within 2 % | 3 binding benches | open, `jabsizer:review:O3_B2` |
+| O3 / B2 | 1 GOhm across Cf holds a 250 us time constant | `step` and `op` close a reset switch across each Cf through the ramp and open it at least 1 us before any reading (*Loop, step and op benches*); `test_step_deck_with_an_ideal_amplifier_settles_within_a_tenth_of_the_band` runs the step deck around a VCVS of gain 1e6 in ngspice: the step within 0.08 mV of the network's gain and the output within 0.08 mV of its final value through each hold; `test_op_bench_agrees_with_the_op_on_the_schematic` (tt, 27 C) and the op bench at the 15 points, within 0.003 % of `.op` (`signoff sim ... op --schematic` at 62ed1d2) | 3 binding benches | covered |
 | O4 / L2 | iqdev unreadable after extraction, blind to common faults | `iqdev` on the extracted netlist at tt prints; a test with a wrong finger count and one with a railed output print nothing | 3 iqdev bench; 5 extracted netlist | open, `jabsizer:review:O4_L2` |
 | O5 / B1 | Gm matching planned where Gm has no effect | gm-match run (2.5 kOhm differential load or open loop, signed IM3 phasor); IM3 floor run on a linear model | 6 Gm matching | open, `jabsizer:review:O5_B1` |
-| B3 | tool's unity-gain frequency was GBW | `jabsizer check-predictions` at 5 corners, \|A\| = 1 and GBW apart, gain in V/V | 3 predictions against ngspice | open, `jabsizer:review:B3` |
+| B3 | tool's unity-gain frequency was GBW | the tool predicts \|A\| = 1 from its poles and zeros and GBW apart, and the loop bench prints `ugf_hz` from T / beta with beta read from the network loaded by the amplifier, and `gbw_hz` beside it; `jabsizer check-predictions` at the 15 points compares gain in V/V: within 25 % at all 45 figures, the unity-gain frequency -8.2 to -22.3 % (`make check-predictions` after `make signoff` at 07218f9, *Predictions against ngspice*); the tolerance just inside and past in both signs in `tests/test_check_predictions.py` | 3 predictions against ngspice | covered on the schematic |
 | B4 / L3 | planted faults may not leave their rows | fault figures predicted at every corner before each entry; signoff's faults check, an uncaught entry listed under `classab_amp:faults:NAME` | 3 predictions; 5, 6, 7 fault entries with their parts | open, `jabsizer:review:B4_L3` |
 | B5 | first-cut input pair missed noise and offset | the pair sized from noise at 85 C with its loads, flicker and the local CM resistors, from offset with the 40-sample margin (aim 1.71 mV) and with Cc at the beta of its own input capacitance: `jabsizer size` at edc3ce2 predicts 13.4 nV/rtHz at 85 C and 1.05 to 1.19 mV sigma (*The equation sizing*, *Predictions of the equation sizing*); still open: the measured noise and offset beside them (no noise or offset bench yet) | 3 equation sizing; 11 noise and offset rows | partly covered; open, `jabsizer:review:B5` |
 | L4 | refinement on schematic limits; grids returning their edges | refine run record with measured guard bands; a test with the optimum on a search bound, refused; Wn grid edge an error | 4 refinement; 6 Wn grid | open, `jabsizer:review:L4` |
-| L5 | offset and settling could read well on a wrong signal | tests: a known 5 mV offset source; a stuck output; a clipped step; a three-pole loop at -20 deg; a loop with two crossings | 3 benches and their measuring code; 11 offset row | open, `jabsizer:review:L5` |
+| L5 | offset and settling could read well on a wrong signal | `test_stuck_output_prints_no_settling`, `test_clipped_step_prints_no_settling` and `test_step_size_within_three_percent` (`tests/test_step_op_benches.py`); the three-pole loop at -20 deg, two crossings in both orders and no crossing (`tests/test_loop_bench.py`); still open: the known 5 mV offset source (no offset bench yet) | 3 benches and their measuring code; 11 offset row | partly covered; open, `jabsizer:review:L5` |
 | B6 | sign-off run time on 2 cores not measured | the measured `signoff run` times of this step, written with the run in docs/runtimes.md; each step that adds a bench adds its time there | 1 `signoff run` in CI; then each step that adds a bench | covered |
 
 ## Review of the changed plan
 
 Rows R1 to R3 and R5 of *Design review of the plan*, part "Review of the
-changed plan".  R4 comes with the issue that builds check-predictions.
+changed plan".
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
 | R1 | the Ip window ignored the CMFB's own static error | the level plan computes the CM error at each point and resistor corner from the CMFB as drawn and refuses a plan past 20 mV: `test_error_just_past_the_budget_at_one_resistor_corner_is_refused` (20.1 mV at one corner refused, 19.9 mV accepted); the plan run, `make levels` at f6536d8, at c11efe4 and again before 6b91d84, worst +7.3 mV (plan) and +11.3 mV (bench) at ss, -40 C, R low in the last; with the CMFB shaped in frequency, `jabsizer levels --bench` at d19f2c2, worst +12.8 mV (plan) and +15.6 mV (bench) at the same point (*The DC level plan*); the whole amplifier's `.op` at the 15 points, output common mode within +6.0 mV of vcm (`jabsizer op` at 989fefe, *Operating point*) | 3 DC level plan | covered |
 | R2 | the level plan paired each process corner with its own resistor corner only | every point at both resistor corners in the plan and its bench (`make levels` at f6536d8 and again at c11efe4); `test_plan_that_fits_only_the_matched_resistor_corner_is_refused` | 3 DC level plan | covered |
 | R3 | dV(G)/dIp > 0 could not fail | the sign on `level_shifter` and `cmfb` together: dV(G)/dVcm_out at the 30 points of the plan's bench, +20.7 to +31.6 (`jabsizer levels --bench` at d19f2c2, *The DC level plan*); `test_swapped_cmfb_inputs_fail_the_sign_check` applies the deliberate test bug `tests/cases/levels/swapped_cmfb_inputs.patch`, which swaps the CMFB's inputs in both paths (the fast pair's gates and the slow pair's filter), and the check fails on it (-22.7 at tt, 27 C, at e3d54d2) | 3 DC level plan | covered |
+| R4 | check-predictions could not find the unity-gain frequency | `jabsizer check-predictions` reads the gain and the current from signoff's spec/values.csv and takes the unity-gain frequency from its own runs of `benches/loop.sp` at the 15 points, in a run folder it names with its commit (build/predictions at 07218f9, *Predictions against ngspice*); a point missing from either file fails (`tests/test_check_predictions.py`) | 3 predictions against ngspice | covered |
 | R5 | the start-up patch test passed whatever happened | `no_startup` is a `[[fault]]` with fails = "spec:startup", run by signoff's faults check on every run; its outcome was predicted by `jabsizer startup` from operating points, with criteria fixed before the bench's figures were read (the 0 V state at all 15 points) and the bench missed the row without the device at 11 of them (*Start-up*, runs at 55b275c) | 3 | covered |
 
 ## Second review of the plan
@@ -122,8 +123,8 @@ sizing".
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
 | F1 | the CM loop is nearly unstable as first drawn | the CMFB shaped in frequency and compensated by the sizer from its model of the CM loop (*The common-mode loop*); `cm_pm_deg` by the tool's Tian probe at the 15 points, 61.5 to 80.7 deg with one crossing (`jabsizer op --probe` at 8d5b243); cmstep's overshoot, 14.8 % at worst, under the row `cm_overshoot` (`signoff sim ... cmstep --schematic` at 8d5b243), set beside the margin | 3 cmstep at schematic level | covered on the schematic |
-| F2 | DC gain has little margin with 0.5 um loads | `jabsizer size` weighs the loads' and output PMOS's length against the gain row plus 6 dB for extraction: at edc3ce2 its worst predicted gain over the 15 points is 53.7 dB at L = 0.5 um and 65.5 dB at 1 um, so 1 um is kept (*The equation sizing*); `test_predictions_against_the_square_law_case` holds the gain equation to a hand-worked case; still open: the loop bench's measured gain at the 15 points | 3 equation sizing; 3 loop bench | partly covered; open, `jabsizer:review:F2` |
-| F3 | a second DC solution with the tail off | the power-up bench shows the state and its way out: without the start-up pull-downs the amplifier ends at 0 V at 10 of 15 points, with them it starts at all 15 (*Start-up*, runs at 55b275c); the transient benches print nothing while a node lies past the supplies; still open: the op bench's agreement with `.op` (the op bench is not built) | 3 start-up; 3 op bench | partly covered; open, `jabsizer:review:F3` |
+| F2 | DC gain has little margin with 0.5 um loads | `jabsizer size` weighs the loads' and output PMOS's length against the gain row plus 6 dB for extraction: at edc3ce2 its worst predicted gain over the 15 points is 53.7 dB at L = 0.5 um and 65.5 dB at 1 um, so 1 um is kept (*The equation sizing*); `test_predictions_against_the_square_law_case` holds the gain equation to a hand-worked case; the loop bench at the 15 points measures 65.74 dB at worst, at fs 85 C (`signoff sim ... loop --schematic` at b29409e, *Loop, step and op benches*) | 3 equation sizing; 3 loop bench | covered on the schematic |
+| F3 | a second DC solution with the tail off | the power-up bench shows the state and its way out: without the start-up pull-downs the amplifier ends at 0 V at 10 of 15 points, with them it starts at all 15 (*Start-up*, runs at 55b275c); the transient benches print nothing while a node lies past the supplies or the supply current strays from the `.op`'s; the op bench's current agrees with `.op` within 0.003 % at the 15 points (`signoff sim ... op --schematic` at 62ed1d2) | 3 start-up; 3 op bench | covered on the schematic |
 
 ## The measured CM loop
 

@@ -105,6 +105,26 @@ iq_mismatch and powerup) and then powerup on the patched copy, which is why
 it takes longer than the two powerup runs.  One powerup run takes about 12 s
 on one core.
 
+## The loop, step and op benches
+
+Measured at 07218f9.  Each bench at tt, 27 C was pinned to two cores with
+`taskset -c 2,3` and timed with `/usr/bin/time -f "%e s wall"`; the whole
+sign-off run and check-predictions were pinned with `taskset -c 0,1` and
+timed the same way, with the largest resident memory of the run.  One run
+each.  A step run writes a `tran.raw` of about 8 MB.
+
+| Run | Command | 2 cores, s |
+|---|---|---|
+| loop at tt, 27 C | `signoff sim signoff/classab_amp.toml loop --schematic --corner tt --at temp=27 -j 1` | 1.7 |
+| step at tt, 27 C | the same with `step` | 4.8 |
+| op at tt, 27 C | the same with `op` | 2.8 |
+| the whole sign-off, after the netlists, decks and layouts | `make signoff` (`signoff run signoff/classab_amp.toml`) | 422 (412 MB max RSS) |
+| its spec check | cmstep, the 40 mismatch samples, powerup, loop, step and op at the 15 points | 298 |
+| its faults check | powerup at the 15 points on the copy without the start-up device | 117 |
+| the predictions against the run's values | `make check-predictions` (15 loop runs) | 15 |
+
+The three new benches add about 40 s to the spec check on two cores.
+
 ## `.ci/run`
 
 On a clean clone where signoff finds the lock, with an empty HOME, pinned to two cores:

@@ -68,8 +68,10 @@ give 14.5 at L = 0.5 um and 13.6 at 1 um. With a 90 uA tail (36 units),
 That is 0.467 mA predicted against the 1.5 mA row. The worst predicted gain
 over the 15 points is 53.7 dB with the loads and output PMOS at L = 0.5 um
 and 65.5 dB at 1 um, so 1 um stays. The predictions at every point are in
-*Predictions of the equation sizing*, which `make size` writes. The run above
-printed the same figures as that page.
+*Predictions of the equation sizing*, which `make size` writes with the table
+`designs/classab_amp.predictions.csv` beside the record. The run above
+printed the same figures as that page. *Predictions against ngspice* sets the
+gain, unity-gain frequency and current beside the benches' figures.
 
 ## The CM loop's compensation
 
