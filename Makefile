@@ -15,7 +15,7 @@ NETLIST_DIR ?= build/cells
 LUT_JOBS    ?=
 LUT_FLAGS   := $(if $(LUT_JOBS),--jobs $(LUT_JOBS))
 
-.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels size op startup benches bench-decks netlist cells layout images signoff check-predictions test demo clean
+.PHONY: setup lut lut-coarse lut-check stack gmid-plot levels size op startup benches bench-decks netlist cells layout images signoff check-predictions faults test demo clean
 
 setup: $(VENV)/.installed
 
@@ -98,6 +98,11 @@ images: layout
 
 signoff: netlist bench-decks layout
 	signoff run $(SIGNOFF_CFG)
+
+# Each planted fault that has a prediction, predicted from the full tables at
+# the 15 points and measured with the loop bench on a patched copy of the cells.
+faults: setup
+	$(PY) -m jabsizer faults $(SPEC) --design $(DESIGN) --measure $(LUT_FLAGS)
 
 # The predicted gain, unity-gain frequency and quiescent current against the
 # last signoff run's figures and the tool's own loop runs at the 15 points.

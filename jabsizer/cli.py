@@ -340,6 +340,43 @@ def _check_predictions(args):
     )
 
 
+def _faults(args):
+    import time
+
+    from jabsizer import spec as spec_mod
+    from jabsizer.amp import faults
+
+    spec = spec_mod.load(args.spec)
+    rec = record_mod.load(args.design)
+    grid = lut_mod.COARSE if args.coarse else lut_mod.FULL
+    tables = lut_mod.Tables.load(rec, grid, Path(args.tables))
+    jobs = args.jobs or cores()
+    runs = Path(args.runs)
+    command = f"jabsizer faults {args.spec} --design {args.design} --tables {args.tables} --cells {args.cells} --patch {args.patch}"
+    command += (" --coarse" if args.coarse else "") + (f" --measure --deck {args.deck} --runs {args.runs} --jobs {jobs}" if args.measure else "")
+    try:
+        prediction = faults.halved_miller(spec, tables, rec, Path(args.cells), Path(args.patch), runs / "halved_miller")
+        print(f"faults: {args.patch} applied to a copy of the cells in {prediction.cells}")
+        if not args.measure:
+            print(f"\n{faults.format_table(prediction, faults.run_name(command))}\n")
+            return 0
+
+        # Run the loop bench on the cells and on the patched copy
+        deck = Path(args.deck).read_text()
+        started = time.monotonic()
+        sized = faults.measure(spec, rec, deck, Path(args.cells), runs / "loop_sized", jobs)
+        faulty = faults.measure(spec, rec, deck, prediction.cells, runs / "loop_halved_miller", jobs)
+        print(f"faults: {2 * len(prediction.points)} loop runs, {jobs} at a time, in {time.monotonic() - started:.0f} s")
+    except faults.FaultError as err:
+        print(f"jabsizer: {err}", file=sys.stderr)
+        return 2
+    print(f"\n{faults.format_table(prediction, faults.run_name(command), sized, faulty)}\n")
+    wrong = faults.failures(sized) + faults.failures(faulty)
+    for line in wrong:
+        print(f"faults: no margin: {line}")
+    return 1 if wrong else 0
+
+
 def _spec_arguments(parser, runs: str, design_help: str, coarse_help: str):
     parser.add_argument("spec")
     parser.add_argument("--design", default="designs/classab_amp.toml", help=design_help)
@@ -432,6 +469,13 @@ def main(argv=None):
     p.add_argument("--pending", default="signoff/pending", help="the pending list, which holds the listed misses")
     p.add_argument("--page", default=None, metavar="MD", help="also write the table as a page of the docs")
     p.set_defaults(run=_check_predictions)
+    p = sub.add_parser("faults", help="the loop's predicted margin with the halved_miller fault at every corner and temperature")
+    _spec_arguments(p, "build/faults", "the sized record", "predict on the coarse tables, which hold 27 C only")
+    p.add_argument("--cells", default="cells", help="folder of the amplifier's schematics")
+    p.add_argument("--patch", default="tests/faults/halved_miller.patch", help="the patch that halves the Miller capacitors of a copy of the cells")
+    p.add_argument("--measure", action="store_true", help="also run the loop bench at every point on the cells and on the patched copy")
+    p.add_argument("--deck", default="benches/loop.sp", help="with --measure: the loop bench")
+    p.set_defaults(run=_faults)
     args = parser.parse_args(argv)
     try:
         code = args.run(args)

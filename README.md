@@ -70,6 +70,7 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
 | `make bench-decks` | the decks that signoff runs (`cmstep`, `iq_mismatch`, `powerup`, `step`, `op`, `loop`), written from the record and the spec file into `build/benches/` |
 | `make benches` | the same into `benches/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
 | `make check-predictions` | the predicted gain, unity-gain frequency and quiescent current against the last signoff run's figures and the tool's own loop runs at the 15 points; fails a figure more than 25 % off that is not on `signoff/pending` (`PAGE=docs/predictions.md` also writes the page) |
+| `make faults` | the fault `halved_miller`'s phase margin predicted at the 15 points from the full tables, beside the loop bench on a copy of the cells with the fault's patch |
 | `make gmid-plot` | `docs/img/gmid.png`, gm/ID against ID/W at L = 0.5 um |
 | `make netlist` | the schematic of every cell of the records into `build/cells/` (jinja2 writer) |
 | `make cells` | the same into `cells/`, the committed copies (signoff's `[[rebuilt]]` holds the two equal) |
