@@ -143,6 +143,47 @@ fault-prediction command that neither run used. All 45 figures are within
 and the unity-gain frequency reads 8 to 22 % low at every point, worst at
 ff 85 C (107.0 MHz predicted, 137.7 MHz measured).
 
+## The fault halved_miller
+
+The patch `tests/faults/halved_miller.patch`, a deliberate test bug applied
+only to a copy of the cells, draws the Miller capacitors XCCP and XCCN
+11.56 um square instead of 16.41 um, 274.2 fF instead of 548.5 fF by the
+kit's MIM model. signoff's faults check runs the phase_margin row on the
+patched schematic and must see it fail. Before the `[[fault]]` entry was
+written, `jabsizer faults` predicted the differential loop at every point
+from the full tables with the patched capacitance. `make faults` repeats the
+prediction and measures the same loop bench on a patched copy of the cells.
+
+The table below is from `jabsizer faults specs/classab_amp.toml --runs
+build/faults --measure --jobs 3` at 1d2c0f2.
+
+| Point | PM as sized, predicted (deg) | PM as sized, measured (deg) | PM halved_miller, predicted (deg) | PM halved_miller, measured (deg) | fc halved_miller, predicted (MHz) | fc halved_miller, measured (MHz) | Caught, predicted | Caught, measured |
+|---|---|---|---|---|---|---|---|---|
+| tt -40 C | 68.30 | 72.86 | 36.33 | 35.85 | 59.1 | 63.0 | yes | yes |
+| tt 27 C | 65.36 | 71.19 | 33.49 | 35.71 | 52.1 | 55.2 | yes | yes |
+| tt 85 C | 64.08 | 70.99 | 32.58 | 36.47 | 47.3 | 50.0 | yes | yes |
+| ss -40 C | 69.96 | 78.76 | 38.53 | 39.80 | 59.3 | 60.4 | yes | yes |
+| ss 27 C | 66.45 | 77.01 | 34.88 | 39.60 | 52.4 | 52.8 | yes | yes |
+| ss 85 C | 64.96 | 76.56 | 33.66 | 40.14 | 47.5 | 47.8 | yes | yes |
+| ff -40 C | 66.66 | 66.38 | 34.29 | 31.85 | 58.4 | 65.6 | yes | yes |
+| ff 27 C | 64.11 | 65.05 | 31.97 | 32.03 | 51.7 | 57.6 | yes | yes |
+| ff 85 C | 63.30 | 65.39 | 31.72 | 33.34 | 46.8 | 52.2 | yes | yes |
+| sf -40 C | 71.35 | 67.93 | 40.12 | 33.38 | 61.6 | 67.0 | yes | yes |
+| sf 27 C | 67.70 | 66.25 | 36.26 | 33.09 | 54.0 | 58.7 | yes | yes |
+| sf 85 C | 65.98 | 65.82 | 34.71 | 33.41 | 49.1 | 53.4 | yes | yes |
+| fs -40 C | 64.75 | 76.46 | 32.20 | 37.48 | 55.6 | 58.9 | yes | yes |
+| fs 27 C | 62.62 | 75.53 | 30.47 | 38.26 | 49.6 | 51.5 | yes | yes |
+| fs 85 C | 62.33 | 76.37 | 31.01 | 40.76 | 44.7 | 46.3 | yes | yes |
+
+The prediction puts every point 10 to 20 deg below the 50 deg row, and the
+bench agrees (31.85 to 40.76 deg), so the row catches the fault at all 15
+points. signoff's faults check, run on a scratch clone at 1502db3 with the
+fault's files, found the same least margin, 31.85 deg at ff -40 C. Without
+the fault the tool's margin reads 8.8 to 14.0 deg below the bench at ss and fs
+(62.33 against 76.37 deg at fs 85 C) and 4.6 to 6.9 deg below at tt, which
+stands on the pending list as `jabsizer:predict:pm_apart`. At ff and sf it is
+within 3.5 deg.
+
 ## Checks of the measuring code
 
 | Figure | Held against | Test |

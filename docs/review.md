@@ -21,7 +21,7 @@ switch; 11 stretch rows.
 | O4 / L2 | iqdev unreadable after extraction, blind to common faults | `iqdev` on the extracted netlist at tt prints; a test with a wrong finger count and one with a railed output print nothing | 3 iqdev bench; 5 extracted netlist | open, `jabsizer:review:O4_L2` |
 | O5 / B1 | Gm matching planned where Gm has no effect | gm-match run (2.5 kOhm differential load or open loop, signed IM3 phasor); IM3 floor run on a linear model | 6 Gm matching | open, `jabsizer:review:O5_B1` |
 | B3 | tool's unity-gain frequency was GBW | the tool predicts \|A\| = 1 from its poles and zeros and GBW apart, and the loop bench prints `ugf_hz` from T / beta with beta read from the network loaded by the amplifier, and `gbw_hz` beside it; `jabsizer check-predictions` at the 15 points compares gain in V/V: within 25 % at all 45 figures, the unity-gain frequency -8.2 to -22.3 % (`make check-predictions` after `make signoff` at 07218f9, *Predictions against ngspice*); the tolerance just inside and past in both signs in `tests/test_check_predictions.py` | 3 predictions against ngspice | covered on the schematic |
-| B4 / L3 | planted faults may not leave their rows | fault figures predicted at every corner before each entry; signoff's faults check, an uncaught entry listed under `classab_amp:faults:NAME` | 3 predictions; 5, 6, 7 fault entries with their parts | open, `jabsizer:review:B4_L3` |
+| B4 / L3 | planted faults may not leave their rows | each fault's figure predicted at every point before its entry, and signoff's faults check on every run: `no_startup` (`jabsizer startup`, *Start-up*) and `halved_miller` (`jabsizer faults`: predicted 30.47 to 40.12 deg, measured 31.85 to 40.76 deg against the 50 deg row, caught at all 15 points, *Loop, step and op benches*, at 1d2c0f2); still open: the other faults, with their parts | 3 predictions; 5, 6, 7 fault entries with their parts | partly covered; open, `jabsizer:review:B4_L3` |
 | B5 | first-cut input pair missed noise and offset | the pair sized from noise at 85 C with its loads, flicker and the local CM resistors, from offset with the 40-sample margin (aim 1.71 mV) and with Cc at the beta of its own input capacitance: `jabsizer size` at edc3ce2 predicts 13.4 nV/rtHz at 85 C and 1.05 to 1.19 mV sigma (*The equation sizing*, *Predictions of the equation sizing*); still open: the measured noise and offset beside them (no noise or offset bench yet) | 3 equation sizing; 11 noise and offset rows | partly covered; open, `jabsizer:review:B5` |
 | L4 | refinement on schematic limits; grids returning their edges | refine run record with measured guard bands; a test with the optimum on a search bound, refused; Wn grid edge an error | 4 refinement; 6 Wn grid | open, `jabsizer:review:L4` |
 | L5 | offset and settling could read well on a wrong signal | `test_stuck_output_prints_no_settling`, `test_clipped_step_prints_no_settling` and `test_step_size_within_three_percent` (`tests/test_step_op_benches.py`); the three-pole loop at -20 deg, two crossings in both orders and no crossing (`tests/test_loop_bench.py`); still open: the known 5 mV offset source (no offset bench yet) | 3 benches and their measuring code; 11 offset row | partly covered; open, `jabsizer:review:L5` |
