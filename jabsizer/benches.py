@@ -73,6 +73,12 @@ def vcm_step(record: Record, given: float | None) -> float:
     return step
 
 
+def _deck(template: str, spec: Spec, line: Timeline, command: str, saved: list[str], **more) -> str:
+    """A transient deck whose vcm ramps with the supply and then holds, unless `more` gives its points."""
+    more.setdefault("vcm_points", [(line.ramp_ns, spec.vcm_v)])
+    return render(template, command=command, values=_values(spec), timeline=line, devices=saved, **more)
+
+
 def cmstep_deck(spec: Spec, record: Record, step_v: float, command: str) -> str:
     line = CMSTEP
     vcm = spec.vcm_v
@@ -83,27 +89,11 @@ def cmstep_deck(spec: Spec, record: Record, step_v: float, command: str) -> str:
         (line.recovery_ns, round(vcm + step_v, 9)),
         (line.recovery_ns + line.edge_ns, round(vcm + step_v + RECOVERY_STEP_V, 9)),
     ]
-    return render(
-        "cmstep.sp.j2",
-        command=command,
-        values=_values(spec),
-        timeline=line,
-        vcm_points=points,
-        step_v=step_v,
-        recovery_step_v=RECOVERY_STEP_V,
-        devices=devices(record),
-    )
+    return _deck("cmstep.sp.j2", spec, line, command, devices(record), vcm_points=points, step_v=step_v, recovery_step_v=RECOVERY_STEP_V)
 
 
 def iq_mismatch_deck(spec: Spec, record: Record, command: str) -> str:
-    return render(
-        "iq_mismatch.sp.j2",
-        command=command,
-        values=_values(spec),
-        timeline=IQ_MISMATCH,
-        vcm_points=[(IQ_MISMATCH.ramp_ns, spec.vcm_v)],
-        devices=devices(record),
-    )
+    return _deck("iq_mismatch.sp.j2", spec, IQ_MISMATCH, command, devices(record))
 
 
 def step_deck(spec: Spec, record: Record, command: str) -> str:
@@ -120,38 +110,16 @@ def step_deck(spec: Spec, record: Record, command: str) -> str:
         (back, round(high, 9), round(low, 9)),
         (back + INPUT_EDGE_NS, spec.input_cm_v, spec.input_cm_v),
     ]
-    return render(
-        "step.sp.j2",
-        command=command,
-        values=_values(spec),
-        timeline=line,
-        vcm_points=[(line.ramp_ns, spec.vcm_v)],
-        input_points=points,
-        step_v=benchpost.STEP_V,
-        devices=[],
-    )
+    return _deck("step.sp.j2", spec, line, command, [], input_points=points, step_v=benchpost.STEP_V)
 
 
 def op_deck(spec: Spec, record: Record, command: str) -> str:
-    return render(
-        "op_bench.sp.j2",
-        command=command,
-        values=_values(spec),
-        timeline=OP,
-        vcm_points=[(OP.ramp_ns, spec.vcm_v)],
-        devices=[],
-    )
+    return _deck("op_bench.sp.j2", spec, OP, command, [])
 
 
 def powerup_deck(spec: Spec, record: Record, command: str, saved: tuple[str, ...] = ()) -> str:
     """The slow power-up from 0 V; `saved` adds device paths under X1 whose currents a direct run reads."""
-    return render(
-        "powerup.sp.j2",
-        command=command,
-        values=_values(spec),
-        timeline=POWERUP,
-        devices=list(saved),
-    )
+    return _deck("powerup.sp.j2", spec, POWERUP, command, list(saved))
 
 
 def write(spec: Spec, record: Record, out: Path, step_v: float, command: str) -> list[Path]:

@@ -105,15 +105,7 @@ def magnitude_at(freqs: np.ndarray, values: np.ndarray, frequency: float) -> flo
 
 def unity_crossings(freqs: np.ndarray, values: np.ndarray) -> list[tuple[float, bool]]:
     """Each frequency at which |values| passes through 1, interpolated in log frequency, and whether it falls."""
-    magnitude = np.log(np.abs(values))
-    found = []
-    for k in range(len(freqs) - 1):
-        low, high = magnitude[k], magnitude[k + 1]
-        if (low >= 0 > high) or (low < 0 <= high):
-            share = low / (low - high)
-            frequency = math.exp(math.log(freqs[k]) + share * (math.log(freqs[k + 1]) - math.log(freqs[k])))
-            found.append((frequency, bool(low >= 0)))
-    return found
+    return [(frequency, falls) for _, _, frequency, falls in operating.unity_crossings(freqs, values)]
 
 
 def figures(sweep: Sweep) -> Outcome:

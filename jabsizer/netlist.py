@@ -1,5 +1,7 @@
 """Netlist writer"""
 
+import shutil
+import subprocess
 from pathlib import Path
 
 from jabsizer.decks import render
@@ -78,3 +80,21 @@ def write_all(record_path: str | Path, out_dir: str | Path) -> list[Path]:
         out_path.write_text(text)
         written.append(out_path)
     return written
+
+
+class PatchError(Exception):
+    """A fault patch that does not apply to the cells."""
+
+
+def patched_copy(cells: Path, patch: Path, folder: Path) -> Path:
+    """A copy of the cells in `folder` with the patch applied; the cells themselves stay as they are."""
+    folder = Path(folder)
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copytree(cells, folder / "cells")
+
+    # Apply the patch to the copy
+    done = subprocess.run(["patch", "-p1", "-i", str(Path(patch).resolve())], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise PatchError(f"{patch} does not apply to a copy of {cells}: {(done.stdout + done.stderr).strip()}")
+    return folder / "cells"

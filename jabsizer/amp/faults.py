@@ -1,13 +1,12 @@
 """Planted fault predictions"""
 
 import math
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from jabsizer import benches, loopbench, ngspice
+from jabsizer import benches, loopbench, netlist, ngspice
 from jabsizer.amp import classab
 from jabsizer.benchpost import BenchError
 from jabsizer.lut import Tables
@@ -70,16 +69,10 @@ def mim_capacitance(kit, size: tuple[float, float]) -> float:
 
 def patched_cells(cells: Path, patch: Path, folder: Path) -> Path:
     """A copy of the cells in `folder` with the patch applied; the cells themselves stay as they are."""
-    folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copytree(cells, folder / "cells")
-
-    # Apply the patch to the copy
-    done = subprocess.run(["patch", "-p1", "-i", str(Path(patch).resolve())], cwd=folder, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise FaultError(f"{patch} does not apply to a copy of {cells}: {(done.stdout + done.stderr).strip()}")
-    return folder / "cells"
+    try:
+        return netlist.patched_copy(cells, patch, folder)
+    except netlist.PatchError as err:
+        raise FaultError(str(err)) from err
 
 
 @dataclass(frozen=True)

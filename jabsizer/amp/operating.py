@@ -279,6 +279,22 @@ class LoopMargin:
     crossings: int
 
 
+def unity_crossings(freqs, values) -> list[tuple[int, float, float, bool]]:
+    """Each passage of |values| through 1: the sample before it, the share of the step to it,
+    its frequency interpolated in log frequency, and whether |values| falls there."""
+    import numpy as np
+
+    magnitude = np.log(np.abs(np.asarray(values)))
+    found = []
+    for k in range(len(freqs) - 1):
+        low, high = magnitude[k], magnitude[k + 1]
+        if (low >= 0 > high) or (low < 0 <= high):
+            share = float(low / (low - high))
+            frequency = math.exp(math.log(freqs[k]) + share * (math.log(freqs[k + 1]) - math.log(freqs[k])))
+            found.append((k, share, frequency, bool(low >= 0)))
+    return found
+
+
 def loop_margin(freqs, loop) -> LoopMargin:
     """The least phase margin over every unity crossing of a sampled loop gain.
 
@@ -296,14 +312,7 @@ def loop_margin(freqs, loop) -> LoopMargin:
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if abs(phase[0]) > 45:
         raise ngspice.SimError(f"the loop gain's phase at {freqs[0]:g} Hz is {phase[0]:.0f} deg, not near 0")
-    magnitude = np.log(np.abs(loop))
-    found = []
-    for k in range(len(freqs) - 1):
-        low, high = magnitude[k], magnitude[k + 1]
-        if (low >= 0 > high) or (low < 0 <= high):
-            share = low / (low - high)
-            frequency = math.exp(math.log(freqs[k]) + share * (math.log(freqs[k + 1]) - math.log(freqs[k])))
-            found.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), frequency))
+    found = [(180 + phase[k] + share * (phase[k + 1] - phase[k]), frequency) for k, share, frequency, _ in unity_crossings(freqs, loop)]
     if not found:
         raise ngspice.SimError("the loop gain never crosses unity in the sweep")
     margin, frequency = min(found)

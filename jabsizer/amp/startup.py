@@ -1,13 +1,11 @@
 """Start-up prediction"""
 
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from jabsizer import benches, benchpost, ngspice
+from jabsizer import benches, benchpost, netlist, ngspice
 from jabsizer.amp import operating
 from jabsizer.decks import render
 from jabsizer.record import Record
@@ -82,14 +80,10 @@ def read(log: str, record: Record, kind: str, device: bool) -> dict[str, float]:
 def patched_cells(cells: Path, patch: Path, folder: Path) -> Path:
     """A copy of the cells in `folder` with the fault patch applied; the cells themselves stay as they are."""
     folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    shutil.copytree(cells, folder / "cells")
-
-    # Apply the patch to the copy
-    done = subprocess.run(["patch", "-p1", "-i", str(Path(patch).resolve())], cwd=folder, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise StartupError(f"{patch} does not apply to a copy of {cells}: {(done.stdout + done.stderr).strip()}")
+    try:
+        netlist.patched_copy(cells, patch, folder)
+    except netlist.PatchError as err:
+        raise StartupError(str(err)) from err
 
     # Check both copies
     patched = (folder / "cells" / "startup.spice").read_text()
