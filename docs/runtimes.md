@@ -132,7 +132,16 @@ On a clean clone where signoff finds the lock, with an empty HOME, pinned to two
     git clone REPOSITORY CLONE && cd CLONE
     time taskset -c 0,1 env CI=true HOME=$(mktemp -d) bash .ci/run
 
-943 s wall at commit 209db5c (`nproc` printed 2, pinned with `taskset -c
+1086 s wall at commit 2f9d884 (`nproc` printed 2, pinned with `taskset -c
+0,1`), ending SIGNOFF OPEN with lock, drc, lvs, pex, rebuilt and faults
+passed, the spec rows open and on signoff/pending, and `make
+check-predictions` passing 45 of 45 figures.  The 458 tests took 506 s of
+it, the spec check 295 s (cmstep, the 40 mismatch samples, powerup, loop,
+step and op at the 15 points) and the faults check 186 s (powerup without
+the start-up device and loop with the Miller capacitors halved, each at the
+15 points).
+
+An earlier run took 943 s wall at commit 209db5c (`nproc` printed 2, pinned with `taskset -c
 0,1`), ending SIGNOFF OPEN with lock, drc, lvs, pex, rebuilt and faults
 passed and the spec rows open and on signoff/pending.  The 329 tests took
 486 s of it, the spec check 261 s (cmstep, the 40 mismatch samples and
@@ -164,10 +173,11 @@ registry most of the rest.  The run at a1bcaa1, before the tables, took
 ## Budget
 
 The plan's budget (*jabsizer: architecture*, 10) gives `signoff run` with
-its faults 25 minutes on 2 cores; the run at 209db5c takes about 7 minutes
-of it, the spec check 261 s and the faults check 107 s.  It gives the tables
+its faults 25 minutes on 2 cores; the run at 2f9d884 takes about 8 minutes
+of it, the spec check 295 s and the faults check 186 s.  It gives the tables
 10 minutes and the tests 10 minutes: the coarse tables that CI builds take
-about 1 minute and the tests about 8 minutes (486 s at 209db5c).  The whole
-`.ci/run` takes 943 s of CI's 60 minutes.  The benches so far run on the
+about 1 minute and the tests about 8.5 minutes (506 s at 2f9d884), close to
+their share.  The whole `.ci/run`, check-predictions included, takes 1086 s
+of CI's 60 minutes.  The benches so far run on the
 schematic only: each step that lays out the block measures them on the
 extracted netlist and adds their rows here.
