@@ -222,15 +222,12 @@ def _op(args):
 
 def _write_typical(args, rec, points):
     """The output stage's current at tt, 27 C into the record, with the run that made it."""
-    import subprocess
     from dataclasses import replace
 
     typical = next((p for p in points if (p.corner, p.temp) == ("tt", 27)), None)
     if typical is None:
         raise RecordError(f"{args.design}: typical: the spec file has no point tt, 27 C")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    run = f"jabsizer op {args.spec} on the schematic at {commit}{' with uncommitted changes' if dirty else ''}"
+    run = f"jabsizer op {args.spec} on the schematic {record_mod.commit_label()}"
     current = sum(typical.output_current) / 2
     title = Path(args.design).read_text().splitlines()[0].lstrip("# ")
     record_mod.write_record(args.design, replace(rec, typical=record_mod.Typical(current, run)), title, f"jabsizer levels {args.spec}")
@@ -238,7 +235,6 @@ def _write_typical(args, rec, points):
 
 
 def _startup(args):
-    import subprocess
     import time
 
     from jabsizer import ngspice
@@ -256,9 +252,7 @@ def _startup(args):
     command = f"jabsizer startup {args.spec} --design {args.design} --cells {args.cells} --runs {args.runs} --jobs {jobs}" + (" --ramp" if args.ramp else "")
     if args.patch != FAULT_PATCH:
         command += f" --patch {args.patch}"
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    run = f"`{command}` at {commit}{' with uncommitted changes' if dirty else ''}"
+    run = f"`{command}` {record_mod.commit_label()}"
 
     # Patch a copy of the cells
     bare = startup.patched_cells(Path(args.cells), Path(args.patch), runs / "no_startup")

@@ -3,13 +3,12 @@
 import csv
 import math
 import re
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jabsizer import benches, loopbench, ngspice
-from jabsizer.benchpost import BenchError, Outcome
+from jabsizer import loopbench
+from jabsizer.benchpost import Outcome
+from jabsizer.record import commit_label
 
 TOLERANCE = 0.25
 FIGURES = ("gain", "ugf", "iq")
@@ -162,38 +161,29 @@ class Unity:
 
 def loop_outcome(deck: str, folder: Path) -> Outcome:
     """One run of the loop deck and its figures."""
-    ngspice.run(deck, folder)
-    return loopbench.post(folder)
+    return loopbench.run_deck(deck, folder)
 
 
 def measure_unity(spec, record, deck: str, cells: Path, runs: Path, jobs: int, progress=print) -> dict[Point, Unity]:
     """ugf_hz from a run of the loop deck at every point of the spec, `jobs` at a time."""
-    points = spec.points()
 
-    def one(item) -> tuple[Point, Unity]:
-        corner, temp = item
-        point = (corner.name, temp)
-        folder = Path(runs) / f"{corner.name}_{temp:g}"
-        text = benches.direct_deck(deck, record.kit.model_lines(corner.process, corner.res), temp, spec.vdd_v, cells)
-        progress(f"predictions: loop at {label(point)} in {folder}")
-        try:
-            outcome = loop_outcome(text, folder)
-        except (ngspice.SimError, BenchError) as err:
-            return point, Unity(None, (str(err),))
+    def show(outcome: Outcome) -> str:
         hz = dict(outcome.figures).get("ugf_hz")
-        if hz is None:
-            return point, Unity(None, tuple(outcome.notes) or ("the loop bench printed no ugf_hz",))
-        return point, Unity(hz, tuple(outcome.notes))
+        return "no ugf_hz" if hz is None else f"ugf {hz / 1e6:.4g} MHz"
 
+    runs_found = loopbench.run_points(spec, record, deck, cells, runs, jobs, "predictions", show, progress, lambda text, folder: loop_outcome(text, folder))
     found = {}
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for point, unity in pool.map(one, points):
-            found[point] = unity
-            shown = f"ugf {unity.hz / 1e6:.4g} MHz" if unity.hz is not None else "no ugf_hz"
-            progress(f"predictions: {len(found)} of {len(points)} points ({label(point)}): {shown}")
-            if unity.hz is not None:
-                for note in unity.reasons:
-                    progress(f"predictions: {label(point)}: {note}")
+    for point, result in runs_found.items():
+        if isinstance(result, str):
+            found[point] = Unity(None, (result,))
+            continue
+        hz = dict(result.figures).get("ugf_hz")
+        if hz is None:
+            found[point] = Unity(None, tuple(result.notes) or ("the loop bench printed no ugf_hz",))
+        else:
+            found[point] = Unity(hz, tuple(result.notes))
+            for note in result.notes:
+                progress(f"predictions: {label(point)}: {note}")
     return found
 
 
@@ -348,13 +338,7 @@ def miss_reason(figure: Figure, run: str) -> str:
 
 def run_name(runs: Path) -> str:
     """The run folder and the commit it ran at, as far as git knows it."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    except OSError:
-        commit, dirty = "", ""
-    at = f"at {commit}{' with uncommitted changes' if dirty else ''}" if commit else "at no known commit"
-    return f"loop runs in {runs} {at}"
+    return f"loop runs in {runs} {commit_label()}"
 
 
 def report(check: Check, pending: dict[str, str], pending_path: Path, run: str) -> list[str]:

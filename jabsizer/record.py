@@ -445,3 +445,17 @@ def write_levels(path: str | Path, plan: LevelPlan, command: str):
     new = text.rstrip("\n") + "\n\n" + levels_text(plan, command)
     _read_back(path, new)
     path.write_text(new)
+
+
+def commit_label() -> str:
+    """Where the project's tree stands, as a run names it: "at abc1234", with uncommitted changes if any."""
+    import subprocess
+
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    except OSError:
+        commit, dirty = "", ""
+    if not commit:
+        return "at no known commit"
+    return f"at {commit}{' with uncommitted changes' if dirty else ''}"

@@ -201,7 +201,7 @@ def test_measure_reads_the_margin_and_names_a_failed_point(spec, rec, tmp_path, 
         write_sweep(folder, FREQS, poles(FREQS, gain, first, second), 0.25)
         return ""
 
-    monkeypatch.setattr(faults.ngspice, "run", fake_run)
+    monkeypatch.setattr(ngspice, "run", fake_run)
     corners = tuple(c for c in spec.corners if c.name in ("tt", "ff"))
     two = dataclasses.replace(spec, corners=corners, temps_c=(27.0,))
     print(f"two synthetic loop runs, one of them failing; {margin:.2f} deg at {crossover / 1e6:.3f} MHz by hand")

@@ -1,16 +1,13 @@
 """Planted fault predictions"""
 
 import math
-import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from jabsizer import benches, loopbench, netlist, ngspice
+from jabsizer import loopbench, netlist
 from jabsizer.amp import classab
-from jabsizer.benchpost import BenchError
 from jabsizer.lut import Tables
-from jabsizer.record import Record
+from jabsizer.record import Record, commit_label
 from jabsizer.spec import Spec
 
 HALVED_MILLER_PATCH = "tests/faults/halved_miller.patch"
@@ -167,29 +164,21 @@ class Measured:
 
 def measure(spec: Spec, record: Record, deck: str, cells: Path, runs: Path, jobs: int, progress=print) -> dict[tuple[str, float], Measured]:
     """pm_deg and fc_hz from the loop deck on `cells` at every point of the spec, `jobs` at a time."""
-    points = spec.points()
 
-    def one(item) -> tuple[tuple[str, float], Measured]:
-        corner, temp = item
-        folder = Path(runs) / f"{corner.name}_{temp:g}"
-        text = benches.direct_deck(deck, record.kit.model_lines(corner.process, corner.res), temp, spec.vdd_v, cells)
-        progress(f"faults: loop at {corner.name} {temp:g} C in {folder}")
-        try:
-            ngspice.run(text, folder)
-            outcome = loopbench.post(folder)
-        except (ngspice.SimError, BenchError) as err:
-            return (corner.name, temp), Measured(None, None, (str(err),))
-        figures = dict(outcome.figures)
-        if "pm_deg" not in figures or "fc_hz" not in figures:
-            return (corner.name, temp), Measured(None, None, tuple(outcome.notes) or ("the loop bench printed no pm_deg",))
-        return (corner.name, temp), Measured(figures["pm_deg"], figures["fc_hz"], tuple(outcome.notes))
+    def show(outcome) -> str:
+        margin = dict(outcome.figures).get("pm_deg")
+        return "no pm_deg: " + "; ".join(outcome.notes) if margin is None else f"pm {margin:.2f} deg"
 
     found = {}
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for point, result in pool.map(one, points):
-            found[point] = result
-            shown = f"pm {result.margin_deg:.2f} deg" if result.margin_deg is not None else "no pm_deg: " + "; ".join(result.reasons)
-            progress(f"faults: {len(found)} of {len(points)} points ({point[0]} {point[1]:g} C): {shown}")
+    for point, result in loopbench.run_points(spec, record, deck, cells, runs, jobs, "faults", show, progress).items():
+        if isinstance(result, str):
+            found[point] = Measured(None, None, (result,))
+            continue
+        figures = dict(result.figures)
+        if "pm_deg" not in figures or "fc_hz" not in figures:
+            found[point] = Measured(None, None, tuple(result.notes) or ("the loop bench printed no pm_deg",))
+        else:
+            found[point] = Measured(figures["pm_deg"], figures["fc_hz"], tuple(result.notes))
     return found
 
 
@@ -200,9 +189,7 @@ def failures(measured: dict[tuple[str, float], Measured]) -> list[str]:
 
 def run_name(command: str) -> str:
     """The command and the commit it ran at."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip() or "no commit"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
-    return f"`{command}` at {commit}{' with uncommitted changes' if dirty else ''}"
+    return f"`{command}` {commit_label()}"
 
 
 def _degrees(value: float | None) -> str:
