@@ -1,14 +1,12 @@
-"""Transient benches of classab_amp"""
+"""Bench decks of classab_amp"""
 
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from jabsizer import benchpost, loopbench, ngspice
-from jabsizer.amp import operating
-from jabsizer.benchpost import BenchError
 from jabsizer.decks import render
+from jabsizer.measure import loop, transient
+from jabsizer.measure.gates import BenchError
+from jabsizer.netlist import devices as device_paths
 from jabsizer.record import Record
 from jabsizer.spec import Spec
 
@@ -35,7 +33,7 @@ CMSTEP = Timeline(ramp_ns=1000, reset_open_ns=10000, step_ns=15000, recovery_ns=
 IQ_MISMATCH = Timeline(ramp_ns=1000, reset_open_ns=10000, stop_ns=15000, max_step_ns=5)
 # The reset opens as in cmstep, once the CM loop's slow node has settled; each edge of the
 # step is held 150 ns, where its final value is read.
-STEP = Timeline(ramp_ns=1000, reset_open_ns=10000, step_ns=12500, hold_ns=benchpost.HOLD_NS, stop_ns=12820, max_step_ns=2)
+STEP = Timeline(ramp_ns=1000, reset_open_ns=10000, step_ns=12500, hold_ns=transient.HOLD_NS, stop_ns=12820, max_step_ns=2)
 OP = Timeline(ramp_ns=1000, reset_open_ns=10000, stop_ns=15000, max_step_ns=5)
 INPUT_EDGE_NS = 0.1
 # The record runs five time constants of the CMFB's filter (2 R C, 8 us) past the reset.
@@ -44,9 +42,9 @@ POWERUP = Timeline(ramp_ns=100000, reset_open_ns=100000, stop_ns=140000, max_ste
 
 def devices(record: Record) -> list[str]:
     """The ngspice paths under X1 of the level shifters' Ip devices and the output stages."""
-    signal, _ = operating.devices(record)
+    signal, _ = device_paths(record)
     paths = dict(signal)
-    return [paths[label] for label in benchpost.DEVICE_LABELS]
+    return [paths[label] for label in transient.DEVICE_LABELS]
 
 
 def _values(spec: Spec) -> dict:
@@ -100,7 +98,7 @@ def step_deck(spec: Spec, record: Record, command: str) -> str:
     """The differential step: the inputs move through Cs so that the output moves by 0.8 V, then back."""
     line = STEP
     gain = spec.cs_f / spec.cf_f
-    half = benchpost.STEP_V / gain / 2
+    half = transient.STEP_V / gain / 2
     low, high = spec.input_cm_v - half, spec.input_cm_v + half
     back = line.step_ns + line.hold_ns
     # Cf ties each summing node to the opposite output, so outp - outn follows inp - inn.
@@ -110,7 +108,7 @@ def step_deck(spec: Spec, record: Record, command: str) -> str:
         (back, round(high, 9), round(low, 9)),
         (back + INPUT_EDGE_NS, spec.input_cm_v, spec.input_cm_v),
     ]
-    return _deck("step.sp.j2", spec, line, command, [], input_points=points, step_v=benchpost.STEP_V)
+    return _deck("step.sp.j2", spec, line, command, [], input_points=points, step_v=transient.STEP_V)
 
 
 def op_deck(spec: Spec, record: Record, command: str) -> str:
@@ -122,6 +120,20 @@ def powerup_deck(spec: Spec, record: Record, command: str, saved: tuple[str, ...
     return _deck("powerup.sp.j2", spec, POWERUP, command, list(saved))
 
 
+def loop_deck(spec: Spec, command: str) -> str:
+    """The loop bench's deck; signoff supplies its models, temperature, vdd and cells."""
+    return render(
+        "loop.sp.j2",
+        command=command,
+        spec=spec,
+        nodeset=loop.NODESET,
+        points=loop.POINTS_PER_DECADE,
+        start=loop.START_HZ,
+        stop=loop.STOP_HZ,
+        file=loop.LOOP_FILE,
+    )
+
+
 def write(spec: Spec, record: Record, out: Path, step_v: float, command: str) -> list[Path]:
     """Every deck into `out`, rendered in full before any is written."""
     decks = {
@@ -130,7 +142,7 @@ def write(spec: Spec, record: Record, out: Path, step_v: float, command: str) ->
         "powerup": powerup_deck(spec, record, command),
         "step": step_deck(spec, record, command),
         "op": op_deck(spec, record, command),
-        "loop": loopbench.deck(spec, command),
+        "loop": loop_deck(spec, command),
     }
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
@@ -140,45 +152,3 @@ def write(spec: Spec, record: Record, out: Path, step_v: float, command: str) ->
         path.write_text(text)
         written.append(path)
     return written
-
-
-def direct_deck(text: str, model_lines: list[str], temp: float, vdd: float, cells: Path) -> str:
-    """A bench deck made runnable by ngspice alone: the cards signoff would supply, after the title."""
-    title, _, body = text.partition("\n")
-    cards = [
-        "* Models, temperature, supply and cells of a direct run",
-        *model_lines,
-        f".temp {temp:g}",
-        f".param vdd={vdd:g}",
-        f".include {Path(cells).resolve() / 'classab_amp.spice'}",
-    ]
-    return "\n".join([title, *cards, body])
-
-
-@dataclass(frozen=True)
-class Run:
-    name: str
-    seconds: float
-    outcome: benchpost.Outcome
-
-
-def run(paths: list[Path], spec: Spec, record: Record, cells: Path, run_dir: Path, corner_name: str, temp: float, typical_a: float | None, jobs: int, progress=print) -> list[Run]:
-    """Each deck through ngspice at one corner and temperature, then its post-processing."""
-    corner = next((c for c in spec.corners if c.name == corner_name), None)
-    if corner is None:
-        raise BenchError(f"corner {corner_name!r} is not in {spec.path} ({', '.join(c.name for c in spec.corners)})")
-    model_lines = record.kit.model_lines(corner.process, corner.res)
-
-    def one(path: Path) -> Run:
-        name = path.stem
-        folder = Path(run_dir) / f"{name}_{corner.name}_{temp:g}"
-        deck = direct_deck(path.read_text(), model_lines, temp, spec.vdd_v, cells)
-        progress(f"benches: {name} at {corner.name} {temp:g} C in {folder}")
-        start = time.monotonic()
-        ngspice.run(deck, folder)
-        seconds = time.monotonic() - start
-        progress(f"benches: {name} ran in {seconds:.1f} s")
-        return Run(name, seconds, benchpost.post(name, folder, record, typical_a))
-
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return list(pool.map(one, paths))

@@ -15,11 +15,12 @@ from jabsizer.lut import LutError
 from jabsizer.netlist import write_all
 from jabsizer.ngspice import SimError, cores
 from jabsizer.record import RecordError
+from jabsizer.resistors import ResistorError
 from jabsizer.spec import SpecError
-from jabsizer.amp.classab import SizingError
+from jabsizer.amp.devices import BiasError, SizingError
 from jabsizer.amp.levels import LevelsError
-from jabsizer.amp.startup import FAULT_PATCH, StartupError
-from jabsizer.benchpost import BenchError
+from jabsizer.measure.gates import BenchError
+from jabsizer.runs.startup import FAULT_PATCH, StartupError
 
 
 def _netlist(args):
@@ -59,7 +60,8 @@ def _lut(args):
         print(f"lut: {device_type}: {folder}")
     if not (args.stack or args.plot or args.check):
         return
-    from jabsizer import plots, stack
+    from jabsizer.runs import stack
+    from jabsizer.views import plots
 
     tables = lut_mod.Tables(report.folders)
     if args.stack:
@@ -81,8 +83,10 @@ def _lut(args):
 
 
 def _levels(args):
+    from jabsizer import resistors as resistors_mod
     from jabsizer import spec as spec_mod
     from jabsizer.amp import levels
+    from jabsizer.runs import levels as level_bench
 
     spec = spec_mod.load(args.spec)
     rec = record_mod.load(args.design)
@@ -90,7 +94,7 @@ def _levels(args):
     jobs = args.jobs or cores()
     tables = lut_mod.Tables.load(rec, grid, Path(args.tables))
     run_dir = Path(args.runs)
-    resistors = levels.measure_resistors(spec.kit, spec.temps_c, run_dir, jobs)
+    resistors = resistors_mod.measure(spec.kit, levels.RESISTORS, spec.temps_c, run_dir, jobs)
     print(f"levels: loop crossover {levels.crossover_hz(spec) / 1e6:.1f} MHz from the settling row")
     try:
         outcome = levels.choose(spec, tables, dict(rec.finger_w_um), resistors)
@@ -103,11 +107,11 @@ def _levels(args):
         record_copy = run_dir / "record.toml"
         record_copy.write_text(Path(args.design).read_text())
         record_mod.write_levels(record_copy, outcome.plan, f"jabsizer levels {args.spec}")
-        measured = levels.run_bench(spec, record_mod.load(record_copy), run_dir / "bench", jobs)
-        print(f"\n{levels.format_bench(outcome.points, measured)}\n")
-        for line in levels.disagreements(outcome.points, measured):
+        measured = level_bench.run_bench(spec, record_mod.load(record_copy), run_dir / "bench", jobs)
+        print(f"\n{level_bench.format_bench(outcome.points, measured)}\n")
+        for line in level_bench.disagreements(outcome.points, measured):
             print(f"levels: plan and bench apart: {line}")
-        wrong = levels.bench_misses(measured)
+        wrong = level_bench.bench_misses(measured)
         if wrong:
             print("jabsizer: the level_shifter and cmfb bench fails:\n" + "\n".join(f"  {w}" for w in wrong), file=sys.stderr)
             return 1
@@ -118,8 +122,9 @@ def _levels(args):
 
 
 def _size(args):
+    from jabsizer import resistors as resistors_mod
     from jabsizer import spec as spec_mod
-    from jabsizer.amp import classab, levels
+    from jabsizer.amp import cm_loop, levels, sizer
 
     spec = spec_mod.load(args.spec)
     rec = record_mod.load(args.design)
@@ -127,19 +132,17 @@ def _size(args):
         raise RecordError(f"{args.design}: levels: no level plan; run `jabsizer levels {args.spec} --write` first")
     grid = lut_mod.COARSE if args.coarse else lut_mod.FULL
     tables = lut_mod.Tables.load(rec, grid, Path(args.tables))
-    resistors = levels.measure_resistors(spec.kit, spec.temps_c, Path(args.runs), args.jobs or cores())
-    sizing = classab.size(spec, tables, dict(rec.finger_w_um), spec.kit, rec.levels, resistors)
-    sized = classab.sized_record(rec, sizing)
+    resistors = resistors_mod.measure(spec.kit, levels.RESISTORS, spec.temps_c, Path(args.runs), args.jobs or cores())
+    sizing = sizer.size(spec, tables, dict(rec.finger_w_um), spec.kit, rec.levels, resistors)
+    sized = sizer.sized_record(rec, sizing)
     typical = next(p for p in sizing.points if (p.corner, p.temp) == ("tt", 27))
-    print(f"\n{classab.format_sizes(sized, sizing.design)}\n")
+    print(f"\n{sizer.format_sizes(sized, sizing.design)}\n")
     print("| Block | Current at tt, 27 C (uA) |\n|---|---|")
-    for name, current in classab.budget(spec, rec.levels, sizing.design, typical):
+    for name, current in sizer.budget(spec, rec.levels, sizing.design, typical):
         print(f"| {name} | {current * 1e6:.1f} |")
     print(f"\nsize: worst predicted gain by the loads' length: " + ", ".join(f"L {l:g} um {g:.1f} dB" for l, g in sizing.gain_by_l.items()))
-    print(f"\n{classab.format_predictions(sizing.points)}\n")
-    from jabsizer.amp import cmloop
-
-    print(f"{cmloop.format_sizes(sizing.cm.cm, sizing.cm.fine_drop_sigma_v)}\n\n{cmloop.format_points(sizing.cm.points)}\n")
+    print(f"\n{sizer.format_predictions(sizing.points)}\n")
+    print(f"{cm_loop.format_sizes(sizing.cm.cm, sizing.cm.fine_drop_sigma_v)}\n\n{cm_loop.format_points(sizing.cm.points)}\n")
     command = f"jabsizer size {args.spec}"
     if args.write:
         title = (
@@ -149,10 +152,10 @@ def _size(args):
         record_mod.write_record(args.design, sized, title, f"jabsizer levels {args.spec}")
         print(f"wrote {args.design}")
         table = predictions_path(args.design)
-        table.write_text(classab.predictions_table(f"{command} --write", sizing.points))
+        table.write_text(sizer.predictions_table(f"{command} --write", sizing.points))
         print(f"wrote {table}")
     if args.predictions:
-        text = classab.predictions_page(command, sizing, args.predictions)
+        text = sizer.predictions_page(command, sizing, args.predictions)
         Path(args.predictions).write_text(text)
         print(f"wrote {args.predictions}")
     return 0
@@ -165,47 +168,41 @@ def predictions_path(design) -> Path:
 
 
 def _op(args):
+    from jabsizer import resistors as resistors_mod
     from jabsizer import spec as spec_mod
-    from jabsizer.amp import operating
+    from jabsizer.amp import cm_loop, levels, sizer
+    from jabsizer.runs import op as op_run
+    from jabsizer.runs import probes, shifter
 
     spec = spec_mod.load(args.spec)
     rec = record_mod.load(args.design)
     if rec.amp is None or rec.levels is None:
         raise RecordError(f"{args.design}: amp: no sized amplifier; run `jabsizer size {args.spec} --write` first")
-    from jabsizer.amp import levels
-
     runs = Path(args.runs)
     jobs = args.jobs or cores()
     tables = lut_mod.Tables.load(rec, lut_mod.COARSE if args.coarse else lut_mod.FULL, Path(args.tables))
-    resistors = levels.measure_resistors(spec.kit, spec.temps_c, runs, jobs)
+    resistors = resistors_mod.measure(spec.kit, levels.RESISTORS, spec.temps_c, runs, jobs)
     planned = {}
     for point in levels.Evaluator(spec, tables, dict(rec.finger_w_um), resistors)(rec.levels):
         planned.setdefault((point.corner, point.temp), []).append(point.fraction)
-    points = operating.run(spec, rec, Path(args.cells), runs, jobs)
-    print(f"\n{operating.format_points(points, planned)}\n")
-    wrong = operating.misses(points, planned)
+    points = op_run.run(spec, rec, Path(args.cells), runs, jobs)
+    print(f"\n{op_run.format_points(points, planned)}\n")
+    wrong = op_run.misses(points, planned)
     for line in wrong:
         print(f"op: miss: {line}")
     if args.probe:
         import time
 
-        from jabsizer.amp import probes
-
         started = time.monotonic()
         found = probes.run(spec, rec, Path(args.cells), runs, jobs)
         print(f"\n{probes.format_points(found)}\n")
         print(f"probe: {len(found)} points, {jobs} at a time, in {time.monotonic() - started:.0f} s")
-        from jabsizer.amp import classab, cmloop
-
-        pair, load = rec.cell("input_pair").devices[0], rec.cell("load_pair").devices[0]
-        design = classab.Design(pair.l_um, pair.fingers, load.fingers, rec.amp)
+        design = sizer.recorded_design(rec)
         model = [
-            cmloop.predict(cmloop.point_values(spec, tables, dict(rec.finger_w_um), rec.levels, design, resistors, c, t), rec.cm, resistors, rec.levels)
+            cm_loop.predict(cm_loop.point_values(spec, tables, dict(rec.finger_w_um), rec.levels, design, resistors, c, t), rec.cm, resistors, rec.levels)
             for c, t in spec.points()
         ]
-        print(f"\nThe CM loop's model against the probe:\n\n{cmloop.format_against(model, found)}\n")
-        from jabsizer.amp import shifter
-
+        print(f"\nThe CM loop's model against the probe:\n\n{cm_loop.format_against(model, found)}\n")
         flat = shifter.flatness(spec, rec, Path(args.cells), runs / "shifter", jobs=jobs, progress=lambda line: None)
         print(f"\nThe level shifter's gain from 10 Hz to 10 MHz:\n\n{shifter.format_points(flat)}\n")
         for line in shifter.misses(flat):
@@ -239,7 +236,7 @@ def _startup(args):
 
     from jabsizer import ngspice
     from jabsizer import spec as spec_mod
-    from jabsizer.amp import startup
+    from jabsizer.runs import startup
 
     spec = spec_mod.load(args.spec)
     rec = record_mod.load(args.design)
@@ -286,6 +283,8 @@ def _startup(args):
 def _benches(args):
     from jabsizer import benches
     from jabsizer import spec as spec_mod
+    from jabsizer.measure.post import typical_current
+    from jabsizer.runs import benches as bench_runs
 
     spec = spec_mod.load(args.spec)
     rec = record_mod.load(args.design)
@@ -296,10 +295,8 @@ def _benches(args):
         print(f"wrote {path}")
     if not args.direct:
         return 0
-    from jabsizer import benchpost
-
-    typical = benchpost.typical_current(rec, args.output_current_typ)
-    for run in benches.run(paths, spec, rec, Path(args.cells), Path(args.runs), args.corner, args.temp, typical, args.jobs):
+    typical = typical_current(rec, args.output_current_typ)
+    for run in bench_runs.run(paths, spec, rec, Path(args.cells), Path(args.runs), args.corner, args.temp, typical, args.jobs):
         print(f"\n{run.name} ({run.seconds:.1f} s of ngspice):")
         for line in run.outcome.lines():
             print(f"  {line}")
@@ -309,19 +306,19 @@ def _benches(args):
 def _post(args):
     import os
 
-    from jabsizer import benchpost
+    from jabsizer.measure.post import post, typical_current
 
     rec = record_mod.load(args.design)
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
-    typical = benchpost.typical_current(rec, args.output_current_typ)
-    for line in benchpost.post(args.bench, folder, rec, typical).lines():
+    typical = typical_current(rec, args.output_current_typ)
+    for line in post(args.bench, folder, rec, typical).lines():
         print(line)
     return 0
 
 
 def _check_predictions(args):
-    from jabsizer import predictions
     from jabsizer import spec as spec_mod
+    from jabsizer.runs import predictions
 
     spec = spec_mod.load(args.spec)
     rec = record_mod.load(args.design)
@@ -338,7 +335,7 @@ def _faults(args):
     import time
 
     from jabsizer import spec as spec_mod
-    from jabsizer.amp import faults
+    from jabsizer.runs import faults
 
     spec = spec_mod.load(args.spec)
     rec = record_mod.load(args.design)
@@ -475,7 +472,7 @@ def main(argv=None):
         code = args.run(args)
         if code:
             return code
-    except (RecordError, KitError, CellError, TemplateError, ExportError, LutError, SimError, SpecError, LevelsError, SizingError, BenchError, StartupError, FileNotFoundError) as err:
+    except (RecordError, KitError, CellError, TemplateError, ExportError, LutError, SimError, SpecError, ResistorError, BiasError, LevelsError, SizingError, BenchError, StartupError, FileNotFoundError) as err:
         print(f"jabsizer: {err}", file=sys.stderr)
         return 2
     return 0

@@ -21,16 +21,13 @@ def _render(record: Record, cell: Cell) -> str:
 def level_cells(record: Record) -> dict[str, str]:
     """The level_shifter and cmfb subcircuits of the record's level plan; none without a plan.
 
-    Before `jabsizer size` has written [cm], the CMFB takes the provisional compensation, which
-    no DC figure depends on beyond the fast pair's degeneration.
+    Before `jabsizer size` has written [cm], the CMFB takes the record's provisional compensation.
     """
-    from jabsizer.amp.cmloop import provisional
-
     if record.levels is None:
         return {}
     values = {
         "plan": record.levels,
-        "cm": record.cm if record.cm is not None else provisional(record.levels),
+        "cm": record.cells_cm(),
         "source": record.path,
         "model": record.kit.model,
         "resistor": record.kit.resistor,
@@ -62,6 +59,37 @@ def amp_cells(record: Record) -> dict[str, str]:
         "blocks": TOP_BLOCKS,
     }
     return {name: render(f"{name}.spice.j2", **values) for name in (*AMP_CELLS, TOP)}
+
+
+def fet(device_type: str) -> str:
+    """The ngspice name of a kit transistor inside its subcircuit."""
+    return f"msky130_fd_pr__{device_type}"
+
+
+def devices(record: Record) -> tuple[list[tuple[str, str]], list[tuple[str, str]]]:
+    """The signal path's transistors and the current sinks, as (label, ngspice path under X1) pairs."""
+    plan = record.levels
+    nfet, pmos = fet("nfet_01v8"), fet(plan.pmos)
+    pfet = fet("pfet_01v8")
+    signal = [
+        ("xin.xpair.xma", f"xin.xpair.xma.{nfet}"),
+        ("xin.xpair.xmb", f"xin.xpair.xmb.{nfet}"),
+        ("xin.xload.xma", f"xin.xload.xma.{pmos}"),
+        ("xin.xload.xmb", f"xin.xload.xmb.{pmos}"),
+    ]
+    sinks = [("xin.xmt", f"xin.xmt.{nfet}")]
+    for side in ("p", "n"):
+        signal += [
+            (f"xls{side}.xmf", f"xls{side}.xmf.{nfet}"),
+            (f"xls{side}.xmp", f"xls{side}.xmp.{pfet}"),
+            (f"xout{side}.xmp", f"xout{side}.xmp.{pmos}"),
+            (f"xout{side}.xmn", f"xout{side}.xmn.{nfet}"),
+        ]
+        sinks += [(f"xls{side}.xmsf", f"xls{side}.xmsf.{nfet}"), (f"xls{side}.xmn", f"xls{side}.xmn.{nfet}")]
+    signal += [(f"xcmfb.{name}", f"xcmfb.{name}.{nfet}") for name in ("xmfa", "xmfb", "xmsa", "xmsb")]
+    signal += [("xcmfb.xmmo", f"xcmfb.xmmo.{pfet}")]
+    sinks += [(f"xcmfb.{name}", f"xcmfb.{name}.{nfet}") for name in ("xmtfa", "xmtfb", "xmts")]
+    return signal, sinks
 
 
 def write_all(record_path: str | Path, out_dir: str | Path) -> list[Path]:

@@ -11,6 +11,7 @@ levels` has written it, is the record's last table ([levels]).
 key at the first fault.
 """
 
+import math
 from dataclasses import dataclass, fields
 from pathlib import Path
 from types import MappingProxyType
@@ -150,6 +151,33 @@ class CmSizes:
     vcm_step_v: float  # the cmstep bench's small step
 
 
+# The CMFB's compensation before `jabsizer size` has chosen one.  No DC figure depends on it
+# beyond the fast pair's degeneration.
+PROVISIONAL_CM = {"degeneration_ohm": 50e3, "filter_r_ohm": 1e6, "filter_c_f": 1e-12, "rcm_c_f": 0.2e-12}
+
+
+def provisional_cm(plan: LevelPlan) -> CmSizes:
+    """Compensation for DC benches run before the sizer has chosen one.
+
+    Lengths are scaled from the sense resistor, which has the same type and width.
+    """
+    per_ohm = plan.sense_r_l / plan.sense_r_ohm
+    side = {c: round(math.sqrt(PROVISIONAL_CM[c] / 2e-15), 2) for c in ("filter_c_f", "rcm_c_f")}
+    return CmSizes(
+        degeneration_ohm=PROVISIONAL_CM["degeneration_ohm"],
+        degeneration_w=plan.sense_r_w,
+        degeneration_l=round(PROVISIONAL_CM["degeneration_ohm"] * per_ohm, 2),
+        filter_r_ohm=PROVISIONAL_CM["filter_r_ohm"],
+        filter_r_w=plan.sense_r_w,
+        filter_r_l=round(PROVISIONAL_CM["filter_r_ohm"] * per_ohm, 2),
+        filter_c_f=PROVISIONAL_CM["filter_c_f"],
+        filter_c_side=side["filter_c_f"],
+        rcm_c_f=PROVISIONAL_CM["rcm_c_f"],
+        rcm_c_side=side["rcm_c_f"],
+        vcm_step_v=2e-3,
+    )
+
+
 @dataclass(frozen=True)
 class Typical:
     """The output stage's typical current ([typical]) and the run that made it."""
@@ -192,6 +220,12 @@ class Record:
     amp: AmpSizes | None = None
     cm: CmSizes | None = None
     typical: Typical | None = None
+
+    def cells_cm(self) -> CmSizes:
+        """The [cm] that the CMFB's cells are drawn with: the record's own, else the provisional one."""
+        if self.levels is None:
+            raise RecordError(f"{self.path}: levels: no level plan, so no CMFB to compensate")
+        return self.cm if self.cm is not None else provisional_cm(self.levels)
 
     def cell(self, name: str) -> Cell:
         for cell in self.cells:

@@ -5,8 +5,9 @@ import shutil
 
 import pytest
 
-from jabsizer import cli, predictions
-from jabsizer.benchpost import BenchError, Outcome
+from jabsizer import cli
+from jabsizer.measure.gates import BenchError, Outcome
+from jabsizer.runs import predictions
 
 from conftest import REPO
 

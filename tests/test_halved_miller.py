@@ -9,8 +9,8 @@ import pytest
 
 from jabsizer import cli, ngspice
 from jabsizer import spec as spec_mod
-from jabsizer.amp import faults
-from jabsizer.amp.faults import FaultError, Measured
+from jabsizer.runs import faults
+from jabsizer.runs.faults import FaultError, Measured
 
 from conftest import REPO
 from test_loop_bench import FREQS, op_columns, poles, write_sweep

@@ -10,8 +10,10 @@ import jinja2
 import pytest
 
 from jabsizer import ngspice, record
+from jabsizer import resistors as resistors_mod
 from jabsizer import spec as spec_mod
 from jabsizer.amp import levels
+from jabsizer.runs import levels as level_bench
 from jabsizer.amp.levels import LevelPoint, LevelsRefused
 from jabsizer.decks import spice_number
 from jabsizer.netlist import level_cells
@@ -46,7 +48,7 @@ def spec27(tmp_path_factory):
 @pytest.fixture(scope="module")
 def resistors(spec27, tmp_path_factory):
     print("measuring the poly resistors at three corners")
-    return levels.measure_resistors(spec27.kit, spec27.temps_c, tmp_path_factory.mktemp("res"), 3)
+    return resistors_mod.measure(spec27.kit, levels.RESISTORS, spec27.temps_c, tmp_path_factory.mktemp("res"), 3)
 
 
 @pytest.fixture(scope="module")
@@ -231,19 +233,19 @@ def test_write_refuses_a_table_after_levels(tmp_path):
 # The level_shifter and cmfb bench
 
 def bench_fields(dg):
-    return levels.BenchPoint("tt", 27.0, "high", {"dg_dvcm": dg})
+    return level_bench.BenchPoint("tt", 27.0, "high", {"dg_dvcm": dg})
 
 
 def test_sign_check_just_either_side_of_zero():
-    assert levels.bench_misses([bench_fields(1e-4)]) == []
-    assert len(levels.bench_misses([bench_fields(-1e-4), bench_fields(1e-4)])) == 1
-    assert len(levels.bench_misses([bench_fields(0.0)])) == 1
+    assert level_bench.bench_misses([bench_fields(1e-4)]) == []
+    assert len(level_bench.bench_misses([bench_fields(-1e-4), bench_fields(1e-4)])) == 1
+    assert len(level_bench.bench_misses([bench_fields(0.0)])) == 1
 
 
 def test_garbled_bench_output_fails():
     log = "cm_dev = 1.0e-3\nfine_drop = 0.4\nshift = 0.3\ndg_dvcm = nan\n"
     with pytest.raises(ngspice.SimError):
-        ngspice.read_prints(log, list(levels.BENCH_FIGURES))
+        ngspice.read_prints(log, list(level_bench.BENCH_FIGURES))
 
 
 @pytest.fixture(scope="module")
@@ -261,17 +263,17 @@ def tt_points(spec):
 
 
 def test_bench_agrees_with_the_plan(spec27, planned_record, outcome, tmp_path):
-    measured = levels.run_bench(spec27, planned_record, tmp_path, 2, points=tt_points(spec27))
-    print(levels.format_bench([p for p in outcome.points if p.corner == "tt"], measured))
-    assert levels.bench_misses(measured) == []
-    assert levels.disagreements(outcome.points, measured) == []
+    measured = level_bench.run_bench(spec27, planned_record, tmp_path, 2, points=tt_points(spec27))
+    print(level_bench.format_bench([p for p in outcome.points if p.corner == "tt"], measured))
+    assert level_bench.bench_misses(measured) == []
+    assert level_bench.disagreements(outcome.points, measured) == []
 
 
 def test_agreement_catches_a_doubled_resistor(spec27, planned_record, outcome, tmp_path):
     doubled = replace(planned_record, levels=replace(planned_record.levels, r_l=2 * planned_record.levels.r_l))
     cells = "\n".join(level_cells(doubled).values())
-    measured = levels.run_bench(spec27, planned_record, tmp_path, 1, cells=cells, points=tt_points(spec27)[:1])
-    found = levels.disagreements(outcome.points, measured)
+    measured = level_bench.run_bench(spec27, planned_record, tmp_path, 1, cells=cells, points=tt_points(spec27)[:1])
+    found = level_bench.disagreements(outcome.points, measured)
     print(found)
     assert any("ip_fraction" in line for line in found)
 
@@ -279,15 +281,15 @@ def test_agreement_catches_a_doubled_resistor(spec27, planned_record, outcome, t
 def test_agreement_in_both_directions():
     plan = point(cm_error=0.001)
     bench = {"shift": plan.shift, "fine_drop": plan.fine_drop, "ip_fraction": plan.fraction, "cm_dev": 0.001}
-    made = lambda **moved: levels.BenchPoint("tt", 27.0, "high", bench | moved)
-    assert levels.disagreements([plan], [made()]) == []
-    assert levels.disagreements([plan], [made(cm_dev=0.0029)]) == []
-    assert len(levels.disagreements([plan], [made(cm_dev=0.0031)])) == 1
-    assert len(levels.disagreements([plan], [made(cm_dev=-0.0011)])) == 1
-    assert len(levels.disagreements([plan], [made(shift=plan.shift + 0.026)])) == 1
-    assert len(levels.disagreements([plan], [made(shift=plan.shift - 0.026)])) == 1
+    made = lambda **moved: level_bench.BenchPoint("tt", 27.0, "high", bench | moved)
+    assert level_bench.disagreements([plan], [made()]) == []
+    assert level_bench.disagreements([plan], [made(cm_dev=0.0029)]) == []
+    assert len(level_bench.disagreements([plan], [made(cm_dev=0.0031)])) == 1
+    assert len(level_bench.disagreements([plan], [made(cm_dev=-0.0011)])) == 1
+    assert len(level_bench.disagreements([plan], [made(shift=plan.shift + 0.026)])) == 1
+    assert len(level_bench.disagreements([plan], [made(shift=plan.shift - 0.026)])) == 1
     with pytest.raises(levels.LevelsError):
-        levels.disagreements([plan], [levels.BenchPoint("ss", 27.0, "high", bench)])
+        level_bench.disagreements([plan], [level_bench.BenchPoint("ss", 27.0, "high", bench)])
 
 
 def test_swapped_cmfb_inputs_fail_the_sign_check(spec27, planned_record, tmp_path):
@@ -307,10 +309,10 @@ def test_swapped_cmfb_inputs_fail_the_sign_check(spec27, planned_record, tmp_pat
         resistor=planned_record.kit.resistor, capacitor=planned_record.kit.capacitor(), widths=dict(planned_record.finger_w_um),
     )
     assert "XRFA vcm fa" in patched and "XRFA vcm fa" not in cells["cmfb"]
-    measured = levels.run_bench(
+    measured = level_bench.run_bench(
         spec27, planned_record, tmp_path / "runs", 2, cells=cells["level_shifter"] + patched, points=tt_points(spec27)[:1]
     )
-    found = levels.bench_misses(measured)
+    found = level_bench.bench_misses(measured)
     print(found)
     assert len(found) == 1 and "not positive" in found[0]
 
@@ -321,9 +323,9 @@ def test_committed_plan_holds_its_sign_and_error_at_every_point(tmp_path):
     committed = record.load(DESIGN)
     spec = spec_mod.load(SPEC)
     print("the level_shifter and cmfb bench at 15 points and both resistor corners")
-    measured = levels.run_bench(spec, committed, tmp_path, ngspice.cores())
+    measured = level_bench.run_bench(spec, committed, tmp_path, ngspice.cores())
     assert len(measured) == 30
-    assert levels.bench_misses(measured) == []
+    assert level_bench.bench_misses(measured) == []
     worst = max(measured, key=lambda b: (abs(b.values["cm_dev"]), b.corner, b.temp, b.res))
     print(f"worst CM deviation {worst.values['cm_dev'] * 1e3:+.1f} mV at {worst.label}")
     assert abs(worst.values["cm_dev"]) <= levels.CM_ERROR_BUDGET_V

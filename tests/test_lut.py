@@ -230,7 +230,7 @@ def test_unchanged_grid_reuses_and_changed_grid_rebuilds(rec, tmp_path):
 # The output stage's stack against direct sweeps
 
 def test_stack_agrees_with_direct_sweeps(coarse, rec, tmp_path):
-    from jabsizer import stack
+    from jabsizer.runs import stack
 
     tables = stack.stack_table(coarse, CORNERS, (27,))
     direct = stack.direct_table(rec.kit, CORNERS, (27,), dict(rec.finger_w_um), tmp_path, ngspice.cores())

@@ -2,7 +2,7 @@
 
 import pytest
 
-from jabsizer.amp.oppoint import DevicePoint, Miss, OpError, read_devices, saturation_misses, worst
+from jabsizer.measure.oppoint import DevicePoint, Miss, OpError, read_devices, saturation_misses, worst
 
 LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 xop.xmp.vds = -6.500000e-01

@@ -6,8 +6,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from jabsizer import benchpost, benches, ngspice, spec
-from jabsizer.benchpost import BenchError
+from jabsizer import benches, ngspice, spec
+from jabsizer.measure import transient
+from jabsizer.measure.gates import BenchError
 
 from conftest import REPO
 from test_transient_benches import write_raw
@@ -83,7 +84,7 @@ def test_deck_ramps_the_supply_with_static_inputs(tmp_path, rec):
 
 def test_amplifier_that_reaches_vcm(tmp_path):
     print("an output CM that reaches vcm 5 mV high by 80 us and 3 mV low after the reset")
-    found = figures(benchpost.powerup(run_folder(tmp_path, tran_columns(rising(0.005, -0.003)))))
+    found = figures(transient.powerup(run_folder(tmp_path, tran_columns(rising(0.005, -0.003)))))
     assert found["cm_closed_mv"] == pytest.approx(5.0, abs=0.01)
     assert found["cm_open_mv"] == pytest.approx(-3.0, abs=0.01)
     assert found["startup_mv"] == pytest.approx(5.0, abs=0.01)
@@ -96,7 +97,7 @@ def test_amplifier_that_reaches_vcm(tmp_path):
 
 def test_amplifier_that_stays_at_zero_prints_its_error(tmp_path):
     print("outputs held at 0 V through the ramp and after the reset")
-    outcome = benchpost.powerup(run_folder(tmp_path, tran_columns(stuck, supply_a=-0.19e-3)))
+    outcome = transient.powerup(run_folder(tmp_path, tran_columns(stuck, supply_a=-0.19e-3)))
     found = figures(outcome)
     assert found["startup_mv"] == pytest.approx(899.9, abs=0.01)
     assert found["supply_vs_op_pct"] == pytest.approx((0.19 / 0.46 - 1) * 100, abs=0.01)
@@ -107,14 +108,14 @@ def test_amplifier_that_stays_at_zero_prints_its_error(tmp_path):
 @pytest.mark.parametrize("closed, opened", [(0.030, -0.010), (-0.010, 0.030), (-0.030, 0.010), (0.010, -0.030)])
 def test_worse_of_the_two_errors(tmp_path, closed, opened):
     print(f"closed {closed * 1e3:g} mV, open {opened * 1e3:g} mV")
-    found = figures(benchpost.powerup(run_folder(tmp_path, tran_columns(rising(closed, opened)))))
+    found = figures(transient.powerup(run_folder(tmp_path, tran_columns(rising(closed, opened)))))
     assert found["startup_mv"] == pytest.approx(30.0, abs=0.01)
 
 
 @pytest.mark.parametrize("level, started", [(0.0199, True), (0.0201, False), (-0.0201, False)])
 def test_started_band_at_the_end(tmp_path, level, started):
     print(f"an output CM that ends {level * 1e3:g} mV from vcm")
-    outcome = benchpost.powerup(run_folder(tmp_path, tran_columns(rising(level, level))))
+    outcome = transient.powerup(run_folder(tmp_path, tran_columns(rising(level, level))))
     assert ("startup_us" in figures(outcome)) is started
 
 
@@ -123,7 +124,7 @@ def test_supplies_gate_only_once_vdd_is_up(tmp_path, at_us, prints):
     print(f"a node 0.15 V above vdd's final value at {at_us} us")
     tran = tran_columns(rising(0.005, 0.005))
     tran["v(x1.xp)"] = np.where(np.abs(tran["time"] - at_us * 1e-6) < 1e-7, VDD + 0.15, tran["v(x1.xp)"])
-    outcome = benchpost.powerup(run_folder(tmp_path, tran))
+    outcome = transient.powerup(run_folder(tmp_path, tran))
     assert bool(outcome.figures) is prints
     if not prints:
         assert "v(x1.xp) is 1.950 V" in outcome.notes[0]
@@ -132,7 +133,7 @@ def test_supplies_gate_only_once_vdd_is_up(tmp_path, at_us, prints):
 def test_unphysical_op_is_not_compared(tmp_path):
     op = op_columns()
     op["v(x1.xp)"] = np.array([-0.5])
-    outcome = benchpost.powerup(run_folder(tmp_path, tran_columns(rising(0.005, 0.005)), op))
+    outcome = transient.powerup(run_folder(tmp_path, tran_columns(rising(0.005, 0.005)), op))
     assert "supply_vs_op_pct" not in figures(outcome) and "startup_mv" in figures(outcome)
     assert any("not physical" in note for note in outcome.notes)
 
@@ -143,7 +144,7 @@ def test_missing_column_fails(tmp_path, missing):
     tran = tran_columns(rising(0.005, 0.005))
     del tran[missing]
     with pytest.raises(BenchError, match="no vector"):
-        benchpost.powerup(run_folder(tmp_path, tran))
+        transient.powerup(run_folder(tmp_path, tran))
 
 
 def test_truncated_record_fails(tmp_path):
@@ -151,12 +152,12 @@ def test_truncated_record_fails(tmp_path):
     blob = (folder / "tran.raw").read_bytes()
     (folder / "tran.raw").write_bytes(blob[: len(blob) - 1001])
     with pytest.raises(ngspice.SimError):
-        benchpost.powerup(folder)
+        transient.powerup(folder)
 
 
 def test_record_that_ends_too_soon_fails(tmp_path):
     with pytest.raises(BenchError, match="record ends"):
-        benchpost.powerup(run_folder(tmp_path, tran_columns(rising(0.005, 0.005), stop_ns=102000)))
+        transient.powerup(run_folder(tmp_path, tran_columns(rising(0.005, 0.005), stop_ns=102000)))
 
 
 def test_fault_patch_applies_to_a_copy_only(tmp_path):
@@ -182,11 +183,11 @@ def test_cmfb_drift_after_the_reading(tmp_path):
     tran = tran_columns(rising(0.005, 0.005))
     tran["v(x1.xcmfb.fa)"] = 0.9 + 0.003 * (tran["time"] > 120e-6)
     tran["v(x1.vctrl)"] = np.full(tran["time"].size, 0.7)
-    found = figures(benchpost.powerup(run_folder(tmp_path, tran)))
+    found = figures(transient.powerup(run_folder(tmp_path, tran)))
     assert found["cmfb_drift_mv"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_record_without_cmfb_nodes_says_so(tmp_path):
-    outcome = benchpost.powerup(run_folder(tmp_path, tran_columns(rising(0.005, 0.005))))
+    outcome = transient.powerup(run_folder(tmp_path, tran_columns(rising(0.005, 0.005))))
     assert "cmfb_drift_mv" not in figures(outcome)
     assert any("no cmfb_drift_mv" in note for note in outcome.notes)

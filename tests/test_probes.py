@@ -9,9 +9,9 @@ import numpy as np
 import pytest
 
 from jabsizer import spec as spec_mod
-from jabsizer.amp import operating, probes
-from jabsizer.amp.operating import LoopMargin
-from jabsizer.amp.probes import ProbePoint
+from jabsizer.measure.loop import LoopMargin
+from jabsizer.runs import probes
+from jabsizer.runs.probes import ProbePoint
 from jabsizer.ngspice import SimError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -100,7 +100,7 @@ def test_dm_probe_on_a_two_pole_stand_in(spec, tmp_path):
 
     print("probe: differential stand-in, 2 ngspice runs")
     measured = probes.measure(probes.dm_deck(bench(spec), spec, path, []), tmp_path / "dm", probes.DM_FLAT_DEG)
-    check(measured, hand_margin(loop, probes.DM_START_HZ, operating.PROBE_STOP_HZ))
+    check(measured, hand_margin(loop, probes.DM_START_HZ, probes.PROBE_STOP_HZ))
 
 
 # Common-mode probe
@@ -118,7 +118,7 @@ def test_cm_probe_on_a_stand_in_with_a_known_cm_loop(spec, tmp_path):
 
     print("probe: common-mode stand-in, 2 ngspice runs")
     measured = probes.measure(probes.cm_deck(bench(spec), spec, [], blocks=["cm_standin"]), tmp_path / "cm")
-    check(measured, hand_margin(loop, operating.PROBE_START_HZ, operating.PROBE_STOP_HZ))
+    check(measured, hand_margin(loop, probes.PROBE_START_HZ, probes.PROBE_STOP_HZ))
 
 
 # Misses

@@ -9,7 +9,7 @@ import pytest
 
 from jabsizer import ngspice, record
 from jabsizer import spec as spec_mod
-from jabsizer.amp import shifter
+from jabsizer.runs import shifter
 
 REPO = Path(__file__).resolve().parents[1]
 DESIGN = REPO / "designs" / "classab_amp.toml"

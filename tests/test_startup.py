@@ -4,10 +4,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from jabsizer import benchpost, ngspice
+from jabsizer import ngspice
 from jabsizer import spec as spec_mod
-from jabsizer.amp import startup
-from jabsizer.amp.startup import Point, Runs, StartupError
+from jabsizer.measure.gates import Outcome
+from jabsizer.runs import startup
+from jabsizer.runs.startup import Point, Runs, StartupError
 
 from conftest import REPO
 
@@ -186,8 +187,8 @@ def test_three_operating_points_at_tt_27(rec, spec, tmp_path):
 
 
 def ramp_result(peak_fraction, device_mv=5.0, bare_mv=899.0):
-    device = benchpost.Outcome([("startup_mv", device_mv), ("startup_us", 80.0)]) if device_mv is not None else benchpost.Outcome(notes=["powerup: nothing printed"])
-    return startup.Ramp("tt", 27.0, device, benchpost.Outcome([("startup_mv", bare_mv)]), BIAS_A, peak_fraction * BIAS_A, 78.9, 83.0)
+    device = Outcome([("startup_mv", device_mv), ("startup_us", 80.0)]) if device_mv is not None else Outcome(notes=["powerup: nothing printed"])
+    return startup.Ramp("tt", 27.0, device, Outcome([("startup_mv", bare_mv)]), BIAS_A, peak_fraction * BIAS_A, 78.9, 83.0)
 
 
 @pytest.mark.parametrize("fraction, on", [(0.0101, True), (0.0099, False)])

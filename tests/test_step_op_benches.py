@@ -6,8 +6,10 @@ import re
 import numpy as np
 import pytest
 
-from jabsizer import benchpost, benches, ngspice, record, spec
-from jabsizer.benchpost import BenchError
+from jabsizer import benches, ngspice, record, spec
+from jabsizer.measure import transient
+from jabsizer.measure.gates import BenchError, read_plot
+from jabsizer.runs.benches import direct_deck
 
 from conftest import REPO
 from test_transient_benches import write_raw
@@ -34,7 +36,7 @@ def first_order(tau):
 
 
 def clipped(level):
-    return lambda t: np.minimum(np.clip(t / 2e-9, 0, None), level / benchpost.STEP_V)
+    return lambda t: np.minimum(np.clip(t / 2e-9, 0, None), level / transient.STEP_V)
 
 
 def grid(stop_ns):
@@ -55,7 +57,7 @@ def step_columns(up=first_order(TAU), down=first_order(TAU), size_up=0.8, size_d
     """The step bench's record: `up` and `down` are the output's unit responses to each input edge."""
     time = grid(LINE.stop_ns)
     ramp = np.clip(time / (LINE.ramp_ns * 1e-9), 0, 1)
-    half = benchpost.STEP_V / 3 / 2
+    half = transient.STEP_V / 3 / 2
     moved = np.zeros(time.size)
     for at, sign in zip(edges, (1, -1)):
         moved += sign * np.clip((time - at) / (benches.INPUT_EDGE_NS * 1e-9), 0, 1)
@@ -116,9 +118,9 @@ def test_decks_step_the_inputs_and_ramp_the_supply(rec):
 
 def test_settling_of_a_first_order_step(tmp_path):
     print("a first-order response of tau = 5 ns on both edges")
-    outcome = benchpost.step(run_folder(tmp_path, step_columns()))
+    outcome = transient.step(run_folder(tmp_path, step_columns()))
     values = figures(outcome)
-    expected = TAU * math.log(benchpost.STEP_V / benchpost.STEP_BAND_V) * 1e9
+    expected = TAU * math.log(transient.STEP_V / transient.STEP_BAND_V) * 1e9
     assert values["settle_ns"] == pytest.approx(expected, rel=0.02)
     assert values["settle_up_ns"] == pytest.approx(expected, rel=0.02)
     assert values["settle_down_ns"] == pytest.approx(expected, rel=0.02)
@@ -130,8 +132,8 @@ def test_settling_is_the_worse_edge(tmp_path, slow):
     print(f"the {slow} edge twice as slow as the other")
     responses = {"up": first_order(TAU), "down": first_order(TAU)}
     responses[slow] = first_order(2 * TAU)
-    values = figures(benchpost.step(run_folder(tmp_path, step_columns(**responses))))
-    expected = 2 * TAU * math.log(benchpost.STEP_V / benchpost.STEP_BAND_V) * 1e9
+    values = figures(transient.step(run_folder(tmp_path, step_columns(**responses))))
+    expected = 2 * TAU * math.log(transient.STEP_V / transient.STEP_BAND_V) * 1e9
     assert values["settle_ns"] == pytest.approx(expected, rel=0.02)
     assert values[f"settle_{slow}_ns"] == values["settle_ns"]
 
@@ -142,7 +144,7 @@ def test_settling_is_the_worse_edge(tmp_path, slow):
 )
 def test_step_size_within_three_percent(tmp_path, size_up, size_down, printed):
     print(f"edges of {size_up} V and {size_down} V")
-    outcome = benchpost.step(run_folder(tmp_path, step_columns(size_up=size_up, size_down=size_down)))
+    outcome = transient.step(run_folder(tmp_path, step_columns(size_up=size_up, size_down=size_down)))
     values = figures(outcome)
     assert ("settle_ns" in values) == printed
     worse = max(size_up, size_down, key=lambda size: abs(size - 0.8))
@@ -151,19 +153,19 @@ def test_step_size_within_three_percent(tmp_path, size_up, size_down, printed):
 
 def test_clipped_step_prints_no_settling(tmp_path):
     print("an output that reaches a rail 0.5 V up in 1.25 ns")
-    values = figures(benchpost.step(run_folder(tmp_path, step_columns(up=clipped(0.5), down=clipped(0.5)))))
+    values = figures(transient.step(run_folder(tmp_path, step_columns(up=clipped(0.5), down=clipped(0.5)))))
     assert "settle_ns" not in values and values["step_v"] == pytest.approx(0.5, abs=1e-6)
 
 
 def test_stuck_output_prints_no_settling(tmp_path):
     print("an output that does not move")
-    outcome = benchpost.step(run_folder(tmp_path, step_columns(size_up=0.0, size_down=0.0)))
+    outcome = transient.step(run_folder(tmp_path, step_columns(size_up=0.0, size_down=0.0)))
     assert "settle_ns" not in figures(outcome) and figures(outcome)["step_v"] == 0
 
 
 def test_output_that_does_not_come_back_prints_no_settling(tmp_path):
     print("an output that steps up on both edges")
-    outcome = benchpost.step(run_folder(tmp_path, step_columns(size_down=-0.8)))
+    outcome = transient.step(run_folder(tmp_path, step_columns(size_down=-0.8)))
     assert "settle_ns" not in figures(outcome)
     assert any("up and back" in note for note in outcome.notes)
 
@@ -171,26 +173,26 @@ def test_output_that_does_not_come_back_prints_no_settling(tmp_path):
 @pytest.mark.parametrize("scale, prints", [(1.09, True), (1.11, False), (0.89, False)])
 def test_step_supply_gate(tmp_path, scale, prints):
     print(f"the supply current before the step at {scale} of the .op")
-    outcome = benchpost.step(run_folder(tmp_path, step_columns(supply_scale=scale)))
+    outcome = transient.step(run_folder(tmp_path, step_columns(supply_scale=scale)))
     assert ("settle_ns" in figures(outcome)) == prints
 
 
 def test_step_op_outside_the_supplies_prints_nothing(tmp_path):
     print("an output 0.11 V above vdd at the .op")
-    outcome = benchpost.step(run_folder(tmp_path, step_columns(), op_columns(outp=VDD + 0.11)))
+    outcome = transient.step(run_folder(tmp_path, step_columns(), op_columns(outp=VDD + 0.11)))
     assert outcome.figures == [] and "outside 0 V to vdd" in outcome.notes[0]
 
 
 def test_step_with_one_edge_fails(tmp_path):
     print("an input that steps once")
     with pytest.raises(BenchError, match="steps 1 times"):
-        benchpost.step(run_folder(tmp_path, step_columns(edges=(FIRST,))))
+        transient.step(run_folder(tmp_path, step_columns(edges=(FIRST,))))
 
 
 def test_step_read_too_soon_after_the_reset_fails(tmp_path):
     print("the reset opening 1.5 us before the step")
     with pytest.raises(BenchError, match="after the reset opens"):
-        benchpost.step(run_folder(tmp_path, step_columns(reset_ns=LINE.step_ns - 1500)))
+        transient.step(run_folder(tmp_path, step_columns(reset_ns=LINE.step_ns - 1500)))
 
 
 @pytest.mark.parametrize("missing", ["v(inp)", "tran.raw"])
@@ -203,7 +205,7 @@ def test_step_with_a_missing_input_fails(tmp_path, missing):
         del tran[missing]
         run_folder(tmp_path, tran)
     with pytest.raises((BenchError, ngspice.SimError, OSError)):
-        benchpost.step(tmp_path)
+        transient.step(tmp_path)
 
 
 def test_garbled_step_record_fails(tmp_path):
@@ -212,13 +214,13 @@ def test_garbled_step_record_fails(tmp_path):
     data = (tmp_path / "tran.raw").read_bytes()
     (tmp_path / "tran.raw").write_bytes(data[: len(data) // 2])
     with pytest.raises((BenchError, ngspice.SimError)):
-        benchpost.step(tmp_path)
+        transient.step(tmp_path)
 
 
 @pytest.mark.parametrize("scale, prints", [(1.019, True), (1.021, False), (0.981, True), (0.979, False), (1.03, False)])
 def test_iq_total_needs_the_op_within_two_percent(tmp_path, scale, prints):
     print(f"the supply current after power-up at {scale} of the .op")
-    outcome = benchpost.op(run_folder(tmp_path, op_bench_columns(supply_scale=scale)))
+    outcome = transient.op(run_folder(tmp_path, op_bench_columns(supply_scale=scale)))
     values = figures(outcome)
     assert values["iq_total_op_ma"] == pytest.approx(SUPPLY_A * 1e3)
     assert ("iq_total_ma" in values) == prints
@@ -228,14 +230,14 @@ def test_iq_total_needs_the_op_within_two_percent(tmp_path, scale, prints):
 
 def test_iq_total_op_outside_the_supplies_prints_nothing(tmp_path):
     print("an output 0.11 V below ground at the .op")
-    outcome = benchpost.op(run_folder(tmp_path, op_bench_columns(), op_columns(outp=-0.11)))
+    outcome = transient.op(run_folder(tmp_path, op_bench_columns(), op_columns(outp=-0.11)))
     assert outcome.figures == []
 
 
 def test_iq_total_read_too_soon_after_the_reset_fails(tmp_path):
     print("the reset opening 0.5 us before the reading")
     with pytest.raises(BenchError, match="after the reset opens"):
-        benchpost.op(run_folder(tmp_path, op_bench_columns(reset_ns=OP_LINE.stop_ns - 1500)))
+        transient.op(run_folder(tmp_path, op_bench_columns(reset_ns=OP_LINE.stop_ns - 1500)))
 
 
 def test_iq_total_without_the_supply_current_fails(tmp_path):
@@ -243,7 +245,7 @@ def test_iq_total_without_the_supply_current_fails(tmp_path):
     tran = op_bench_columns()
     del tran["i(vdd)"]
     with pytest.raises(BenchError, match="i\\(vdd\\)"):
-        benchpost.op(run_folder(tmp_path, tran))
+        transient.op(run_folder(tmp_path, tran))
 
 
 def direct(text: str, folder, cells, corner="tt", temp=27.0, models=True):
@@ -251,7 +253,7 @@ def direct(text: str, folder, cells, corner="tt", temp=27.0, models=True):
     rec = record.load(REPO / "designs" / "classab_amp.toml")
     process = next(c for c in the_spec.corners if c.name == corner)
     lines = rec.kit.model_lines(process.process, process.res) if models else []
-    ngspice.run(benches.direct_deck(text, lines, temp, the_spec.vdd_v, cells), folder)
+    ngspice.run(direct_deck(text, lines, temp, the_spec.vdd_v, cells), folder)
     return folder
 
 
@@ -262,13 +264,13 @@ def test_step_deck_with_an_ideal_amplifier_settles_within_a_tenth_of_the_band(tm
     (cells / "classab_amp.spice").write_text(IDEAL_AMPLIFIER)
     text = benches.step_deck(spec.load(REPO / "specs" / "classab_amp.toml"), rec, "test")
     folder = direct(text, tmp_path / "run", cells, models=False)
-    values = figures(benchpost.step(folder))
+    values = figures(transient.step(folder))
     print(f"ideal amplifier: {values}")
 
     # Compare the output with the network's gain, and hold it over each edge's hold
     loop = 1e6 * 0.25
-    assert values["step_v"] == pytest.approx(benchpost.STEP_V * loop / (1 + loop), abs=0.08e-3)
-    tran = benchpost.read_plot(folder / "tran.raw", "Transient Analysis")
+    assert values["step_v"] == pytest.approx(transient.STEP_V * loop / (1 + loop), abs=0.08e-3)
+    tran = read_plot(folder / "tran.raw", "Transient Analysis")
     time, output = tran["time"], tran["v(outp)"] - tran["v(outn)"]
     for edge, level in ((FIRST, values["step_v"]), (SECOND, 0.0)):
         held = (time > edge + 1e-9) & (time <= edge + LINE.hold_ns * 1e-9)
@@ -279,7 +281,7 @@ def test_step_deck_with_an_ideal_amplifier_settles_within_a_tenth_of_the_band(tm
 def test_op_bench_agrees_with_the_op_on_the_schematic(tmp_path, rec):
     print("the op deck on the classab_amp schematic at tt, 27 C in ngspice")
     text = benches.op_deck(spec.load(REPO / "specs" / "classab_amp.toml"), rec, "test")
-    values = figures(benchpost.op(direct(text, tmp_path, REPO / "cells")))
+    values = figures(transient.op(direct(text, tmp_path, REPO / "cells")))
     print(f"schematic at tt, 27 C: {values}")
-    assert values["iq_total_ma"] == pytest.approx(values["iq_total_op_ma"], rel=benchpost.IQ_AGREEMENT)
+    assert values["iq_total_ma"] == pytest.approx(values["iq_total_op_ma"], rel=transient.IQ_AGREEMENT)
     assert 0.3 < values["iq_total_ma"] < 1.5

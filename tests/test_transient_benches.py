@@ -7,8 +7,11 @@ import tomllib
 import numpy as np
 import pytest
 
-from jabsizer import benchpost, benches, cli, spec
-from jabsizer.benchpost import BenchError
+from jabsizer import benches, cli, spec
+from jabsizer.measure import transient
+from jabsizer.measure.gates import BenchError
+from jabsizer.measure import post as measure_post
+from jabsizer.measure.post import typical_current
 
 from conftest import REPO
 
@@ -69,8 +72,8 @@ def write_raw(path, plotname: str, columns: dict[str, np.ndarray]):
 def op_columns(rec, op) -> dict[str, np.ndarray]:
     columns = {f"v({node})": np.array([value]) for node, value in op["node"].items()}
     columns["i(vdd)"] = np.array([op["current"]["vdd"]])
-    for label in benchpost.DEVICE_LABELS:
-        columns[benchpost.device_vector(rec, label)] = np.array([op["current"][label]])
+    for label in transient.DEVICE_LABELS:
+        columns[transient.device_vector(rec, label)] = np.array([op["current"][label]])
     return columns
 
 
@@ -92,8 +95,8 @@ def tran_columns(rec, op, line: benches.Timeline, step=0.0, response=second_orde
     columns["v(vcm)"] = vcm
     columns["v(outp)"] = columns["v(outn)"] = common
     columns["i(vdd)"] = np.full(time.size, op["current"]["vdd"] * supply_scale)
-    for label in benchpost.DEVICE_LABELS:
-        columns[benchpost.device_vector(rec, label)] = np.full(time.size, op["current"][label])
+    for label in transient.DEVICE_LABELS:
+        columns[transient.device_vector(rec, label)] = np.full(time.size, op["current"][label])
     return columns
 
 
@@ -124,8 +127,8 @@ def test_decks_are_written_for_signoff(tmp_path, rec):
         assert "vdd vdd 0 dc {vdd} pwl(0 0 1000n {vdd})" in text
         assert ".lib" not in text and ".include" not in text
         assert "write op.raw" in text and "write tran.raw" in text
-        for label in benchpost.DEVICE_LABELS:
-            assert f".save {benchpost.device_vector(rec, label)}" in text
+        for label in transient.DEVICE_LABELS:
+            assert f".save {transient.device_vector(rec, label)}" in text
     assert "15000n 0.9 15001n 0.902 30000n 0.902 30001n 0.922" in paths[0].read_text()
 
 
@@ -142,7 +145,7 @@ def test_vcm_step_comes_from_one_place(rec):
 @pytest.mark.parametrize("zeta", [0.3, 0.5, 0.7])
 def test_overshoot_and_settling_of_a_second_order_step(tmp_path, rec, zeta):
     print(f"second-order CM step, damping {zeta}")
-    found = figures(benchpost.cmstep(cmstep_run(tmp_path, rec, response=second_order(zeta)), rec))
+    found = figures(transient.cmstep(cmstep_run(tmp_path, rec, response=second_order(zeta)), rec))
     expected = 100 * math.exp(-zeta * math.pi / math.sqrt(1 - zeta**2))
     assert found["cm_overshoot_pct"] == pytest.approx(expected, rel=0.01)
 
@@ -155,13 +158,13 @@ def test_overshoot_and_settling_of_a_second_order_step(tmp_path, rec, zeta):
 
 def test_undershoot_only_response_has_no_overshoot(tmp_path, rec):
     tau = 100e-9
-    found = figures(benchpost.cmstep(cmstep_run(tmp_path, rec, response=first_order(tau)), rec))
+    found = figures(transient.cmstep(cmstep_run(tmp_path, rec, response=first_order(tau)), rec))
     assert found["cm_overshoot_pct"] == pytest.approx(0, abs=1e-6)
     assert found["cm_settle_ns"] == pytest.approx(tau * math.log(100) * 1e9, abs=1.0)
 
 
 def test_response_that_never_settles_prints_no_settling_or_overshoot(tmp_path, rec):
-    outcome = benchpost.cmstep(cmstep_run(tmp_path, rec, response=ringing), rec)
+    outcome = transient.cmstep(cmstep_run(tmp_path, rec, response=ringing), rec)
     found = figures(outcome)
     assert "cm_settle_ns" not in found and "cm_overshoot_pct" not in found and "cm_recovery_ns" not in found
     assert "ip_peak_pct" in found
@@ -171,14 +174,14 @@ def test_response_that_never_settles_prints_no_settling_or_overshoot(tmp_path, r
 @pytest.mark.parametrize("scale, prints", [(1.11, False), (0.89, False), (1.09, True), (0.91, True)])
 def test_supply_current_against_the_op(tmp_path, rec, scale, prints):
     print(f"supply current after the reset at {scale} times the .op's")
-    outcome = benchpost.cmstep(cmstep_run(tmp_path, rec, supply_scale=scale), rec)
+    outcome = transient.cmstep(cmstep_run(tmp_path, rec, supply_scale=scale), rec)
     assert bool(outcome.figures) is prints
     if not prints:
         assert "supply current after the reset" in outcome.notes[0]
 
 
 def test_op_with_a_node_below_ground_prints_nothing(tmp_path, rec):
-    outcome = benchpost.cmstep(cmstep_run(tmp_path, rec, op=load_op("op_node_below")), rec)
+    outcome = transient.cmstep(cmstep_run(tmp_path, rec, op=load_op("op_node_below")), rec)
     assert outcome.figures == []
     assert "v(x1.xlsp.s) is -0.500 V" in outcome.notes[0]
 
@@ -187,14 +190,14 @@ def test_transient_node_outside_the_supplies_prints_nothing(tmp_path, rec):
     op = load_op()
     tran = tran_columns(rec, op, benches.CMSTEP, CM_STEP_V)
     tran["v(x1.vctrl)"] = np.where(tran["time"] > 20e-6, 1.95, tran["v(x1.vctrl)"])
-    outcome = benchpost.cmstep(run_folder(tmp_path, rec, op, tran), rec)
+    outcome = transient.cmstep(run_folder(tmp_path, rec, op, tran), rec)
     assert outcome.figures == []
     assert "v(x1.vctrl) is 1.950 V" in outcome.notes[0]
 
 
 def ip_bump(tran, rec, side: str, peak_pct: float):
     """Ip of one side swung to `peak_pct` of its range 100 ns after the small step, for 50 ns or so."""
-    vector = benchpost.device_vector(rec, benchpost.IP_LABELS[side])
+    vector = transient.device_vector(rec, transient.IP_LABELS[side])
     base = tran[vector][0]
     bump = np.exp(-(((tran["time"] - 15.1e-6) / 30e-9) ** 2))
     tran[vector] = base + (peak_pct / 100 * rec.levels.ip_max - base) * bump
@@ -206,7 +209,7 @@ def test_ip_outside_its_range_withholds_the_overshoot(tmp_path, rec, side, peak,
     op = load_op()
     tran = tran_columns(rec, op, benches.CMSTEP, CM_STEP_V)
     ip_bump(tran, rec, side, peak)
-    found = figures(benchpost.cmstep(run_folder(tmp_path, rec, op, tran), rec))
+    found = figures(transient.cmstep(run_folder(tmp_path, rec, op, tran), rec))
     assert ("cm_overshoot_pct" in found) is prints
     assert found["ip_peak_pct"] == pytest.approx(peak, abs=0.01)
     assert "cm_settle_ns" in found
@@ -216,7 +219,7 @@ def test_step_that_did_not_happen_prints_no_step_figure(tmp_path, rec):
     op = load_op()
     tran = tran_columns(rec, op, benches.CMSTEP, CM_STEP_V)
     tran["v(outp)"] = tran["v(outn)"] = np.full(tran["time"].size, op["node"]["outp"])
-    outcome = benchpost.cmstep(run_folder(tmp_path, rec, op, tran), rec)
+    outcome = transient.cmstep(run_folder(tmp_path, rec, op, tran), rec)
     assert set(figures(outcome)) == {"ip_peak_pct"}
     assert "moved 0 mV for a 2 mV step" in outcome.notes[0]
 
@@ -225,33 +228,33 @@ def iq_run(tmp_path, rec, op=None, currents=(TYPICAL_A, TYPICAL_A), cm_v=0.0, su
     op = op or load_op()
     tran = tran_columns(rec, op, benches.IQ_MISMATCH, supply_scale=supply_scale)
     for side, current in zip("pn", currents):
-        tran[benchpost.device_vector(rec, benchpost.OUTPUT_LABELS[side])] = np.full(tran["time"].size, current)
+        tran[transient.device_vector(rec, transient.OUTPUT_LABELS[side])] = np.full(tran["time"].size, current)
     tran["v(outp)"] = tran["v(outn)"] = tran["v(vcm)"] + cm_v
     return run_folder(tmp_path, rec, op, tran)
 
 
 @pytest.mark.parametrize("currents", [(120e-6, 90e-6), (90e-6, 120e-6)])
 def test_mismatch_figure_is_the_worse_side(tmp_path, rec, currents):
-    found = figures(benchpost.iq_mismatch(iq_run(tmp_path, rec, currents=currents), rec, TYPICAL_A))
+    found = figures(transient.iq_mismatch(iq_run(tmp_path, rec, currents=currents), rec, TYPICAL_A))
     assert found["iq_out_mm_pct"] == pytest.approx(20)
     assert (found["iq_out_p_ua"], found["iq_out_n_ua"]) == pytest.approx((currents[0] * 1e6, currents[1] * 1e6))
     assert found["op_disagree"] == 1
 
 
 def test_mismatch_figure_needs_the_output_cm_near_vcm(tmp_path, rec):
-    found = figures(benchpost.iq_mismatch(iq_run(tmp_path, rec, cm_v=0.021), rec, TYPICAL_A))
+    found = figures(transient.iq_mismatch(iq_run(tmp_path, rec, cm_v=0.021), rec, TYPICAL_A))
     assert found["cm_mv"] == pytest.approx(21)
     assert "iq_out_mm_pct" not in found
-    found = figures(benchpost.iq_mismatch(iq_run(tmp_path, rec, cm_v=-0.019), rec, TYPICAL_A))
+    found = figures(transient.iq_mismatch(iq_run(tmp_path, rec, cm_v=-0.019), rec, TYPICAL_A))
     assert found["iq_out_mm_pct"] == pytest.approx(0, abs=1e-9)
 
 
 def test_op_agreeing_with_the_transient(tmp_path, rec):
     op = load_op()
     current = op["current"]["xoutp.xmn"]
-    found = figures(benchpost.iq_mismatch(iq_run(tmp_path, rec, op, currents=(current * 1.019, current)), rec, TYPICAL_A))
+    found = figures(transient.iq_mismatch(iq_run(tmp_path, rec, op, currents=(current * 1.019, current)), rec, TYPICAL_A))
     assert found["op_disagree"] == 0
-    found = figures(benchpost.iq_mismatch(iq_run(tmp_path, rec, op, currents=(current, current * 1.021)), rec, TYPICAL_A))
+    found = figures(transient.iq_mismatch(iq_run(tmp_path, rec, op, currents=(current, current * 1.021)), rec, TYPICAL_A))
     assert found["op_disagree"] == 1
 
 
@@ -264,18 +267,18 @@ def test_nonphysical_op_with_a_physical_transient_prints(tmp_path, rec):
     tran = tran_columns(rec, typical, benches.IQ_MISMATCH)
     write_raw(folder / "op.raw", "Operating Point", op_columns(rec, load_op("op_nonphysical")))
     write_raw(folder / "tran.raw", "Transient Analysis", tran)
-    outcome = benchpost.iq_mismatch(folder, rec, TYPICAL_A)
+    outcome = transient.iq_mismatch(folder, rec, TYPICAL_A)
     found = figures(outcome)
     assert found["op_disagree"] == 1
     assert found["iq_out_mm_pct"] == pytest.approx(abs(current / TYPICAL_A - 1) * 100)
     assert "not physical" in outcome.notes[0]
 
     # The same .op stops cmstep
-    assert benchpost.cmstep(cmstep_run(tmp_path, rec, op=load_op("op_nonphysical")), rec).figures == []
+    assert transient.cmstep(cmstep_run(tmp_path, rec, op=load_op("op_nonphysical")), rec).figures == []
 
 
 def test_iq_mismatch_supply_gate(tmp_path, rec):
-    assert figures(benchpost.iq_mismatch(iq_run(tmp_path, rec, supply_scale=0.5), rec, TYPICAL_A)) == {}
+    assert figures(transient.iq_mismatch(iq_run(tmp_path, rec, supply_scale=0.5), rec, TYPICAL_A)) == {}
 
 
 def post(folder, bench="cmstep", *extra):
@@ -291,7 +294,7 @@ def test_post_prints_figures(tmp_path, rec, capsys):
 def test_missing_current_vector_fails(tmp_path, rec, capsys):
     op = load_op()
     tran = tran_columns(rec, op, benches.CMSTEP, CM_STEP_V)
-    del tran[benchpost.device_vector(rec, "xlsn.xmp")]
+    del tran[transient.device_vector(rec, "xlsn.xmp")]
     assert post(run_folder(tmp_path, rec, op, tran)) != 0
     assert "tran.raw: no vector @m.x1.xlsn.xmp" in capsys.readouterr().err
 
@@ -299,7 +302,7 @@ def test_missing_current_vector_fails(tmp_path, rec, capsys):
 def test_device_saved_as_zeros_fails(tmp_path, rec, capsys):
     op = load_op()
     tran = tran_columns(rec, op, benches.CMSTEP, CM_STEP_V)
-    tran[benchpost.device_vector(rec, "xlsp.xmp")] = np.zeros(tran["time"].size)
+    tran[transient.device_vector(rec, "xlsp.xmp")] = np.zeros(tran["time"].size)
     assert post(run_folder(tmp_path, rec, op, tran)) != 0
     assert "xlsp.xmp.msky130_fd_pr__pfet_01v8[id] is 0 at every point" in capsys.readouterr().err
 
@@ -323,13 +326,13 @@ def test_typical_current_comes_from_one_place(tmp_path, rec, capsys):
     assert post(iq_run(tmp_path, rec), "iq_mismatch", "--output-current-typ", str(TYPICAL_A)) != 0
     assert "give no --output-current-typ" in capsys.readouterr().err
     without = dataclasses.replace(rec, typical=None)
-    assert benchpost.typical_current(without, TYPICAL_A) == TYPICAL_A
+    assert typical_current(without, TYPICAL_A) == TYPICAL_A
     with pytest.raises(BenchError, match="needs the typical output-stage current"):
-        benchpost.post("iq_mismatch", iq_run(tmp_path, rec), without, benchpost.typical_current(without, None))
+        measure_post.post("iq_mismatch", iq_run(tmp_path, rec), without, typical_current(without, None))
 
 
 def test_wrong_number_of_steps_fails(tmp_path, rec):
     op = load_op()
     run_folder(tmp_path, rec, op, tran_columns(rec, op, benches.IQ_MISMATCH))
     with pytest.raises(BenchError, match="vcm steps 0 times"):
-        benchpost.cmstep(tmp_path, rec)
+        transient.cmstep(tmp_path, rec)

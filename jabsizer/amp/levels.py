@@ -1,17 +1,14 @@
 """DC level plan"""
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
-from pathlib import Path
 
 import numpy as np
 
-from jabsizer import ngspice
-from jabsizer.decks import render
-from jabsizer.kit import Kit
+from jabsizer.amp.devices import BiasError, Devices, fingers_for, settle
 from jabsizer.lut import LutError, Tables
 from jabsizer.record import LevelPlan as Plan
+from jabsizer.resistors import Resistors
 from jabsizer.spec import Spec
 
 NFET = "nfet_01v8"
@@ -46,6 +43,8 @@ SINK_L_UM = 1.0
 # on vctrl's diode.  The fast tails together carry the diode's share at the middle of Ip's range.
 SENSE_R_OHM = 200e3
 SENSE_R_W_UM = 0.69
+# The resistor kinds that the tables measure: the fine drop's and the CM sense's, by model and width.
+RESISTORS = {"shift": (SHIFT_RESISTOR, SHIFT_R_W_UM), "sense": (SENSE_RESISTOR, SENSE_R_W_UM)}
 FAST_GM_ID = 20.0
 FAST_L_UM = 1.0
 SLOW_TAIL_UNITS = 12
@@ -81,22 +80,6 @@ class LevelsRefused(Exception):
     def __init__(self, message: str, best=None):
         super().__init__(message)
         self.best = best
-
-
-@dataclass(frozen=True)
-class Resistors:
-    """Poly resistors from the kit: R = head + per_um * l at 27 C, typical, and the factor at each corner."""
-
-    head_ohm: dict  # by resistor type
-    per_um_ohm: dict
-    factor: dict  # (type, res corner, temp) -> R / R(typ, 27 C)
-
-    def length_um(self, kind: str, ohm: float) -> float:
-        return round((ohm - self.head_ohm[kind]) / self.per_um_ohm[kind], 2)
-
-    def value(self, kind: str, ohm: float, res: str, temp: float) -> float:
-        """A resistor drawn for `ohm` at typical, 27 C, at another corner and temperature."""
-        return ohm * self.factor[(kind, res, temp)]
 
 
 @dataclass(frozen=True)
@@ -143,73 +126,6 @@ class LevelPoint:
         return f"{self.corner} {self.temp:g} C, R {self.res}"
 
 
-def tables_temp(temp: float) -> int:
-    if not float(temp).is_integer():
-        raise LevelsError(f"temperature {temp} C is not a temperature of the tables")
-    return int(temp)
-
-
-def measure_resistors(kit: Kit, temps, run_dir: Path, jobs: int) -> Resistors:
-    """Each poly resistor type at two lengths, three resistor corners and every temperature."""
-    kinds = {"shift": (SHIFT_RESISTOR, SHIFT_R_W_UM), "sense": (SENSE_RESISTOR, SENSE_R_W_UM)}
-    resistors = [{"name": name, "model": kit.resistor(model), "w_um": w} for name, (model, w) in kinds.items()]
-    short_um, long_um = 10.0, 50.0
-
-    def run(res: str) -> dict:
-        deck = render(
-            "resistor_corners.sp.j2",
-            res=res,
-            model_lines=kit.model_lines("tt", res),
-            resistors=resistors,
-            temps=list(temps),
-            short_um=short_um,
-            long_um=long_um,
-        )
-        names = [f"{r['name']}_{length}_{t}" for r in resistors for length in ("short", "long") for t in range(len(temps))]
-        return ngspice.read_prints(ngspice.run(deck, Path(run_dir) / f"resistors_{res}"), names)
-
-    if 27 not in [tables_temp(t) for t in temps]:
-        raise LevelsError("the resistors are drawn at 27 C, which is not among the temperatures")
-    typical = [tables_temp(t) for t in temps].index(27)
-    with ThreadPoolExecutor(max_workers=max(1, min(jobs, 3))) as pool:
-        values = dict(zip(("typ", "low", "high"), pool.map(run, ("typ", "low", "high"))))
-    head, per_um, factor = {}, {}, {}
-    for r in resistors:
-        short = values["typ"][f"{r['name']}_short_{typical}"]
-        long = values["typ"][f"{r['name']}_long_{typical}"]
-        per_um[r["name"]] = (long - short) / (long_um - short_um)
-        head[r["name"]] = short - per_um[r["name"]] * short_um
-        for res, found in values.items():
-            for index, temp in enumerate(temps):
-                factor[(r["name"], res, temp)] = found[f"{r['name']}_long_{index}"] / long
-    return Resistors(head, per_um, factor)
-
-
-class _Devices:
-    """Look-ups of one process corner and temperature, in the roles of the plan."""
-
-    def __init__(self, tables: Tables, kit_widths: dict, corner: str, temp: float):
-        self.tables = tables
-        self.widths = kit_widths
-        self.corner = corner
-        self.temp = tables_temp(temp)
-
-    def table(self, device_type: str):
-        return self.tables(device_type, self.corner, self.temp)
-
-    def vgs(self, device_type: str, current: float, fingers: int, l_um: float, vds: float, vsb: float) -> float:
-        return self.table(device_type).vgs_for_id_w(current / (fingers * self.widths[device_type]), l_um, vds, vsb)
-
-    def value(self, device_type: str, quantity: str, l_um: float, vgs: float, vds: float, vsb: float) -> float:
-        return self.table(device_type).value(quantity, l_um, vgs, vds, vsb)
-
-
-def _fingers_for(tables: Tables, widths: dict, device_type: str, gm_id: float, current: float, l_um: float, vds: float, vsb: float = 0.0) -> int:
-    """Fingers that carry `current` at gm/ID `gm_id`, tt 27 C."""
-    id_w = tables(device_type, "tt", 27).id_w_for_gm_id(gm_id, l_um, vds, vsb)
-    return max(1, round(current / (id_w * widths[device_type])))
-
-
 def size(spec: Spec, tables: Tables, widths: dict, resistors: Resistors, candidate: Candidate, ip_units: int, n_units: int) -> Plan:
     """The plan's devices for one candidate, Ip,max and In (in unit currents)."""
     unit = spec.ibias_a / BIAS_FINGERS
@@ -220,12 +136,12 @@ def size(spec: Spec, tables: Tables, widths: dict, resistors: Resistors, candida
         pmos=candidate.pmos,
         output_current=OUTPUT_CURRENT_A,
         output_pmos_l=OUTPUT_PMOS_L_UM,
-        output_pmos_fingers=_fingers_for(tables, widths, candidate.pmos, OUTPUT_GM_ID, OUTPUT_CURRENT_A, OUTPUT_PMOS_L_UM, vdd - spec.vcm_v),
+        output_pmos_fingers=fingers_for(tables, widths, candidate.pmos, OUTPUT_GM_ID, OUTPUT_CURRENT_A, OUTPUT_PMOS_L_UM, vdd - spec.vcm_v),
         output_nmos_l=OUTPUT_NMOS_L_UM,
-        output_nmos_fingers=_fingers_for(tables, widths, NFET, OUTPUT_GM_ID, OUTPUT_CURRENT_A, OUTPUT_NMOS_L_UM, spec.vcm_v),
+        output_nmos_fingers=fingers_for(tables, widths, NFET, OUTPUT_GM_ID, OUTPUT_CURRENT_A, OUTPUT_NMOS_L_UM, spec.vcm_v),
         follower_body=candidate.body,
         follower_l=FOLLOWER_L_UM,
-        follower_fingers=_fingers_for(tables, widths, NFET, FOLLOWER_GM_ID, follower_design, FOLLOWER_L_UM, vdd / 2, 0.0),
+        follower_fingers=fingers_for(tables, widths, NFET, FOLLOWER_GM_ID, follower_design, FOLLOWER_L_UM, vdd / 2, 0.0),
         unit_current=unit,
         sink_l=SINK_L_UM,
         follower_sink_fingers=ip_units + FOLLOWER_MIN_UNITS - n_units,
@@ -239,29 +155,18 @@ def size(spec: Spec, tables: Tables, widths: dict, resistors: Resistors, candida
         sense_r_w=SENSE_R_W_UM,
         sense_r_l=resistors.length_um("sense", SENSE_R_OHM),
         fast_l=FAST_L_UM,
-        fast_fingers=_fingers_for(tables, widths, NFET, FAST_GM_ID, fast_tail_units * unit, FAST_L_UM, vdd / 2),
+        fast_fingers=fingers_for(tables, widths, NFET, FAST_GM_ID, fast_tail_units * unit, FAST_L_UM, vdd / 2),
         fast_tail_fingers=fast_tail_units,
         slow_l=SLOW_L_UM,
-        slow_fingers=_fingers_for(tables, widths, NFET, SLOW_GM_ID, SLOW_TAIL_UNITS * unit / 2, SLOW_L_UM, vdd / 2),
+        slow_fingers=fingers_for(tables, widths, NFET, SLOW_GM_ID, SLOW_TAIL_UNITS * unit / 2, SLOW_L_UM, vdd / 2),
         slow_tail_fingers=SLOW_TAIL_UNITS,
-        mirror_fingers=_fingers_for(tables, widths, IP_PMOS, MIRROR_GM_ID, SLOW_TAIL_UNITS * unit / 2, DIODE_L_UM, vdd / 2),
+        mirror_fingers=fingers_for(tables, widths, IP_PMOS, MIRROR_GM_ID, SLOW_TAIL_UNITS * unit / 2, DIODE_L_UM, vdd / 2),
         diode_l=DIODE_L_UM,
         diode_fingers=DIODE_FINGERS,
     )
 
 
-def _settle(step, start: float, what: str) -> float:
-    """The fixed point of `step` from `start`, to 1 uV; one that does not settle is an error."""
-    value = start
-    for _ in range(40):
-        new = step(value)
-        if abs(new - value) < 1e-6:
-            return new
-        value = new
-    raise LevelsError(f"{what} does not settle")
-
-
-def _source_node(dev: _Devices, plan: Plan, vx: float, vdd: float, current: float) -> tuple[float, float]:
+def _source_node(dev: Devices, plan: Plan, vx: float, vdd: float, current: float) -> tuple[float, float]:
     """V(S) and Vgs_f of the follower at `current`, its drain on the supply."""
 
     def vgs_at(vs: float) -> float:
@@ -270,18 +175,18 @@ def _source_node(dev: _Devices, plan: Plan, vx: float, vdd: float, current: floa
         return dev.vgs(NFET, current, plan.follower_fingers, plan.follower_l, vdd - clipped, vsb)
 
     what = f"{dev.corner} {dev.temp} C: the follower's source at {current * 1e6:.1f} uA"
-    vs = _settle(lambda v: vx - vgs_at(v), vx - 0.6, what)
+    vs = settle(lambda v: vx - vgs_at(v), vx - 0.6, what)
     return vs, vx - vs
 
 
-def _sink_vdsat(dev: _Devices, plan: Plan) -> float:
+def _sink_vdsat(dev: Devices, plan: Plan) -> float:
     """vdsat of a bias sink finger at the unit current, its gate at the bias diode's voltage."""
     vgs = dev.vgs(NFET, plan.unit_current, 1, plan.sink_l, 0.5, 0.0)
     vgs = dev.vgs(NFET, plan.unit_current, 1, plan.sink_l, vgs, 0.0)
     return dev.value(NFET, "vdsat", plan.sink_l, vgs, vgs, 0.0)
 
 
-def _slow_inputs(dev: _Devices, plan: Plan, spec: Spec, fractions: np.ndarray) -> np.ndarray:
+def _slow_inputs(dev: Devices, plan: Plan, spec: Spec, fractions: np.ndarray) -> np.ndarray:
     """The slow pair's differential input that holds Ip at each fraction of its range.
 
     vctrl's diode carries one fast tail, plus the slow pair's difference through its mirror.
@@ -296,7 +201,7 @@ def _slow_inputs(dev: _Devices, plan: Plan, spec: Spec, fractions: np.ndarray) -
     def vgs_at(tail: float) -> float:
         return dev.vgs(NFET, slow / 2, plan.slow_fingers, plan.slow_l, vctrl - tail, tail)
 
-    tail = _settle(lambda t: spec.vcm_v - vgs_at(t), spec.vcm_v - 0.6, f"{dev.corner} {dev.temp} C: the slow pair's tail")
+    tail = settle(lambda t: spec.vcm_v - vgs_at(t), spec.vcm_v - 0.6, f"{dev.corner} {dev.temp} C: the slow pair's tail")
     vds = vctrl - tail
     found = []
     for a in side_a:
@@ -331,7 +236,7 @@ class _PointCurves:
 
 def _curves(spec: Spec, tables: Tables, widths: dict, resistors: Resistors, plan: Plan, corner, temp: float) -> _PointCurves:
     vdd = spec.vdd_v
-    dev = _Devices(tables, widths, corner.process, temp)
+    dev = Devices(tables, widths, corner.process, temp)
     vsg_p = dev.vgs(plan.pmos, plan.output_current, plan.output_pmos_fingers, plan.output_pmos_l, vdd - spec.vcm_v, 0.0)
     vgs_n = dev.vgs(NFET, plan.output_current, plan.output_nmos_fingers, plan.output_nmos_l, spec.vcm_v, 0.0)
     ip_vgs = dev.vgs(IP_PMOS, plan.unit_current, 1, plan.ip_l, vdd - vgs_n, 0.0)
@@ -514,7 +419,7 @@ def choose(
             continue
         try:
             found = _fit(spec, tables, widths, resistors, evaluator, candidate, cm_budget, current_budget)
-        except (LutError, LevelsError) as err:
+        except (LutError, LevelsError, BiasError) as err:
             results.append((candidate, None, f"off the tables: {err}"))
             progress(f"levels: {name}: off the tables")
             continue
@@ -552,7 +457,7 @@ def gate_pole_hz(spec: Spec, tables: Tables, widths: dict, plan: Plan) -> float:
     The gate-drain capacitance counts with the output stage's gain at the crossover into
     the load and the feedback network.
     """
-    dev = _Devices(tables, widths, "tt", 27)
+    dev = Devices(tables, widths, "tt", 27)
     vdd = spec.vdd_v
     vgs_n = dev.vgs(NFET, plan.output_current, plan.output_nmos_fingers, plan.output_nmos_l, spec.vcm_v, 0.0)
     width_n = plan.output_nmos_fingers * widths[NFET]
@@ -566,6 +471,38 @@ def gate_pole_hz(spec: Spec, tables: Tables, widths: dict, plan: Plan) -> float:
     vgs_f = dev.vgs(NFET, follower, plan.follower_fingers, plan.follower_l, vdd - vgs_n, vsb)
     gm_f = dev.value(NFET, "gm_w", plan.follower_l, vgs_f, vdd - vgs_n, vsb) * plan.follower_fingers * widths[NFET]
     return 1 / (2 * math.pi * (plan.r_ohm + 1 / gm_f) * (cgg + cgd * miller))
+
+
+def follower(at: Devices, spec: Spec, plan: Plan, x: float, vgs_n: float, vsg: float) -> dict:
+    """The follower's bias with Ip where the fine drop puts it, and its small-signal gain."""
+    ip = plan.ip_max / 2
+    for _ in range(40):
+        current = plan.i_f + plan.i_n - ip
+        vsb = 0.0 if plan.follower_body == "source" else None
+        source = x - 0.6
+        for _ in range(20):
+            vgs_f = at.vgs(NFET, current, plan.follower_fingers, plan.follower_l, spec.vdd_v - source, source if vsb is None else 0.0)
+            source = x - vgs_f
+        drop = vsg + vgs_f + vgs_n - spec.vdd_v
+        new = min(max(plan.i_n + drop / plan.r_ohm, 0.0), plan.ip_max)
+        if abs(new - ip) < 1e-9:
+            break
+        ip = 0.5 * (ip + new)
+    bias = dict(l_um=plan.follower_l, vgs=vgs_f, vds=spec.vdd_v - source, vsb=source if vsb is None else 0.0)
+    gm = at.total(NFET, "gm_w", plan.follower_fingers, **bias)
+    gmb = at.total(NFET, "gmb_w", plan.follower_fingers, **bias) if vsb is None else 0.0
+    gds = at.total(NFET, "gds_w", plan.follower_fingers, **bias)
+    return {
+        "ip": ip,
+        "current": current,
+        "source": source,
+        "gm": gm,
+        "gmb": gmb,
+        "gds": gds,
+        "gain": gm / (gm + gmb + gds),
+        "cgs": at.total(NFET, "cgs_w", plan.follower_fingers, **bias),
+        "cgd": at.total(NFET, "cgd_w", plan.follower_fingers, **bias),
+    }
 
 
 def _fit(spec, tables, widths, resistors, evaluator, candidate, cm_budget, current_budget):
@@ -608,95 +545,6 @@ def _centred(evaluator: Evaluator, plan: Plan) -> Plan:
     return with_n(plan, best[1])
 
 
-BENCH_SWEEP_V = 0.3
-BENCH_FIGURES = ("cm_dev", "fine_drop", "shift", "dg_dvcm", "drop_low", "drop_high", "ip_fraction", "vx")
-
-
-@dataclass(frozen=True)
-class BenchPoint:
-    corner: str
-    temp: float
-    res: str
-    values: dict  # BENCH_FIGURES by name
-
-    @property
-    def label(self) -> str:
-        return f"{self.corner} {self.temp:g} C, R {self.res}"
-
-
-def bench_deck(spec: Spec, record, corner, temp: float, res: str, cells: str) -> str:
-    plan = record.levels
-    return render(
-        "levels_bench.sp.j2",
-        corner=corner.name,
-        temp=temp,
-        res=res,
-        model_lines=record.kit.model_lines(corner.process, res),
-        cells=cells,
-        vdd=spec.vdd_v,
-        vcm=spec.vcm_v,
-        ibias=spec.ibias_a,
-        bias_fingers=BIAS_FINGERS,
-        plan=plan,
-        nfet=record.kit.model(NFET),
-        pmos=record.kit.model(plan.pmos),
-        w_n=record.finger_w_um[NFET],
-        w_p=record.finger_w_um[plan.pmos],
-        sweep=BENCH_SWEEP_V,
-    )
-
-
-def run_bench(spec: Spec, record, run_dir: Path, jobs: int, cells: str | None = None, points=None, progress=print) -> list[BenchPoint]:
-    """The level_shifter and cmfb bench at every point and both resistor corners, `jobs` runs at a time."""
-    from jabsizer.netlist import level_cells
-
-    if record.levels is None:
-        raise LevelsError(f"{record.path}: the record holds no level plan")
-    if cells is None:
-        cells = "\n".join(level_cells(record).values())
-    points = points if points is not None else [(c, t, r) for c, t in spec.points() for r in ("high", "low")]
-
-    def run(point) -> BenchPoint:
-        corner, temp, res = point
-        folder = Path(run_dir) / f"{corner.name}_{temp:g}_{res}"
-        log = ngspice.run(bench_deck(spec, record, corner, temp, res, cells), folder)
-        found = BenchPoint(corner.name, temp, res, ngspice.read_prints(log, list(BENCH_FIGURES)))
-        progress(f"levels bench: {found.label}: dV(G)/dVcm {found.values['dg_dvcm']:+.2f}, CM error {found.values['cm_dev'] * 1e3:+.1f} mV")
-        return found
-
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        return list(pool.map(run, points))
-
-
-def bench_misses(points: list[BenchPoint]) -> list[str]:
-    """The loop's sign: a higher output common mode must raise the output NMOS gate at every point."""
-    return [
-        f"{p.label}: dV(G)/dVcm_out = {p.values['dg_dvcm']:+.3g}, not positive"
-        for p in sorted(points, key=lambda p: (p.values["dg_dvcm"], p.corner, p.temp, p.res))
-        if not p.values["dg_dvcm"] > 0
-    ]
-
-
-# How closely the bench must agree with the plan where the plan is compared with it
-AGREEMENT = {"shift": 0.025, "fine_drop": 0.025, "ip_fraction": 0.06, "cm_dev": 0.002}
-
-
-def disagreements(planned: list[LevelPoint], measured: list[BenchPoint]) -> list[str]:
-    """Each bench figure that is further from the plan than AGREEMENT allows."""
-    found = []
-    by_point = {(p.corner, p.temp, p.res): p for p in planned}
-    for bench in measured:
-        plan = by_point.get((bench.corner, bench.temp, bench.res))
-        if plan is None:
-            raise LevelsError(f"the plan has no figures at {bench.label}")
-        expected = {"shift": plan.shift, "fine_drop": plan.fine_drop, "ip_fraction": plan.fraction, "cm_dev": plan.cm_error}
-        for name, tolerance in AGREEMENT.items():
-            got = bench.values[name]
-            if not abs(got - expected[name]) <= tolerance:
-                found.append(f"{bench.label}: {name} {got:+.4f} on the bench, {expected[name]:+.4f} in the plan (at most {tolerance:g} apart)")
-    return found
-
-
 def format_candidates(candidates) -> str:
     lines = ["| Loads and output PMOS | Follower body | R (kOhm) | Level shifters and CMFB (uA) | Outcome |", "|---|---|---|---|---|"]
     for c, current, why in candidates:
@@ -737,23 +585,4 @@ def format_points(points: list[LevelPoint], spec: Spec) -> str:
     w = worst(points)
     lines.append("")
     lines.append(f"Worst CM error: {w.cm_error * 1e3:+.1f} mV at {w.label}, Ip at {w.fraction * 100:.0f} % of its range.")
-    return "\n".join(lines)
-
-
-def format_bench(planned: list[LevelPoint], measured: list[BenchPoint]) -> str:
-    lines = [
-        "| Corner | T (C) | R corner | Shift, plan (V) | Shift, bench (V) | Fine drop, plan (V) | bench (V) | Range, bench (V) | Ip in range, plan | bench | CM error, plan (mV) | bench (mV) | dV(G)/dVcm_out |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    found = {(b.corner, b.temp, b.res): b for b in measured}
-    for p in planned:
-        b = found.get((p.corner, p.temp, p.res))
-        if b is None:
-            raise LevelsError(f"the bench has no figures at {p.label}")
-        v = b.values
-        lines.append(
-            f"| {p.corner} | {p.temp:g} | {p.res} | {p.shift:.3f} | {v['shift']:.3f} "
-            f"| {p.fine_drop:+.3f} | {v['fine_drop']:+.3f} | {v['drop_low']:+.3f} to {v['drop_high']:+.3f} "
-            f"| {p.fraction * 100:.0f} % | {v['ip_fraction'] * 100:.0f} % | {p.cm_error * 1e3:+.1f} | {v['cm_dev'] * 1e3:+.1f} | {v['dg_dvcm']:+.2f} |"
-        )
     return "\n".join(lines)

@@ -4,8 +4,9 @@ import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from jabsizer import loopbench, netlist
-from jabsizer.amp import classab
+from jabsizer import netlist
+from jabsizer.amp import sizer
+from jabsizer.runs.loop import run_points
 from jabsizer.lut import Tables
 from jabsizer.record import Record, commit_label
 from jabsizer.spec import Spec
@@ -78,8 +79,8 @@ class Point:
 
     corner: str
     temp: float
-    sized: classab.Point
-    faulty: classab.Point
+    sized: sizer.Point
+    faulty: sizer.Point
     limit_deg: float
 
     @property
@@ -97,8 +98,7 @@ def predict(spec: Spec, tables: Tables, record: Record, miller_f: float) -> list
         raise FaultError(f"{record.path}: no sized amplifier to predict a fault of")
     if not (math.isfinite(miller_f) and miller_f > 0):
         raise FaultError(f"Miller capacitance {miller_f!r} F is not a positive number")
-    pair, load = record.cell("input_pair").devices[0], record.cell("load_pair").devices[0]
-    sized = classab.Design(pair.l_um, pair.fingers, load.fingers, record.amp)
+    sized = sizer.recorded_design(record)
     faulty = replace(sized, amp=replace(record.amp, cc_f=miller_f))
     limit = spec.row(ROW).min
     if limit is None:
@@ -107,7 +107,7 @@ def predict(spec: Spec, tables: Tables, record: Record, miller_f: float) -> list
     widths = dict(record.finger_w_um)
     points = []
     for corner, temp in spec.points():
-        both = [classab.evaluate(spec, tables, widths, spec.kit, record.levels, design, corner.process, temp) for design in (sized, faulty)]
+        both = [sizer.evaluate(spec, tables, widths, spec.kit, record.levels, design, corner.process, temp) for design in (sized, faulty)]
         points.append(Point(corner.name, temp, *both, limit))
     return points
 
@@ -170,7 +170,7 @@ def measure(spec: Spec, record: Record, deck: str, cells: Path, runs: Path, jobs
         return "no pm_deg: " + "; ".join(outcome.notes) if margin is None else f"pm {margin:.2f} deg"
 
     found = {}
-    for point, result in loopbench.run_points(spec, record, deck, cells, runs, jobs, "faults", show, progress).items():
+    for point, result in run_points(spec, record, deck, cells, runs, jobs, "faults", show, progress).items():
         if isinstance(result, str):
             found[point] = Measured(None, None, (result,))
             continue

@@ -1,13 +1,15 @@
 """Common-mode loop model"""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
-from jabsizer import ngspice
-from jabsizer.amp import classab, levels
-from jabsizer.record import CmSizes, LevelPlan, Record
+from jabsizer.amp import input_stage, levels
+from jabsizer.amp.devices import Devices, mim_side, resistor_length, settle
+from jabsizer.measure.loop import MeasureError, loop_margin
+from jabsizer.record import CmSizes, LevelPlan
+from jabsizer.resistors import Resistors
 
 NFET = "nfet_01v8"
 PFET = "pfet_01v8"
@@ -33,34 +35,19 @@ POLY_HEAD_UM = 2.08
 FINE_DROP_SIGMA_V = 0.010
 # The small vcm step moves Ip by at most this share of its range.
 STEP_SHARE = 0.1
-
-PROVISIONAL = {"degeneration_ohm": 50e3, "filter_r_ohm": 1e6, "filter_c_f": 1e-12, "rcm_c_f": 0.2e-12}
+# Sense capacitors against the gate capacitance of the CMFB's fast pair.
+SENSE_CAP_RATIO = 2.0
 
 
 class CmLoopError(Exception):
     """No compensation in the candidates meets the margin at every point, or the model cannot be built."""
 
 
-def provisional(plan: LevelPlan) -> CmSizes:
-    """Compensation for DC benches run before the sizer has chosen one.
-
-    Lengths are scaled from the sense resistor, which has the same type and width.
-    """
-    per_ohm = plan.sense_r_l / plan.sense_r_ohm
-    side = {c: round(math.sqrt(PROVISIONAL[c] / 2e-15), 2) for c in ("filter_c_f", "rcm_c_f")}
-    return CmSizes(
-        degeneration_ohm=PROVISIONAL["degeneration_ohm"],
-        degeneration_w=plan.sense_r_w,
-        degeneration_l=round(PROVISIONAL["degeneration_ohm"] * per_ohm, 2),
-        filter_r_ohm=PROVISIONAL["filter_r_ohm"],
-        filter_r_w=plan.sense_r_w,
-        filter_r_l=round(PROVISIONAL["filter_r_ohm"] * per_ohm, 2),
-        filter_c_f=PROVISIONAL["filter_c_f"],
-        filter_c_side=side["filter_c_f"],
-        rcm_c_f=PROVISIONAL["rcm_c_f"],
-        rcm_c_side=side["rcm_c_f"],
-        vcm_step_v=2e-3,
-    )
+def sense_capacitance(at: Devices, spec, plan: LevelPlan) -> float:
+    """Each CM sense capacitor, against the gate capacitance of the CMFB's fast pair at the point of `at`."""
+    vgs_fast = at.vgs(NFET, plan.fast_tail, plan.fast_fingers, plan.fast_l, spec.vdd_v / 2)
+    c_fast = at.total(NFET, "cgg_w", plan.fast_fingers, plan.fast_l, vgs_fast, spec.vdd_v / 2)
+    return round(SENSE_CAP_RATIO * c_fast, 16)
 
 
 class Network:
@@ -146,22 +133,6 @@ class Network:
         return float(np.mean([self.transfer(np.array([1e-3]), drive, p)[0].real for p in probes]))
 
 
-def _device(at, device_type: str, fingers: int, l_um: float, vgs: float, vds: float, vsb: float = 0.0) -> dict:
-    bias = dict(l_um=l_um, vgs=vgs, vds=vds, vsb=vsb)
-    return {q: at.total(device_type, f"{q}_w", fingers, **bias) for q in ("gm", "gds", "gmb", "cgs", "cgd", "cgg")}
-
-
-def _at_current(at, device_type: str, current: float, fingers: int, l_um: float, vds: float, vsb: float = 0.0) -> tuple[float, dict]:
-    vgs = at.vgs(device_type, current, fingers, l_um, vds, vsb)
-    return vgs, _device(at, device_type, fingers, l_um, vgs, vds, vsb)
-
-
-def _diode(at, device_type: str, current: float, fingers: int, l_um: float) -> tuple[float, dict]:
-    vgs = at.vgs(device_type, current, fingers, l_um, 0.6)
-    vgs = at.vgs(device_type, current, fingers, l_um, vgs)
-    return vgs, _device(at, device_type, fingers, l_um, vgs, vgs)
-
-
 @dataclass(frozen=True)
 class PointValues:
     """The small-signal values of the CM loop at one point; the compensation is added later."""
@@ -178,58 +149,58 @@ class PointValues:
     output_current: float = 0.0
 
 
-def point_values(spec, tables, widths, plan: LevelPlan, design: classab.Design, resistors: levels.Resistors, corner, temp: float) -> PointValues:
+def point_values(spec, tables, widths, plan: LevelPlan, design, resistors: Resistors, corner, temp: float) -> PointValues:
     """Bias every device of the CM loop at one corner and temperature from the tables."""
-    at = classab._Corner(tables, widths, corner.process, temp)
+    at = Devices(tables, widths, corner.process, temp)
     vdd, vcm = spec.vdd_v, spec.vcm_v
     amp = design.amp
-    current, first = classab._biased(at, spec, plan, amp.tail_fingers, design.pair_fingers, design.pair_l, design.load_fingers)
+    current, first = input_stage.biased(at, spec, plan, amp.tail_fingers, design.pair_fingers, design.pair_l, design.load_fingers)
     source, x, vsg = first["source"], first["x"], first["vsg"]
     dev = {}
 
     # Bias the first stage and its tail
-    dev["pair"] = _device(at, NFET, design.pair_fingers, design.pair_l, spec.input_cm_v - source, x - source, source)
-    dev["load"] = _device(at, plan.pmos, design.load_fingers, plan.output_pmos_l, vsg, vsg)
-    vgs_bias = classab._bias_vgs(at, plan)
-    dev["tail"] = _device(at, NFET, amp.tail_fingers, plan.sink_l, vgs_bias, max(source, 0.05))
+    dev["pair"] = at.small_signal(NFET, design.pair_fingers, design.pair_l, spec.input_cm_v - source, x - source, source)
+    dev["load"] = at.small_signal(plan.pmos, design.load_fingers, plan.output_pmos_l, vsg, vsg)
+    vgs_bias = at.bias_vgs(plan.unit_current, plan.sink_l)
+    dev["tail"] = at.small_signal(NFET, amp.tail_fingers, plan.sink_l, vgs_bias, max(source, 0.05))
 
     # Bias the output stage, the follower and the fine drop
-    dev["out_p"] = _device(at, plan.pmos, plan.output_pmos_fingers, plan.output_pmos_l, vsg, vdd - vcm)
+    dev["out_p"] = at.small_signal(plan.pmos, plan.output_pmos_fingers, plan.output_pmos_l, vsg, vdd - vcm)
     output_current = at.total(plan.pmos, "id_w", plan.output_pmos_fingers, plan.output_pmos_l, vsg, vdd - vcm)
-    vgs_n, dev["out_n"] = _at_current(at, NFET, output_current, plan.output_nmos_fingers, plan.output_nmos_l, vcm)
-    follower = classab._follower(at, spec, plan, x, vgs_n, vsg)
+    vgs_n, dev["out_n"] = at.at_current(NFET, output_current, plan.output_nmos_fingers, plan.output_nmos_l, vcm)
+    follower = levels.follower(at, spec, plan, x, vgs_n, vsg)
     vsb = 0.0 if plan.follower_body == "source" else follower["source"]
-    dev["follower"] = _device(at, NFET, plan.follower_fingers, plan.follower_l, x - follower["source"], vdd - follower["source"], vsb)
+    dev["follower"] = at.small_signal(NFET, plan.follower_fingers, plan.follower_l, x - follower["source"], vdd - follower["source"], vsb)
     if plan.follower_body == "source":
         dev["follower"]["gmb"] = 0.0
-    dev["follower_sink"] = _device(at, NFET, plan.follower_sink_fingers, plan.sink_l, vgs_bias, max(follower["source"], 0.05))
-    dev["n_sink"] = _device(at, NFET, plan.n_sink_fingers, plan.sink_l, vgs_bias, vgs_n)
+    dev["follower_sink"] = at.small_signal(NFET, plan.follower_sink_fingers, plan.sink_l, vgs_bias, max(follower["source"], 0.05))
+    dev["n_sink"] = at.small_signal(NFET, plan.n_sink_fingers, plan.sink_l, vgs_bias, vgs_n)
     ip = max(follower["ip"], 0.02 * plan.ip_max)
-    _, dev["ip"] = _at_current(at, PFET, ip, plan.ip_fingers, plan.ip_l, vdd - vgs_n)
+    _, dev["ip"] = at.at_current(PFET, ip, plan.ip_fingers, plan.ip_l, vdd - vgs_n)
 
     # Bias the CMFB: vctrl's diode carries Ip over the mirror ratio
     diode_current = ip / plan.mirror_ratio
-    vsg_d, dev["diode"] = _diode(at, PFET, diode_current, plan.diode_fingers, plan.diode_l)
-    _, dev["diode_b"] = _diode(at, PFET, plan.fast_tail, plan.diode_fingers, plan.diode_l)
+    vsg_d, dev["diode"] = at.diode(PFET, diode_current, plan.diode_fingers, plan.diode_l)
+    _, dev["diode_b"] = at.diode(PFET, plan.fast_tail, plan.diode_fingers, plan.diode_l)
     vctrl = vdd - vsg_d
-    fast_vgs = levels._settle(
+    fast_vgs = settle(
         lambda v: at.vgs(NFET, plan.fast_tail, plan.fast_fingers, plan.fast_l, vctrl - (vcm - v), vcm - v),
         0.6, f"{corner.name} {temp:g} C: the fast pair's source",
     )
     fast_source = vcm - fast_vgs
-    dev["fast"] = _device(at, NFET, plan.fast_fingers, plan.fast_l, fast_vgs, vctrl - fast_source, fast_source)
-    dev["fast_tail"] = _device(at, NFET, plan.fast_tail_fingers, plan.sink_l, vgs_bias, fast_source)
+    dev["fast"] = at.small_signal(NFET, plan.fast_fingers, plan.fast_l, fast_vgs, vctrl - fast_source, fast_source)
+    dev["fast_tail"] = at.small_signal(NFET, plan.fast_tail_fingers, plan.sink_l, vgs_bias, fast_source)
     slow = plan.slow_tail
     side_a = min(max(slow / 2 + (diode_current - plan.fast_tail) / 2, 0.05 * slow), 0.95 * slow)
-    slow_vgs = levels._settle(
+    slow_vgs = settle(
         lambda v: at.vgs(NFET, slow / 2, plan.slow_fingers, plan.slow_l, vctrl - (vcm - v), vcm - v),
         0.6, f"{corner.name} {temp:g} C: the slow pair's source",
     )
     slow_source = vcm - slow_vgs
-    _, dev["slow_a"] = _at_current(at, NFET, side_a, plan.slow_fingers, plan.slow_l, vctrl - slow_source, slow_source)
-    vsg_m, dev["mirror"] = _diode(at, PFET, slow - side_a, plan.mirror_fingers, plan.diode_l)
-    _, dev["slow_b"] = _at_current(at, NFET, slow - side_a, plan.slow_fingers, plan.slow_l, vdd - vsg_m - slow_source, slow_source)
-    dev["slow_tail"] = _device(at, NFET, plan.slow_tail_fingers, plan.sink_l, vgs_bias, slow_source)
+    _, dev["slow_a"] = at.at_current(NFET, side_a, plan.slow_fingers, plan.slow_l, vctrl - slow_source, slow_source)
+    vsg_m, dev["mirror"] = at.diode(PFET, slow - side_a, plan.mirror_fingers, plan.diode_l)
+    _, dev["slow_b"] = at.at_current(NFET, slow - side_a, plan.slow_fingers, plan.slow_l, vdd - vsg_m - slow_source, slow_source)
+    dev["slow_tail"] = at.small_signal(NFET, plan.slow_tail_fingers, plan.sink_l, vgs_bias, slow_source)
 
     def ohm(kind: str, value: float) -> float:
         return resistors.value(kind, value, corner.res, temp)
@@ -258,7 +229,7 @@ def point_values(spec, tables, widths, plan: LevelPlan, design: classab.Design, 
     )
 
 
-def network(values: PointValues, cm: CmSizes, resistors: levels.Resistors, closed: bool = False) -> Network:
+def network(values: PointValues, cm: CmSizes, resistors: Resistors, closed: bool = False) -> Network:
     """Both halves of the amplifier in its closed-loop bench, the CM loop broken at vctrl.
 
     The level shifters' Ip gates sit on vcl, driven from outside; vctrl carries a copy of their
@@ -344,7 +315,7 @@ def frequencies() -> np.ndarray:
     return np.logspace(math.log10(START_HZ), math.log10(STOP_HZ), int(round(decades * POINTS_PER_DECADE)) + 1)
 
 
-def loop_gain(values: PointValues, cm: CmSizes, resistors: levels.Resistors) -> tuple[np.ndarray, np.ndarray]:
+def loop_gain(values: PointValues, cm: CmSizes, resistors: Resistors) -> tuple[np.ndarray, np.ndarray]:
     """The CM loop gain broken at vctrl: minus the returned voltage over the injected one."""
     freqs = frequencies()
     return freqs, -network(values, cm, resistors).transfer(freqs, "vcl", "vctrl")
@@ -357,7 +328,7 @@ STEP_DT_S = 0.2e-9
 OVERSHOOT_AIM_PCT = 8.0
 
 
-def overshoot_pct(values: PointValues, cm: CmSizes, resistors: levels.Resistors) -> float:
+def overshoot_pct(values: PointValues, cm: CmSizes, resistors: Resistors) -> float:
     """Overshoot of the output common mode after a step on vcm, in % of its final value."""
     net = network(values, cm, resistors, closed=True)
     outputs = ("out_p", "out_n")
@@ -378,19 +349,17 @@ class CmPoint:
     overshoot_pct: float | None = None  # after a step on vcm
 
 
-def predict(values: PointValues, cm: CmSizes, resistors: levels.Resistors, plan: LevelPlan) -> CmPoint:
-    from jabsizer.amp.operating import loop_margin
-
+def predict(values: PointValues, cm: CmSizes, resistors: Resistors, plan: LevelPlan) -> CmPoint:
     freqs, loop = loop_gain(values, cm, resistors)
     try:
         margin = loop_margin(freqs, loop)
-    except ngspice.SimError as err:
+    except MeasureError as err:
         raise CmLoopError(f"{values.corner} {values.temp:g} C: {err}") from err
     return CmPoint(values.corner, values.temp, margin.dc_gain, margin.crossover_hz, margin.margin_deg, margin.crossings,
                    transconductance(values, cm, resistors, plan))
 
 
-def transconductance(values: PointValues, cm: CmSizes, resistors: levels.Resistors, plan: LevelPlan) -> float:
+def transconductance(values: PointValues, cm: CmSizes, resistors: Resistors, plan: LevelPlan) -> float:
     """Ip's change a side for a volt of output common mode, at DC: both paths into vctrl's diode, mirrored."""
     dev = values.devices
     fast = 1 / (2 / dev["fast"]["gm"] + resistors.value("sense", cm.degeneration_ohm, values.res, values.temp))
@@ -407,26 +376,24 @@ class Design:
     output_spread: float = 0.0  # sigma of a side's output-stage current over typical, at the typical point
 
 
-def _sized(kit, resistors: levels.Resistors, degeneration: float, filter_r: float, filter_c: float, rcm_c: float, step: float) -> CmSizes:
+def _sized(kit, resistors: Resistors, degeneration: float, filter_r: float, filter_c: float, rcm_c: float, step: float) -> CmSizes:
     return CmSizes(
         degeneration_ohm=degeneration,
         degeneration_w=RESISTOR_W_UM,
-        degeneration_l=classab.resistor(resistors, "sense", degeneration),
+        degeneration_l=resistor_length(resistors, "sense", degeneration),
         filter_r_ohm=filter_r,
         filter_r_w=RESISTOR_W_UM,
-        filter_r_l=classab.resistor(resistors, "sense", filter_r),
+        filter_r_l=resistor_length(resistors, "sense", filter_r),
         filter_c_f=filter_c,
-        filter_c_side=classab.mim_side(kit, filter_c),
+        filter_c_side=mim_side(kit, filter_c),
         rcm_c_f=rcm_c,
-        rcm_c_side=classab.mim_side(kit, rcm_c),
+        rcm_c_side=mim_side(kit, rcm_c),
         vcm_step_v=step,
     )
 
 
-def choose(spec, tables, widths, kit, plan: LevelPlan, design: classab.Design, resistors: levels.Resistors, progress=print) -> Design:
+def choose(spec, tables, widths, kit, plan: LevelPlan, design, resistors: Resistors, progress=print) -> Design:
     """The least MIM area, then the greatest least margin, with one crossing, the margin and the overshoot aimed at every point."""
-    from dataclasses import replace
-
     points = [point_values(spec, tables, widths, plan, design, resistors, corner, temp) for corner, temp in spec.points()]
     candidates = sorted(
         ((rcm_c, filter_c, filter_r, degeneration) for rcm_c in RCM_C_F for filter_c in FILTER_C_F

@@ -3,46 +3,17 @@
 import math
 from dataclasses import dataclass, replace
 
-from jabsizer.amp import levels
+from jabsizer.amp import cm_loop, input_stage, levels, startup
+from jabsizer.amp.devices import NFET, Devices, SizingError, mim_side, resistor_length
 from jabsizer.amp.response import Response, ResponseError, gbw_hz
 from jabsizer.lut import LutError, Tables
-from jabsizer.record import AmpSizes, Cell, Device, LevelPlan, Record, Ring
+from jabsizer.record import AmpSizes, Cell, LevelPlan, Record
+from jabsizer.resistors import Resistors
 from jabsizer.spec import Spec
 
-BOLTZMANN = 1.380649e-23
-NFET = "nfet_01v8"
-
-# Input pair: fingers and tail currents searched, least current first.
-PAIR_L_CANDIDATES_UM = (0.5, 1.0)
-PAIR_FINGER_CANDIDATES = tuple(range(8, 65, 4))
-TAIL_UNIT_CANDIDATES = tuple(range(16, 65, 4))
-NOISE_AIM = 0.9  # of the noise row's limit
-NOISE_TEMP_C = 85
-# Headroom of the tail below the pair's sources.
-TAIL_MARGIN_V = 0.05
-
-# First-stage loads and their local common-mode resistors.
-LOAD_FINGER_STEP = 4
-RCM_RATIO = 5.0  # R_cm against the first stage's own output resistance
-RCM_W_UM = 0.69
-GAIN_MARGIN_DB = 6.0  # for extraction
+# The loads' and output PMOS's lengths weighed for the gain row, with a margin for extraction.
+GAIN_MARGIN_DB = 6.0
 GAIN_L_CANDIDATES_UM = (0.5, 1.0)
-
-# Miller compensation and nulling resistor.
-RZ_W_UM = 1.41
-# Sense capacitors against the gate capacitance of the CMFB's fast pair.
-SENSE_CAP_RATIO = 2.0
-
-# Start-up: a detector on the output common mode and one pull-down per side.
-STARTUP_UNITS = 2
-STARTUP_L_UM = 1.0
-STARTUP_STRENGTH = 3.0
-STARTUP_DETECT_VDS = 0.1
-STARTUP_PULL_FINGERS = 1
-
-
-class SizingError(Exception):
-    """Sizing that cannot proceed, or a size that misses what it was sized for."""
 
 
 @dataclass(frozen=True)
@@ -139,225 +110,12 @@ def predict(values: SmallSignal) -> tuple[Response, float, float]:
     return response, gbw_hz(values.gm1, cc), values.beta
 
 
-def crossover_hz(spec: Spec) -> float:
-    return levels.crossover_hz(spec)
-
-
-class _Corner:
-    """Look-ups at one corner and temperature."""
-
-    def __init__(self, tables: Tables, widths: dict, corner: str, temp: float):
-        self.devices = levels._Devices(tables, widths, corner, temp)
-        self.widths = widths
-
-    def vgs(self, device_type, current, fingers, l_um, vds, vsb=0.0):
-        return self.devices.vgs(device_type, current, fingers, l_um, vds, vsb)
-
-    def total(self, device_type, quantity, fingers, l_um, vgs, vds, vsb=0.0):
-        return self.devices.value(device_type, quantity, l_um, vgs, vds, vsb) * fingers * self.widths[device_type]
-
-
-def _pair_source(at: _Corner, spec: Spec, current: float, fingers: int, l_um: float, drain: float) -> tuple[float, float]:
-    """The pair's common source node and VGS at the input common mode."""
-    source = 0.2
-    for _ in range(40):
-        vgs = at.vgs(NFET, current, fingers, l_um, drain - source, source)
-        new = spec.input_cm_v - vgs
-        if abs(new - source) < 1e-6:
-            return new, vgs
-        source = 0.5 * (source + new)
-    raise SizingError(f"the pair's source node does not settle at {at.devices.corner} {at.devices.temp} C")
-
-
-def _stage_one(at: _Corner, spec: Spec, plan: LevelPlan, current: float, pair_fingers: int, pair_l: float, load_fingers: int):
-    """Bias and small-signal values of the first stage at one point."""
-    vdd = spec.vdd_v
-    vsg = at.vgs(plan.pmos, current, load_fingers, plan.output_pmos_l, 0.6)
-    vsg = at.vgs(plan.pmos, current, load_fingers, plan.output_pmos_l, vsg)
-    drain = vdd - vsg
-    source, vgs = _pair_source(at, spec, current, pair_fingers, pair_l, drain)
-    pair = dict(l_um=pair_l, vgs=vgs, vds=drain - source, vsb=source)
-    load = dict(l_um=plan.output_pmos_l, vgs=vsg, vds=vsg)
-    return {
-        "vsg": vsg,
-        "x": drain,
-        "source": source,
-        "gm1": at.total(NFET, "gm_w", pair_fingers, **pair),
-        "gds1": at.total(NFET, "gds_w", pair_fingers, **pair),
-        "cgs1": at.total(NFET, "cgs_w", pair_fingers, **pair),
-        "cgd1": at.total(NFET, "cgd_w", pair_fingers, **pair),
-        "sth1": at.total(NFET, "sth_w", pair_fingers, **_noise(pair)),
-        "sfl1": at.total(NFET, "sfl_w", pair_fingers, **_noise(pair)),
-        "gm_load": at.total(plan.pmos, "gm_w", load_fingers, **load),
-        "gds_load": at.total(plan.pmos, "gds_w", load_fingers, **load),
-        "cgd_load": at.total(plan.pmos, "cgd_w", load_fingers, **load),
-        "sth_load": at.total(plan.pmos, "sth_w", load_fingers, **_noise(load)),
-        "sfl_load": at.total(plan.pmos, "sfl_w", load_fingers, **_noise(load)),
-    }
-
-
-def _biased(at: _Corner, spec: Spec, plan: LevelPlan, tail_fingers: int, pair_fingers: int, pair_l: float, load_fingers: int):
-    """Each side's current and the first stage, with the tail's current taken at its own VDS."""
-    vgs_bias = _bias_vgs(at, plan)
-    current = tail_fingers * plan.unit_current / 2
-    first = _stage_one(at, spec, plan, current, pair_fingers, pair_l, load_fingers)
-    for _ in range(3):
-        current = at.total(NFET, "id_w", tail_fingers, plan.sink_l, vgs_bias, first["source"]) / 2
-        first = _stage_one(at, spec, plan, current, pair_fingers, pair_l, load_fingers)
-    return current, first
-
-
-def _noise(bias: dict) -> dict:
-    # Keep VDS on the full noise grid, which starts at 0.1 V; noise moves little with VDS in saturation.
-    return dict(bias, vds=max(bias["vds"], 0.1))
-
-
-def input_noise(first: dict, rcm: float, temp_c: float) -> float:
-    """Input-referred differential noise density (V/rtHz) at the tables' noise frequency."""
-    resistor = 4 * BOLTZMANN * (temp_c + 273.15) / rcm
-    per_side = first["sth1"] + first["sfl1"] + first["sth_load"] + first["sfl_load"] + resistor
-    return math.sqrt(2 * per_side) / first["gm1"]
-
-
-def offset_sigma(kit, plan: LevelPlan, widths: dict, first: dict, pair_fingers: int, pair_l: float, load_fingers: int) -> float:
-    """Input offset sigma (V) from the threshold mismatch of the pair and its loads."""
-    pair = kit.vth_mismatch(NFET) / math.sqrt(pair_fingers * widths[NFET] * pair_l)
-    load = kit.vth_mismatch(plan.pmos) / math.sqrt(load_fingers * widths[plan.pmos] * plan.output_pmos_l)
-    return math.sqrt(2) * math.hypot(pair, load * first["gm_load"] / first["gm1"])
-
-
-def offset_aim(spec: Spec) -> float:
-    """The offset row's limit less the spread of a sigma estimated from its sample count (V)."""
-    row = spec.row("offset_sigma")
-    spread = 1 / math.sqrt(2 * (row.samples - 1))
-    return row.max * 1e-3 / (1 + 1.5 * spread)
-
-
-def load_fingers_for(at: _Corner, spec: Spec, plan: LevelPlan, current: float) -> int:
-    """Load fingers whose mirror gives the output stage its planned current at tt 27 C."""
-    vsg = at.vgs(plan.pmos, plan.output_current, plan.output_pmos_fingers, plan.output_pmos_l, spec.vdd_v - spec.vcm_v)
-    per_finger_diode = at.total(plan.pmos, "id_w", 1, plan.output_pmos_l, vsg, vsg)
-    fingers = current / per_finger_diode
-    return max(LOAD_FINGER_STEP, LOAD_FINGER_STEP * round(fingers / LOAD_FINGER_STEP))
-
-
-def _tail_margin(at: _Corner, plan: LevelPlan, source: float) -> float:
-    """The tail sink's VDS less its VDSAT, mirrored from the bias diode."""
-    return source - at.devices.value(NFET, "vdsat", plan.sink_l, _bias_vgs(at, plan), max(source, 0.05), 0.0)
-
-
-def _bias_vgs(at: _Corner, plan: LevelPlan) -> float:
-    """The VGS of the bias diode, which every sink mirrors, at one unit current a finger."""
-    vgs = at.vgs(NFET, plan.unit_current, 1, plan.sink_l, 0.6)
-    return at.vgs(NFET, plan.unit_current, 1, plan.sink_l, vgs)
-
-
-def mim_side(kit, capacitance: float) -> float:
-    """The side (um) of a square cap_mim_m3_1 of `capacitance`, to 0.01 um."""
-    density, grow = kit.mim_capacitance()
-    return round(math.sqrt(capacitance / density) - grow, 2)
-
-
-def resistor(resistors: levels.Resistors, kind: str, ohm: float) -> float:
-    length = resistors.length_um(kind, ohm)
-    if length <= 0:
-        raise SizingError(f"a {kind} resistor of {ohm:.0f} ohm is shorter than its contacts")
-    return length
-
-
-@dataclass(frozen=True)
-class PairChoice:
-    l_um: float
-    fingers: int
-    tail_units: int
-    load_fingers: int
-    noise: float
-    offset: float
-    tail_margin: float
-
-
-def choose_pair(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, points) -> PairChoice:
-    """The least tail current, then the least pair area, that meets noise, offset and tail headroom."""
-    noise_aim = NOISE_AIM * spec.row("input_noise").max * 1e-9
-    aim = offset_aim(spec)
-    typical = _Corner(tables, widths, "tt", 27)
-    hot = [(c, t) for c, t in points if t == NOISE_TEMP_C]
-    points = [(c, t) for c, t in points]
-    for tail_units in TAIL_UNIT_CANDIDATES:
-        nominal = tail_units * plan.unit_current / 2
-        for l_um in PAIR_L_CANDIDATES_UM:
-            for fingers in PAIR_FINGER_CANDIDATES:
-                # Mirror the loads from the tail's own current, then bias the stage with them.
-                load = load_fingers_for(typical, spec, plan, nominal)
-                current = _biased(typical, spec, plan, tail_units, fingers, l_um, load)[0]
-                load = load_fingers_for(typical, spec, plan, current)
-                current, first = _biased(typical, spec, plan, tail_units, fingers, l_um, load)
-                rcm = rcm_for(first)
-                offset = offset_sigma(kit, plan, widths, first, fingers, l_um, load)
-                if offset > aim:
-                    continue
-                noise = max(
-                    input_noise(_biased(_Corner(tables, widths, c, t), spec, plan, tail_units, fingers, l_um, load)[1], rcm, t)
-                    for c, t in hot
-                )
-                if noise > noise_aim:
-                    continue
-                margin = min(
-                    _tail_margin(at, plan, _biased(at, spec, plan, tail_units, fingers, l_um, load)[1]["source"])
-                    for at in (_Corner(tables, widths, c, t) for c, t in points)
-                )
-                if margin < TAIL_MARGIN_V:
-                    continue
-                return PairChoice(l_um, fingers, tail_units, load, noise, offset, margin)
-    raise SizingError(
-        f"no input pair meets noise {noise_aim * 1e9:.1f} nV/rtHz, offset {aim * 1e3:.2f} mV and a tail margin of "
-        f"{TAIL_MARGIN_V * 1e3:.0f} mV within the candidates searched"
-    )
-
-
-def rcm_for(first: dict) -> float:
-    """Local common-mode resistors RCM_RATIO times the first stage's own output resistance, to 10 kohm."""
-    return round(RCM_RATIO / (first["gds1"] + first["gds_load"]), -4)
-
-
-def _follower(at: _Corner, spec: Spec, plan: LevelPlan, x: float, vgs_n: float, vsg: float) -> dict:
-    """The follower's bias with Ip where the fine drop puts it, and its small-signal gain."""
-    ip = plan.ip_max / 2
-    for _ in range(40):
-        current = plan.i_f + plan.i_n - ip
-        vsb = 0.0 if plan.follower_body == "source" else None
-        source = x - 0.6
-        for _ in range(20):
-            vgs_f = at.vgs(NFET, current, plan.follower_fingers, plan.follower_l, spec.vdd_v - source, source if vsb is None else 0.0)
-            source = x - vgs_f
-        drop = vsg + vgs_f + vgs_n - spec.vdd_v
-        new = min(max(plan.i_n + drop / plan.r_ohm, 0.0), plan.ip_max)
-        if abs(new - ip) < 1e-9:
-            break
-        ip = 0.5 * (ip + new)
-    bias = dict(l_um=plan.follower_l, vgs=vgs_f, vds=spec.vdd_v - source, vsb=source if vsb is None else 0.0)
-    gm = at.total(NFET, "gm_w", plan.follower_fingers, **bias)
-    gmb = at.total(NFET, "gmb_w", plan.follower_fingers, **bias) if vsb is None else 0.0
-    gds = at.total(NFET, "gds_w", plan.follower_fingers, **bias)
-    return {
-        "ip": ip,
-        "current": current,
-        "source": source,
-        "gm": gm,
-        "gmb": gmb,
-        "gds": gds,
-        "gain": gm / (gm + gmb + gds),
-        "cgs": at.total(NFET, "cgs_w", plan.follower_fingers, **bias),
-        "cgd": at.total(NFET, "cgd_w", plan.follower_fingers, **bias),
-    }
-
-
 def evaluate(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, design: Design, corner: str, temp: float) -> Point:
     """Bias, small-signal values and predictions at one corner and temperature."""
-    at = _Corner(tables, widths, corner, temp)
+    at = Devices(tables, widths, corner, temp)
     vdd, vcm = spec.vdd_v, spec.vcm_v
     amp = design.amp
-    current, first = _biased(at, spec, plan, amp.tail_fingers, design.pair_fingers, design.pair_l, design.load_fingers)
+    current, first = input_stage.biased(at, spec, plan, amp.tail_fingers, design.pair_fingers, design.pair_l, design.load_fingers)
 
     # Mirror the load into the output PMOS; the NMOS carries the same current.
     vsg = first["vsg"]
@@ -367,7 +125,7 @@ def evaluate(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, des
     out_n = dict(l_um=plan.output_nmos_l, vgs=vgs_n, vds=vcm)
     gm_p = at.total(plan.pmos, "gm_w", plan.output_pmos_fingers, **out_p)
     gm_n = at.total(NFET, "gm_w", plan.output_nmos_fingers, **out_n)
-    follower = _follower(at, spec, plan, first["x"], vgs_n, vsg)
+    follower = levels.follower(at, spec, plan, first["x"], vgs_n, vsg)
 
     # Sum the capacitances of the first-stage output, the output and the NMOS gate.
     cin = first["cgs1"] + 2 * first["cgd1"]
@@ -382,7 +140,7 @@ def evaluate(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, des
     cgd_n = at.total(NFET, "cgd_w", plan.output_nmos_fingers, **out_n)
     c2 = spec.cload_f + spec.cf_f * (spec.cs_f + cin) / (spec.cf_f + spec.cs_f + cin) + cgd_n + amp.sense_c_f
     cc = amp.cc_f + at.total(plan.pmos, "cgd_w", plan.output_pmos_fingers, **out_p)
-    miller = gm_n / (2 * math.pi * crossover_hz(spec) * c2)
+    miller = gm_n / (2 * math.pi * levels.crossover_hz(spec) * c2)
     c_gate = at.total(NFET, "cgg_w", plan.output_nmos_fingers, **out_n) + cgd_n * miller
     gate_pole = 1 / (2 * math.pi * (plan.r_ohm + 1 / follower["gm"]) * c_gate)
 
@@ -432,8 +190,8 @@ def evaluate(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, des
         load_current=current,
         output_current=output_current,
         iq_total=iq,
-        noise_v_rthz=input_noise(first, amp.rcm_ohm, temp),
-        offset_sigma_v=offset_sigma(kit, plan, widths, first, design.pair_fingers, design.pair_l, design.load_fingers),
+        noise_v_rthz=input_stage.input_noise(first, amp.rcm_ohm, temp),
+        offset_sigma_v=input_stage.offset_sigma(kit, plan, widths, first, design.pair_fingers, design.pair_l, design.load_fingers),
         response=response,
         gain=response.gain,
         unity_hz=unity,
@@ -446,11 +204,11 @@ def evaluate(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, des
 @dataclass(frozen=True)
 class Sizing:
     design: Design
-    pair: PairChoice
+    pair: input_stage.PairChoice
     points: list[Point]
     gain_by_l: dict  # worst predicted gain (dB) of the loads and output PMOS at each length tried
     notes: list[str]
-    cm: object = None  # cmloop.Design
+    cm: cm_loop.Design | None = None
 
 
 def _corner_points(spec: Spec) -> list[tuple[str, float]]:
@@ -461,61 +219,46 @@ def _worst_gain_db(spec, tables, widths, kit, plan, design, points) -> float:
     return min(evaluate(spec, tables, widths, kit, plan, design, c, t).gain_db for c, t in points)
 
 
-def size(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, resistors: levels.Resistors, progress=print) -> Sizing:
+def size(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, resistors: Resistors, progress=print) -> Sizing:
     """Every block of the amplifier from the spec, the tables and the level plan."""
     points = _corner_points(spec)
-    fc = crossover_hz(spec)
+    fc = levels.crossover_hz(spec)
     progress(f"size: loop crossover {fc / 1e6:.1f} MHz; choosing the input pair")
-    pair = choose_pair(spec, tables, widths, kit, plan, points)
-    typical = _Corner(tables, widths, "tt", 27)
-    first = _biased(typical, spec, plan, pair.tail_units, pair.fingers, pair.l_um, pair.load_fingers)[1]
-    rcm = rcm_for(first)
-
-    # Size Cc for the crossover at the feedback factor with the pair's own capacitance.
-    cin = first["cgs1"] + 2 * first["cgd1"]
-    beta = spec.cf_f / (spec.cf_f + spec.cs_f + cin)
-    cc = round(beta * first["gm1"] / (2 * math.pi * fc), 16)
-
-    # Size the CM sense capacitors against the fast pair's gate.
-    vgs_fast = typical.vgs(NFET, plan.fast_tail, plan.fast_fingers, plan.fast_l, spec.vdd_v / 2)
-    c_fast = typical.total(NFET, "cgg_w", plan.fast_fingers, plan.fast_l, vgs_fast, spec.vdd_v / 2)
-    sense_c = round(SENSE_CAP_RATIO * c_fast, 16)
-
-    # Size the start-up detector to hold its node low at the output common mode, every point.
-    detect_current = STARTUP_UNITS * plan.unit_current
-    startup_r = round(spec.vdd_v / detect_current, -4)
-    least = min(
-        _Corner(tables, widths, c, t).total(NFET, "id_w", 1, STARTUP_L_UM, spec.vcm_v, STARTUP_DETECT_VDS) for c, t in points
-    )
-    detector = math.ceil(STARTUP_STRENGTH * detect_current / least)
+    pair = input_stage.choose_pair(spec, tables, widths, kit, plan, points)
+    typical = Devices(tables, widths, "tt", 27)
+    first = input_stage.biased(typical, spec, plan, pair.tail_units, pair.fingers, pair.l_um, pair.load_fingers)[1]
+    rcm = input_stage.rcm_for(first)
+    cc = input_stage.miller_capacitance(spec, first, fc)
+    sense_c = cm_loop.sense_capacitance(typical, spec, plan)
+    detector = startup.size(spec, tables, widths, plan, points)
 
     def amp_sizes(cc_f: float, rz_ohm: float) -> AmpSizes:
         return AmpSizes(
             tail_fingers=pair.tail_units,
             rcm_ohm=rcm,
-            rcm_w=RCM_W_UM,
-            rcm_l=resistor(resistors, "sense", rcm),
+            rcm_w=input_stage.RCM_W_UM,
+            rcm_l=resistor_length(resistors, "sense", rcm),
             cc_f=cc_f,
             cc_side=mim_side(kit, cc_f),
             rz_ohm=rz_ohm,
-            rz_w=RZ_W_UM,
-            rz_l=resistor(resistors, "shift", rz_ohm),
+            rz_w=input_stage.RZ_W_UM,
+            rz_l=resistor_length(resistors, "shift", rz_ohm),
             sense_c_f=sense_c,
             sense_c_side=mim_side(kit, sense_c),
-            startup_r_ohm=startup_r,
-            startup_r_w=RCM_W_UM,
-            startup_r_l=resistor(resistors, "sense", startup_r),
-            startup_l=STARTUP_L_UM,
-            startup_detector_fingers=detector,
-            startup_pull_fingers=STARTUP_PULL_FINGERS,
+            startup_r_ohm=detector.r_ohm,
+            startup_r_w=input_stage.RCM_W_UM,
+            startup_r_l=resistor_length(resistors, "sense", detector.r_ohm),
+            startup_l=detector.l_um,
+            startup_detector_fingers=detector.detector_fingers,
+            startup_pull_fingers=detector.pull_fingers,
             bias_fingers=levels.BIAS_FINGERS,
         )
 
-    # Place the nulling resistor's zero on the second pole at tt 27 C.
-    trial = Design(pair.l_um, pair.fingers, pair.load_fingers, amp_sizes(cc, 2e3))
+    # Place the nulling resistor's zero on the second pole at tt 27 C
+    trial = Design(pair.l_um, pair.fingers, pair.load_fingers, amp_sizes(cc, input_stage.RZ_TRIAL_OHM))
     at = evaluate(spec, tables, widths, kit, plan, trial, "tt", 27)
-    rz = (1 + (at.c1 * at.c2 + at.cc * (at.c1 + at.c2)) / at.cc**2) / at.gm2
-    design = Design(pair.l_um, pair.fingers, pair.load_fingers, amp_sizes(cc, round(rz, -1)))
+    rz = input_stage.nulling_resistor(at.c1, at.c2, at.cc, at.gm2)
+    design = Design(pair.l_um, pair.fingers, pair.load_fingers, amp_sizes(cc, rz))
 
     # Weigh the gate length of the loads and output PMOS for the gain row.
     progress("size: weighing the loads' length for the gain row")
@@ -542,13 +285,17 @@ def size(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, resisto
 
     # Compensate the CM loop from its model at every point.
     progress("size: the CM loop's compensation from its model")
-    from jabsizer.amp import cmloop
-
     try:
-        cm = cmloop.choose(spec, tables, widths, kit, plan, design, resistors, progress)
-    except cmloop.CmLoopError as err:
+        cm = cm_loop.choose(spec, tables, widths, kit, plan, design, resistors, progress)
+    except cm_loop.CmLoopError as err:
         raise SizingError(f"CM loop: {err}") from err
     return Sizing(design, pair, evaluated, gain_by_l, [], cm)
+
+
+def recorded_design(record: Record) -> Design:
+    """The design as the record holds it: the laid-out pair and loads, and [amp]."""
+    pair, load = record.cell("input_pair").devices[0], record.cell("load_pair").devices[0]
+    return Design(pair.l_um, pair.fingers, load.fingers, record.amp)
 
 
 def rows_for(fingers: int, per_unit: int) -> tuple[str, str]:

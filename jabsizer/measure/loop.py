@@ -1,16 +1,14 @@
-"""Loop-gain bench"""
+"""Loop gain figures"""
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from jabsizer import benchpost, ngspice
-from jabsizer.amp import operating
-from jabsizer.benchpost import BenchError, Outcome
-from jabsizer.decks import render
-from jabsizer.spec import Spec
+from jabsizer import ngspice
+from jabsizer.measure.gates import CM_BUDGET_V, BenchError, Outcome, outside_supplies, read_plot
 
 LOOP_FILE = "loop.txt"
 COLUMNS = ("frequency", "t_re", "t_im", "beta_re", "beta_im")
@@ -23,7 +21,68 @@ GAIN_HZ = 10
 # The unwrapped phase at the first point must lie this close to 0 deg for a margin.
 FLAT_DEG = 5
 NODESET = ("sp", "sn", "outp", "outn", "amp_outp", "amp_outn")
-CM_LIMIT_V = operating.CM_BUDGET_V
+
+
+class MeasureError(ngspice.SimError):
+    """A loop gain that cannot be read or gives no margin."""
+
+
+@dataclass(frozen=True)
+class LoopMargin:
+    dc_gain: float
+    crossover_hz: float
+    margin_deg: float
+    crossings: int
+
+
+def _crossings(freqs, values) -> list[tuple[int, float, float, bool]]:
+    """Each passage of |values| through 1: the sample before it, the share of the step to it,
+    its frequency interpolated in log frequency, and whether |values| falls there."""
+    magnitude = np.log(np.abs(np.asarray(values)))
+    found = []
+    for k in range(len(freqs) - 1):
+        low, high = magnitude[k], magnitude[k + 1]
+        if (low >= 0 > high) or (low < 0 <= high):
+            share = float(low / (low - high))
+            frequency = math.exp(math.log(freqs[k]) + share * (math.log(freqs[k + 1]) - math.log(freqs[k])))
+            found.append((k, share, frequency, bool(low >= 0)))
+    return found
+
+
+def loop_margin(freqs, loop) -> LoopMargin:
+    """The least phase margin over every unity crossing of a sampled loop gain.
+
+    The phase is unwrapped from the lowest frequency, where it must lie within 45 deg of
+    zero (a loop of negative feedback); a loop that never crosses unity has no margin.
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if len(freqs) < 2 or len(freqs) != len(loop) or not np.all(np.diff(freqs) > 0):
+        raise MeasureError("the loop gain needs two or more rising frequencies, one value each")
+    if not np.all(np.isfinite(loop)):
+        raise MeasureError("the loop gain holds a value that is not finite")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"the loop gain's phase at {freqs[0]:g} Hz is {phase[0]:.0f} deg, not near 0")
+    found = [(180 + phase[k] + share * (phase[k + 1] - phase[k]), frequency) for k, share, frequency, _ in _crossings(freqs, loop)]
+    if not found:
+        raise MeasureError("the loop gain never crosses unity in the sweep")
+    margin, frequency = min(found)
+    return LoopMargin(float(abs(loop[0])), frequency, float(margin), len(found))
+
+
+def read_loop(path: Path) -> tuple[list[float], list[complex]]:
+    """Frequencies and loop gain from the probe's wrdata file (frequency, real, imaginary)."""
+    freqs, loop = [], []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or not re.match(r"^[-+0-9.]", words[0]):
+            continue
+        if len(words) != 3:
+            raise MeasureError(f"{path}: unreadable line {line.strip()!r}")
+        freqs.append(float(words[0]))
+        loop.append(complex(float(words[1]), float(words[2])))
+    return freqs, loop
 
 
 @dataclass(frozen=True)
@@ -35,20 +94,6 @@ class Sweep:
     @property
     def open_loop(self) -> np.ndarray:
         return self.loop / self.beta
-
-
-def deck(spec: Spec, command: str) -> str:
-    """The loop bench's deck; signoff supplies its models, temperature, vdd and cells."""
-    return render(
-        "loop.sp.j2",
-        command=command,
-        spec=spec,
-        nodeset=NODESET,
-        points=POINTS_PER_DECADE,
-        start=START_HZ,
-        stop=STOP_HZ,
-        file=LOOP_FILE,
-    )
 
 
 def read_sweep(path: Path) -> Sweep:
@@ -105,7 +150,7 @@ def magnitude_at(freqs: np.ndarray, values: np.ndarray, frequency: float) -> flo
 
 def unity_crossings(freqs: np.ndarray, values: np.ndarray) -> list[tuple[float, bool]]:
     """Each frequency at which |values| passes through 1, interpolated in log frequency, and whether it falls."""
-    return [(frequency, falls) for _, _, frequency, falls in operating.unity_crossings(freqs, values)]
+    return [(frequency, falls) for _, _, frequency, falls in _crossings(freqs, values)]
 
 
 def figures(sweep: Sweep) -> Outcome:
@@ -130,7 +175,7 @@ def figures(sweep: Sweep) -> Outcome:
             f"loop: no pm_deg, fc_hz or gbw_hz: the loop phase at {sweep.freqs[0]:g} Hz is {first_deg:.2f} deg, more than {FLAT_DEG:g} deg from 0"
         )
     else:
-        margin = operating.loop_margin(sweep.freqs, sweep.loop)
+        margin = loop_margin(sweep.freqs, sweep.loop)
         fc = margin.crossover_hz
         outcome.figures += [("pm_deg", margin.margin_deg), ("fc_hz", fc)]
     outcome.figures.append(("loop_crossings", float(crossings)))
@@ -159,7 +204,7 @@ def post(folder: Path) -> Outcome:
     """The figures of one run of the loop bench in `folder`, from its op.raw and wrdata file."""
     folder = Path(folder)
     try:
-        op = benchpost.read_plot(folder / "op.raw", "Operating Point")
+        op = read_plot(folder / "op.raw", "Operating Point")
     except ngspice.SimError as err:
         raise BenchError(str(err)) from err
     missing = [name for name in ("v(vdd)", "v(vcm)", "v(outp)", "v(outn)") if name not in op.variables]
@@ -168,49 +213,11 @@ def post(folder: Path) -> Outcome:
     sweep = read_sweep(folder / LOOP_FILE)
 
     # Check the operating point inside the supplies and on the amplifier's own branch
-    reason = benchpost.outside_supplies(op, np.arange(1))
+    reason = outside_supplies(op, np.arange(1))
     if reason is None:
         common = (float(op["v(outp)"][0]) + float(op["v(outn)"][0])) / 2 - float(op["v(vcm)"][0])
-        if abs(common) > CM_LIMIT_V:
-            reason = f"the output common mode is {common * 1e3:+.1f} mV from vcm at the .op, beyond {CM_LIMIT_V * 1e3:g} mV"
+        if abs(common) > CM_BUDGET_V:
+            reason = f"the output common mode is {common * 1e3:+.1f} mV from vcm at the .op, beyond {CM_BUDGET_V * 1e3:g} mV"
     if reason:
         return Outcome(notes=[f"loop: nothing printed: {reason}"])
     return figures(sweep)
-
-
-def run_deck(text: str, folder: Path) -> Outcome:
-    """One run of a loop deck and its figures."""
-    ngspice.run(text, folder)
-    return post(folder)
-
-
-def run_points(spec: Spec, record, deck_text: str, cells: Path, runs: Path, jobs: int, what: str, show, progress=print, run_one=None) -> dict:
-    """The loop deck on `cells` at every point of the spec, `jobs` at a time.
-
-    Each point (corner, temp) maps to its Outcome, or to why the run gave none; `show`
-    words an Outcome for the progress line.
-    """
-    from concurrent.futures import ThreadPoolExecutor
-
-    from jabsizer import benches
-
-    run_one = run_one or run_deck
-    points = spec.points()
-
-    def one(item):
-        corner, temp = item
-        folder = Path(runs) / f"{corner.name}_{temp:g}"
-        text = benches.direct_deck(deck_text, record.kit.model_lines(corner.process, corner.res), temp, spec.vdd_v, cells)
-        progress(f"{what}: loop at {corner.name} {temp:g} C in {folder}")
-        try:
-            return (corner.name, temp), run_one(text, folder)
-        except (ngspice.SimError, BenchError) as err:
-            return (corner.name, temp), str(err)
-
-    found = {}
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        for point, result in pool.map(one, points):
-            found[point] = result
-            shown = result if isinstance(result, str) else show(result)
-            progress(f"{what}: {len(found)} of {len(points)} points ({point[0]} {point[1]:g} C): {shown}")
-    return found

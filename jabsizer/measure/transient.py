@@ -1,12 +1,12 @@
 """Figures of the transient benches"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from jabsizer import ngspice
-from jabsizer.amp import operating
+from jabsizer.measure.gates import CM_BUDGET_V, BenchError, Outcome, outside_supplies, read_plot
+from jabsizer.netlist import devices
 from jabsizer.ngspice import Plot
 from jabsizer.record import Record
 
@@ -16,13 +16,12 @@ IP_LABELS = {"p": "xlsp.xmp", "n": "xlsn.xmp"}
 OUTPUT_LABELS = {"p": "xoutp.xmn", "n": "xoutn.xmn"}
 
 SUPPLY_AGREEMENT = 0.10
-SUPPLY_MARGIN_V = operating.SUPPLY_MARGIN_V
 IP_RANGE_PCT = (5.0, 95.0)
 SETTLE_BAND = 0.01
 # The output CM's step against vcm's: outside this, the step did not happen as asked.
 STEP_RATIO = (0.5, 1.5)
 OP_AGREEMENT = 0.02
-CM_LIMIT_MV = operating.CM_BUDGET_V * 1e3
+CM_LIMIT_MV = CM_BUDGET_V * 1e3
 # Supply current, initial and final values are means over this much of the record.
 WINDOW_NS = 2500
 RESET_THRESHOLD_V = 0.5
@@ -40,23 +39,8 @@ OPEN_BEFORE_NS = 1000
 IQ_AGREEMENT = 0.02
 # powerup reads the output CM this long after the reset opens, and counts it started within this band.
 OPEN_READ_NS = 1000
-STARTED_BAND_V = operating.CM_BUDGET_V
+STARTED_BAND_V = CM_BUDGET_V
 CMFB_NODES = ("v(x1.xcmfb.", "v(x1.vctrl)")
-
-
-class BenchError(Exception):
-    """A bench run whose files cannot give a decided result."""
-
-
-@dataclass
-class Outcome:
-    """The figures a run prints, in order, and why any were withheld."""
-
-    figures: list[tuple[str, float]] = field(default_factory=list)
-    notes: list[str] = field(default_factory=list)
-
-    def lines(self) -> list[str]:
-        return self.notes + [f"{name} = {value:.6g}" for name, value in self.figures]
 
 
 @dataclass(frozen=True)
@@ -74,15 +58,8 @@ class Response:
 
 
 def device_vector(record: Record, label: str) -> str:
-    signal, _ = operating.devices(record)
+    signal, _ = devices(record)
     return f"@m.x1.{dict(signal)[label]}[id]"
-
-
-def read_plot(path: Path, name: str) -> Plot:
-    plots = [plot for plot in ngspice.read_raw(path) if plot.name == name]
-    if len(plots) != 1:
-        raise BenchError(f"{path}: holds {len(plots)} plots named {name!r}, not one")
-    return plots[0]
 
 
 def window_mean(time: np.ndarray, values: np.ndarray, start: float, stop: float) -> float:
@@ -92,25 +69,6 @@ def window_mean(time: np.ndarray, values: np.ndarray, start: float, stop: float)
     inside = (time > start) & (time < stop)
     times = np.concatenate([[start], time[inside], [stop]])
     return float(np.trapezoid(np.interp(times, time, values), times) / (stop - start))
-
-
-def outside_supplies(plot: Plot, rows: np.ndarray) -> str | None:
-    """The node farthest outside 0 V to vdd by more than the margin at `rows`, described; None if none is."""
-    vdd = plot["v(vdd)"][rows]
-    worst = None
-    for name in plot.variables:
-        if not name.startswith("v("):
-            continue
-        values = plot[name][rows]
-        excess = np.maximum(-values, values - vdd)
-        at = int(np.argmax(excess))
-        if excess[at] > SUPPLY_MARGIN_V and (worst is None or excess[at] > worst[0]):
-            worst = (excess[at], name, values[at], at)
-    if worst is None:
-        return None
-    _, name, value, at = worst
-    where = f" at {plot['time'][rows][at] * 1e9:.0f} ns" if "time" in plot.variables else ""
-    return f"{name} is {value:.3f} V{where}, outside 0 V to vdd by more than {SUPPLY_MARGIN_V} V"
 
 
 def supply_up(tran: Plot) -> int:
@@ -460,34 +418,3 @@ def op(folder: Path) -> Outcome:
     else:
         outcome.figures.append(("iq_total_ma", supply * 1e3))
     return outcome
-
-
-def post(bench: str, folder: Path, record: Record, typical_a: float | None) -> Outcome:
-    """The figures of one run of `bench` in `folder`."""
-    if bench == "loop":
-        from jabsizer import loopbench
-
-        return loopbench.post(folder)
-    if record.levels is None:
-        raise BenchError(f"{record.path}: levels: no level plan, so no Ip range")
-    if bench == "cmstep":
-        return cmstep(folder, record)
-    if bench == "iq_mismatch":
-        if typical_a is None or not typical_a > 0:
-            raise BenchError(f"iq_mismatch needs the typical output-stage current, got {typical_a}")
-        return iq_mismatch(folder, record, typical_a)
-    if bench == "powerup":
-        return powerup(folder)
-    if bench == "step":
-        return step(folder)
-    if bench == "op":
-        return op(folder)
-    raise BenchError(f"no bench {bench!r} ({', '.join(STEP_COUNT)})")
-
-
-def typical_current(record: Record, given: float | None) -> float | None:
-    """The record's [typical] output_current_a, or the command line's while the record has none."""
-    recorded = record.typical.output_current_a if record.typical is not None else None
-    if recorded is not None and given is not None:
-        raise BenchError(f"{record.path}: typical.output_current_a is {recorded} A; give no --output-current-typ")
-    return recorded if recorded is not None else given

@@ -6,8 +6,9 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from jabsizer import record, spec as spec_mod
-from jabsizer.amp import classab, cmloop, levels, operating
+from jabsizer import record, resistors as resistors_mod, spec as spec_mod
+from jabsizer.amp import cm_loop, levels, sizer
+from jabsizer.runs import probes
 from jabsizer.record import CmSizes
 
 from conftest import REPO
@@ -28,22 +29,22 @@ def spec():
 
 @pytest.fixture(scope="module")
 def resistors(spec, tmp_path_factory):
-    return levels.measure_resistors(spec.kit, spec.temps_c, tmp_path_factory.mktemp("resistors"), 3)
+    return resistors_mod.measure(spec.kit, levels.RESISTORS, spec.temps_c, tmp_path_factory.mktemp("resistors"), 3)
 
 
 @pytest.fixture(scope="module")
 def typical(spec, committed, coarse, resistors):
     pair = committed.cell("input_pair").devices[0]
     load = committed.cell("load_pair").devices[0]
-    design = classab.Design(pair.l_um, pair.fingers, load.fingers, committed.amp)
+    design = sizer.Design(pair.l_um, pair.fingers, load.fingers, committed.amp)
     corner = next(c for c in spec.corners if c.name == "tt")
-    return cmloop.point_values(spec, coarse, dict(committed.finger_w_um), committed.levels, design, resistors, corner, 27.0)
+    return cm_loop.point_values(spec, coarse, dict(committed.finger_w_um), committed.levels, design, resistors, corner, 27.0)
 
 
 # The network against hand results
 
 def test_rc_low_pass_is_down_3_db_and_45_deg_at_its_corner():
-    net = cmloop.Network()
+    net = cm_loop.Network()
     net.branch("in", "out", g=1 / 1e3)
     net.branch("out", "0", c=1e-9)
     corner = 1 / (2 * math.pi * 1e3 * 1e-9)
@@ -53,14 +54,14 @@ def test_rc_low_pass_is_down_3_db_and_45_deg_at_its_corner():
 
 
 def test_common_source_stage_inverts_with_gain_gm_r():
-    net = cmloop.Network()
+    net = cm_loop.Network()
     net.mos("d", "g", "0", "0", {"gm": 1e-3, "gds": 0.0, "gmb": 0.0, "cgs": 0.0, "cgd": 0.0})
     net.branch("d", "0", g=1 / 10e3)
     assert net.transfer(np.array([1.0]), "g", "d")[0] == pytest.approx(-10.0)
 
 
 def test_source_follower_with_body_effect_gains_gm_over_gm_plus_gmb():
-    net = cmloop.Network()
+    net = cm_loop.Network()
     net.mos("0", "g", "s", "0", {"gm": 1e-3, "gds": 0.0, "gmb": 0.25e-3, "cgs": 0.0, "cgd": 0.0})
     net.branch("s", "0", g=1e-9)
     assert net.transfer(np.array([1.0]), "g", "s")[0].real == pytest.approx(1 / 1.25, rel=1e-5)
@@ -69,8 +70,8 @@ def test_source_follower_with_body_effect_gains_gm_over_gm_plus_gmb():
 # The model against the tool's probe on the committed cells
 
 def test_model_against_the_probe_at_tt_27(spec, committed, typical, resistors, tmp_path):
-    model = cmloop.predict(typical, committed.cm, resistors, committed.levels)
-    probe = operating.cm_probe(spec, committed, REPO / "cells", tmp_path, "tt", 27)
+    model = cm_loop.predict(typical, committed.cm, resistors, committed.levels)
+    probe = probes.cm_probe(spec, committed, REPO / "cells", tmp_path, "tt", 27)
     print(f"model {model.margin_deg:.1f} deg at {model.crossover_hz / 1e6:.1f} MHz, probe {probe.margin_deg:.1f} deg at {probe.crossover_hz / 1e6:.1f} MHz")
     assert model.crossings == probe.crossings == 1
     assert model.margin_deg == pytest.approx(probe.margin_deg, abs=10)
@@ -80,8 +81,8 @@ def test_model_against_the_probe_at_tt_27(spec, committed, typical, resistors, t
 def test_removing_the_filter_is_seen_by_the_model(committed, typical, resistors):
     # Without the filter the slow path reaches the crossover at full strength.
     bare = replace(committed.cm, filter_r_ohm=1.0, filter_r_l=0.01, filter_c_f=1e-18)
-    shaped = cmloop.predict(typical, committed.cm, resistors, committed.levels)
-    unshaped = cmloop.predict(typical, bare, resistors, committed.levels)
+    shaped = cm_loop.predict(typical, committed.cm, resistors, committed.levels)
+    unshaped = cm_loop.predict(typical, bare, resistors, committed.levels)
     print(f"shaped {shaped.crossover_hz / 1e6:.1f} MHz, unshaped {unshaped.crossover_hz / 1e6:.1f} MHz, {unshaped.margin_deg:.1f} deg")
     assert unshaped.crossover_hz > 3 * shaped.crossover_hz or unshaped.margin_deg < shaped.margin_deg - 30
 
@@ -91,35 +92,35 @@ def test_removing_the_filter_is_seen_by_the_model(committed, typical, resistors)
 def test_no_candidate_meeting_an_aim_past_reach_is_refused(monkeypatch, spec, committed, coarse, resistors):
     pair = committed.cell("input_pair").devices[0]
     load = committed.cell("load_pair").devices[0]
-    design = classab.Design(pair.l_um, pair.fingers, load.fingers, committed.amp)
+    design = sizer.Design(pair.l_um, pair.fingers, load.fingers, committed.amp)
     spec27 = replace(spec, temps_c=(27.0,), corners=tuple(c for c in spec.corners if c.name == "tt"))
-    monkeypatch.setattr(cmloop, "MARGIN_AIM_DEG", 120.0)
-    monkeypatch.setattr(cmloop, "RCM_C_F", (0.1e-12,))
-    monkeypatch.setattr(cmloop, "FILTER_C_F", (0.5e-12,))
-    with pytest.raises(cmloop.CmLoopError, match="no compensation"):
-        cmloop.choose(spec27, coarse, dict(committed.finger_w_um), spec.kit, committed.levels, design, resistors, print)
+    monkeypatch.setattr(cm_loop, "MARGIN_AIM_DEG", 120.0)
+    monkeypatch.setattr(cm_loop, "RCM_C_F", (0.1e-12,))
+    monkeypatch.setattr(cm_loop, "FILTER_C_F", (0.5e-12,))
+    with pytest.raises(cm_loop.CmLoopError, match="no compensation"):
+        cm_loop.choose(spec27, coarse, dict(committed.finger_w_um), spec.kit, committed.levels, design, resistors, print)
 
 
 def test_small_vcm_step_moves_ip_by_a_tenth_of_its_range_at_most(committed, typical, resistors):
-    strength = cmloop.transconductance(typical, committed.cm, resistors, committed.levels)
+    strength = cm_loop.transconductance(typical, committed.cm, resistors, committed.levels)
     moved = committed.cm.vcm_step_v * strength / committed.levels.ip_max
     print(f"{committed.cm.vcm_step_v * 1e3:.1f} mV moves Ip by {moved:.1%} of its range at tt 27 C")
-    assert 0.05 < moved <= cmloop.STEP_SHARE
+    assert 0.05 < moved <= cm_loop.STEP_SHARE
 
 
 def test_fine_drop_sigma_of_the_committed_level_shifter(spec, committed, typical):
-    sigma = cmloop.fine_drop_sigma(spec.kit, dict(committed.finger_w_um), committed.levels, typical)
+    sigma = cm_loop.fine_drop_sigma(spec.kit, dict(committed.finger_w_um), committed.levels, typical)
     print(f"gate difference sigma {sigma * 1e3:.2f} mV")
-    assert sigma <= cmloop.FINE_DROP_SIGMA_V
+    assert sigma <= cm_loop.FINE_DROP_SIGMA_V
 
 
 def test_fine_drop_sigma_of_a_large_resistor_with_a_small_ip_is_past_the_rule(spec, committed, typical):
     # The gate-side route of the design review: 4 MOhm with Ip near 1.2 uA and an 8-finger source.
     plan = replace(committed.levels, r_ohm=4e6, ip_fingers=8)
     values = replace(typical, resistors=dict(typical.resistors, shift=4e6))
-    sigma = cmloop.fine_drop_sigma(spec.kit, dict(committed.finger_w_um), plan, values)
+    sigma = cm_loop.fine_drop_sigma(spec.kit, dict(committed.finger_w_um), plan, values)
     print(f"gate difference sigma {sigma * 1e3:.0f} mV")
-    assert sigma > 5 * cmloop.FINE_DROP_SIGMA_V
+    assert sigma > 5 * cm_loop.FINE_DROP_SIGMA_V
 
 
 def test_record_without_a_cm_table_fails_the_amplifier_writer(tmp_path):

@@ -9,8 +9,10 @@ import numpy as np
 import pytest
 
 from jabsizer import record
-from jabsizer.amp import classab, operating
-from jabsizer.amp.classab import SmallSignal, predict
+from jabsizer.amp import input_stage, sizer
+from jabsizer.amp.sizer import SmallSignal, predict
+from jabsizer.measure.loop import loop_margin, read_loop
+from jabsizer.runs import op
 from jabsizer.netlist import AMP_CELLS, TOP, write_all
 from jabsizer.ngspice import SimError
 
@@ -90,22 +92,22 @@ def test_gbw_and_unity_gain_frequency_part_where_the_second_pole_is_near():
 
 
 def test_rows_hold_one_of_each_device_in_every_column():
-    top, bottom = classab.rows_for(28, 2)
+    top, bottom = sizer.rows_for(28, 2)
     assert len(top) == len(bottom) == 14
     assert top.count("A") == bottom.count("B") == 7
     assert all({a, b} == {"A", "B"} for a, b in zip(top, bottom))
 
 
 def test_rows_refuse_a_count_that_does_not_fill_them():
-    with pytest.raises(classab.SizingError, match="30 fingers"):
-        classab.rows_for(30, 2)
+    with pytest.raises(sizer.SizingError, match="30 fingers"):
+        sizer.rows_for(30, 2)
 
 
 def test_offset_aim_leaves_room_for_a_40_sample_estimate():
     from jabsizer import spec as spec_mod
 
     spec = spec_mod.load(ROOT / "specs" / "classab_amp.toml")
-    aim = classab.offset_aim(spec)
+    aim = input_stage.offset_aim(spec)
     print(f"offset aim {aim * 1e3:.3f} mV")
     assert 1.6e-3 < aim < 1.8e-3
 
@@ -170,7 +172,7 @@ def sampled(poles_hz, gain, start=1e3, stop=1e10):
 
 def test_loop_margin_of_a_two_pole_loop():
     freqs, loop = sampled((1e5, 50e6), 1000)
-    margin = operating.loop_margin(freqs, loop)
+    margin = loop_margin(freqs, loop)
     exact = 180 - math.degrees(math.atan(margin.crossover_hz / 1e5) + math.atan(margin.crossover_hz / 50e6))
     print(f"margin {margin.margin_deg:.2f} deg at {margin.crossover_hz / 1e6:.1f} MHz, exact {exact:.2f}")
     assert margin.margin_deg == pytest.approx(exact, abs=0.5)
@@ -182,7 +184,7 @@ def test_loop_margin_is_the_least_over_two_crossings_in_both_orders():
     freqs = np.logspace(3, 10, 1401)
     s = 1j * freqs
     first = 1000 / ((1 + s / 1e5) * (1 + s / 2e8)) * (1 + s / 3e7) ** 2 / (1 + s / 1e9) ** 2 / 10
-    margin = operating.loop_margin(freqs, first)
+    margin = loop_margin(freqs, first)
     brute = []
     phase = np.degrees(np.unwrap(np.angle(first)))
     for k in range(len(freqs) - 1):
@@ -196,20 +198,20 @@ def test_loop_margin_is_the_least_over_two_crossings_in_both_orders():
 def test_loop_that_never_crosses_unity_has_no_margin():
     freqs, loop = sampled((1e5,), 0.5)
     with pytest.raises(SimError, match="never crosses"):
-        operating.loop_margin(freqs, loop)
+        loop_margin(freqs, loop)
 
 
 def test_loop_of_positive_feedback_is_refused():
     freqs, loop = sampled((1e5, 50e6), -1000)
     with pytest.raises(SimError, match="not near 0"):
-        operating.loop_margin(freqs, loop)
+        loop_margin(freqs, loop)
 
 
 def test_garbled_probe_file_fails(tmp_path):
     path = tmp_path / "loop.txt"
     path.write_text(" 1.0e4 2.0e3\n")
     with pytest.raises(SimError, match="unreadable"):
-        operating.read_loop(path)
+        read_loop(path)
 
 
 def test_operating_point_at_tt_27_of_the_committed_design(tmp_path):
@@ -222,10 +224,10 @@ def test_operating_point_at_tt_27_of_the_committed_design(tmp_path):
     corner = next(c for c in spec.corners if c.name == "tt")
     from jabsizer import ngspice
 
-    log = ngspice.run(operating.deck(spec, rec, ROOT / "cells", corner, 27), tmp_path / "op")
-    point = operating.read(log, rec, "tt", 27)
+    log = ngspice.run(op.deck(spec, rec, ROOT / "cells", corner, 27), tmp_path / "op")
+    point = op.read(log, rec, "tt", 27)
     print(f"tt 27 C: CM {point.figures['cm_dev'] * 1e3:+.1f} mV, Ip {point.ip_fraction}, output {point.output_current}")
-    assert operating.misses([point]) == []
+    assert op.misses([point]) == []
 
 
 @pytest.mark.parametrize("old, new, key", [

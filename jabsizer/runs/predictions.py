@@ -6,8 +6,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from jabsizer import loopbench
-from jabsizer.benchpost import Outcome
+from jabsizer.measure.gates import Outcome
+from jabsizer.runs.loop import run_deck, run_points
 from jabsizer.record import commit_label
 
 TOLERANCE = 0.25
@@ -161,7 +161,7 @@ class Unity:
 
 def loop_outcome(deck: str, folder: Path) -> Outcome:
     """One run of the loop deck and its figures."""
-    return loopbench.run_deck(deck, folder)
+    return run_deck(deck, folder)
 
 
 def measure_unity(spec, record, deck: str, cells: Path, runs: Path, jobs: int, progress=print) -> dict[Point, Unity]:
@@ -171,7 +171,7 @@ def measure_unity(spec, record, deck: str, cells: Path, runs: Path, jobs: int, p
         hz = dict(outcome.figures).get("ugf_hz")
         return "no ugf_hz" if hz is None else f"ugf {hz / 1e6:.4g} MHz"
 
-    runs_found = loopbench.run_points(spec, record, deck, cells, runs, jobs, "predictions", show, progress, lambda text, folder: loop_outcome(text, folder))
+    runs_found = run_points(spec, record, deck, cells, runs, jobs, "predictions", show, progress, lambda text, folder: loop_outcome(text, folder))
     found = {}
     for point, result in runs_found.items():
         if isinstance(result, str):

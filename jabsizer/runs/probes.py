@@ -7,11 +7,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from jabsizer import ngspice
-from jabsizer.amp import operating
-from jabsizer.amp.operating import LoopMargin
 from jabsizer.decks import render
+from jabsizer.measure.gates import CM_BUDGET_V
+from jabsizer.measure.loop import LoopMargin, loop_margin, read_loop
 from jabsizer.netlist import TOP, TOP_BLOCKS
 from jabsizer.record import Record
+from jabsizer.runs import op
 from jabsizer.spec import Corner, Spec
 
 # The differential sweep starts at 1 Hz, where the 1 GOhm paths hold the feedback factor at
@@ -22,6 +23,12 @@ DM_START_HZ = 1
 DM_FLAT_DEG = 5
 # The CM loop's least margin; the spec file holds no row for it.
 CM_LEAST_MARGIN_DEG = 50
+# The CM probe's frequency sweep, points a decade.  It starts above the corner of the
+# 1 GOhm paths across Cf, below which the summing nodes' common mode follows the output's
+# and closes a second, slow common-mode loop through the input pair's tail.
+PROBE_START_HZ = 10e3
+PROBE_STOP_HZ = 10e9
+PROBE_POINTS = 40
 
 
 @dataclass(frozen=True)
@@ -42,14 +49,14 @@ def _sweep(spec: Spec) -> dict:
         "cs": spec.cs_f,
         "cf": spec.cf_f,
         "cload": spec.cload_f,
-        "points": operating.PROBE_POINTS,
-        "stop": operating.PROBE_STOP_HZ,
+        "points": PROBE_POINTS,
+        "stop": PROBE_STOP_HZ,
     }
 
 
 def cm_deck(bench: dict, spec: Spec, nodeset: list, blocks=TOP_BLOCKS) -> str:
     """The CM probe's deck: the blocks of `bench["cells"]` wired as classab_amp, broken at vctrl."""
-    return render("cm_probe.sp.j2", **bench, **_sweep(spec), blocks=blocks, nodeset=nodeset, start=operating.PROBE_START_HZ)
+    return render("cm_probe.sp.j2", **bench, **_sweep(spec), blocks=blocks, nodeset=nodeset, start=PROBE_START_HZ)
 
 
 def dm_deck(bench: dict, spec: Spec, amplifier: Path, nodeset: list) -> str:
@@ -67,10 +74,10 @@ def measure(text: str, folder: Path, flat_deg: float | None = None) -> LoopMargi
     (folder / "loop.txt").unlink(missing_ok=True)
     log = ngspice.run(text, folder)
     cm_dev = ngspice.read_prints(log, ["cm_dev"])["cm_dev"]
-    if abs(cm_dev) > operating.CM_BUDGET_V:
+    if abs(cm_dev) > CM_BUDGET_V:
         raise ngspice.SimError(f"the probe's operating point is {cm_dev * 1e3:+.1f} mV from vcm, not the amplifier's own")
-    freqs, loop = operating.read_loop(folder / "loop.txt")
-    margin = operating.loop_margin(freqs, loop)
+    freqs, loop = read_loop(folder / "loop.txt")
+    margin = loop_margin(freqs, loop)
     phase = math.degrees(cmath.phase(loop[0]))
     if flat_deg is not None and abs(phase) > flat_deg:
         raise ngspice.SimError(f"the loop gain's phase at {freqs[0]:g} Hz is {phase:.1f} deg, more than {flat_deg:g} deg from 0")
@@ -100,13 +107,13 @@ def probe(spec: Spec, record: Record, cells: Path, run_dir: Path, corner: Corner
     # Find the operating point
     op_folder = run_dir / f"op_{name}"
     try:
-        _, nodes = operating.settled(spec, record, cells, op_folder, corner, temp, progress=lambda line: None)
+        _, nodes = op.settled(spec, record, cells, op_folder, corner, temp, progress=lambda line: None)
         cm_seeds, dm_seeds = _seeds(nodes)
     except (ngspice.SimError, OSError) as err:
         return ProbePoint(corner.name, temp, None, None, (f"operating point: {err}",))
 
     # Probe the loops from it
-    bench = operating._bench(spec, record, cells, corner, temp)
+    bench = op.bench_values(spec, record, cells, corner, temp)
     decks = {
         "CM": (cm_deck(bench, spec, cm_seeds), run_dir / f"cm_probe_{name}", None),
         "DM": (dm_deck(bench, spec, Path(cells) / f"{TOP}.spice", dm_seeds), run_dir / f"dm_probe_{name}", DM_FLAT_DEG),
@@ -161,7 +168,7 @@ def _figures(margin: LoopMargin | None, gain: str) -> list[str]:
 
 def format_points(points: list[ProbePoint]) -> str:
     lines = [
-        f"| Point | CM loop gain at {operating.PROBE_START_HZ / 1e3:g} kHz | CM crossover (MHz) | CM margin (deg) | CM crossings "
+        f"| Point | CM loop gain at {PROBE_START_HZ / 1e3:g} kHz | CM crossover (MHz) | CM margin (deg) | CM crossings "
         f"| DM loop gain at {DM_START_HZ:g} Hz (dB) | DM crossover (MHz) | DM margin (deg) | DM crossings |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
@@ -170,3 +177,12 @@ def format_points(points: list[ProbePoint]) -> str:
         dm = _figures(p.dm, f"{_db(p.dm.dc_gain):.1f}" if p.dm else "")
         lines.append(f"| {p.label} | " + " | ".join(cm + dm) + " |")
     return "\n".join(lines)
+
+
+def cm_probe(spec: Spec, record: Record, cells: Path, run_dir: Path, corner_name: str = "tt", temp: float = 27) -> LoopMargin:
+    """The common-mode loop's margin at one point, broken at vctrl."""
+    corner = next(c for c in spec.corners if c.name == corner_name)
+    point = probe(spec, record, cells, run_dir, corner, temp, loops=("CM",))
+    if point.cm is None:
+        raise ngspice.SimError("; ".join(point.failures))
+    return point.cm

@@ -1,58 +1,22 @@
 """Operating point of classab_amp"""
 
-import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 from jabsizer import ngspice
-from jabsizer.amp import oppoint
 from jabsizer.decks import render
+from jabsizer.measure import oppoint
+from jabsizer.measure.gates import CM_BUDGET_V, SUPPLY_MARGIN_V
+from jabsizer.netlist import devices
 from jabsizer.record import Record
 from jabsizer.spec import Spec
 
-CM_BUDGET_V = 0.020
 LEAST_MARGIN_V = 0.050
 FRACTION_MARGIN = 0.05
 # Ip's place against the level plan's, as the plan's own bench is held to it.
 FRACTION_AGREEMENT = 0.06
-# The CM probe's frequency sweep, points a decade.  It starts above the corner of the
-# 1 GOhm paths across Cf, below which the summing nodes' common mode follows the output's
-# and closes a second, slow common-mode loop through the input pair's tail.
-PROBE_START_HZ = 10e3
-PROBE_STOP_HZ = 10e9
-PROBE_POINTS = 40
-
-
-def _fet(device_type: str) -> str:
-    return f"msky130_fd_pr__{device_type}"
-
-
-def devices(record: Record) -> tuple[list[tuple[str, str]], list[tuple[str, str]]]:
-    """The signal path's transistors and the current sinks, as (label, ngspice path) pairs."""
-    plan = record.levels
-    nfet, pmos = _fet("nfet_01v8"), _fet(plan.pmos)
-    pfet = _fet("pfet_01v8")
-    signal = [
-        ("xin.xpair.xma", f"xin.xpair.xma.{nfet}"),
-        ("xin.xpair.xmb", f"xin.xpair.xmb.{nfet}"),
-        ("xin.xload.xma", f"xin.xload.xma.{pmos}"),
-        ("xin.xload.xmb", f"xin.xload.xmb.{pmos}"),
-    ]
-    sinks = [("xin.xmt", f"xin.xmt.{nfet}")]
-    for side in ("p", "n"):
-        signal += [
-            (f"xls{side}.xmf", f"xls{side}.xmf.{nfet}"),
-            (f"xls{side}.xmp", f"xls{side}.xmp.{pfet}"),
-            (f"xout{side}.xmp", f"xout{side}.xmp.{pmos}"),
-            (f"xout{side}.xmn", f"xout{side}.xmn.{nfet}"),
-        ]
-        sinks += [(f"xls{side}.xmsf", f"xls{side}.xmsf.{nfet}"), (f"xls{side}.xmn", f"xls{side}.xmn.{nfet}")]
-    signal += [(f"xcmfb.{name}", f"xcmfb.{name}.{nfet}") for name in ("xmfa", "xmfb", "xmsa", "xmsb")]
-    signal += [("xcmfb.xmmo", f"xcmfb.xmmo.{pfet}")]
-    sinks += [(f"xcmfb.{name}", f"xcmfb.{name}.{nfet}") for name in ("xmtfa", "xmtfb", "xmts")]
-    return signal, sinks
 
 
 FIGURES = {
@@ -65,7 +29,7 @@ FIGURES = {
 }
 
 
-def _bench(spec: Spec, record: Record, cells: Path, corner, temp: float) -> dict:
+def bench_values(spec: Spec, record: Record, cells: Path, corner, temp: float) -> dict:
     """What every deck of the amplifier takes: the corner's cards, the cells and the supplies."""
     return {
         "corner": corner.name,
@@ -83,7 +47,7 @@ def deck(spec: Spec, record: Record, cells: Path, corner, temp: float, nodes: bo
     signal, sinks = devices(record)
     return render(
         "op.sp.j2",
-        **_bench(spec, record, cells, corner, temp),
+        **bench_values(spec, record, cells, corner, temp),
         res=corner.res,
         figures=list(FIGURES.items()),
         devices=signal + sinks,
@@ -95,11 +59,10 @@ def deck(spec: Spec, record: Record, cells: Path, corner, temp: float, nodes: bo
 # An operating point whose output common mode lies this far from vcm is taken for a wrong
 # branch of the DC solution (ff 85 C once ended with both outputs at the supply), and rerun.
 WRONG_BRANCH_V = 0.1
-SUPPLY_MARGIN_V = 0.1
 TOP_NETS = ("inp", "inn", "outp", "outn", "vcm", "ibias", "vdd")
 
 
-def _wrong_branch(nodes: dict, spec: Spec) -> str | None:
+def wrong_branch(nodes: dict, spec: Spec) -> str | None:
     # Judge node voltages only; `print all` also lists the deck's own vectors.
     voltages = {n: v for n, v in nodes.items() if n.startswith("x1.") or n in TOP_NETS}
     outside = [n for n, v in voltages.items() if not -SUPPLY_MARGIN_V <= v <= spec.vdd_v + SUPPLY_MARGIN_V]
@@ -130,7 +93,7 @@ def settle(spec: Spec, corner, temp: float, folder: Path, make_deck, seed=None) 
     (folder / "nodes.txt").unlink(missing_ok=True)
     log = ngspice.run(make_deck(corner, temp, None), folder)
     nodes = read_nodes((folder / "nodes.txt").read_text())
-    wrong = _wrong_branch(nodes, spec)
+    wrong = wrong_branch(nodes, spec)
     if wrong is None:
         return log, nodes, None
 
@@ -150,7 +113,7 @@ def settle(spec: Spec, corner, temp: float, folder: Path, make_deck, seed=None) 
     (folder / "nodes.txt").unlink(missing_ok=True)
     log = ngspice.run(make_deck(corner, temp, nodeset), folder)
     nodes = read_nodes((folder / "nodes.txt").read_text())
-    again = _wrong_branch(nodes, spec)
+    again = wrong_branch(nodes, spec)
     if again is not None:
         raise ngspice.SimError(f"{corner.name} {temp:g} C: the operating point is on a wrong branch from either start, undecided: {again}")
     return log, nodes, f"{wrong}; rerun from {origin}"
@@ -269,76 +232,3 @@ def read_nodes(text: str) -> dict[str, float]:
     if not nodes:
         raise ngspice.SimError("the operating point printed no node voltages")
     return nodes
-
-
-@dataclass(frozen=True)
-class LoopMargin:
-    dc_gain: float
-    crossover_hz: float
-    margin_deg: float
-    crossings: int
-
-
-def unity_crossings(freqs, values) -> list[tuple[int, float, float, bool]]:
-    """Each passage of |values| through 1: the sample before it, the share of the step to it,
-    its frequency interpolated in log frequency, and whether |values| falls there."""
-    import numpy as np
-
-    magnitude = np.log(np.abs(np.asarray(values)))
-    found = []
-    for k in range(len(freqs) - 1):
-        low, high = magnitude[k], magnitude[k + 1]
-        if (low >= 0 > high) or (low < 0 <= high):
-            share = float(low / (low - high))
-            frequency = math.exp(math.log(freqs[k]) + share * (math.log(freqs[k + 1]) - math.log(freqs[k])))
-            found.append((k, share, frequency, bool(low >= 0)))
-    return found
-
-
-def loop_margin(freqs, loop) -> LoopMargin:
-    """The least phase margin over every unity crossing of a sampled loop gain.
-
-    The phase is unwrapped from the lowest frequency, where it must lie within 45 deg of
-    zero (a loop of negative feedback); a loop that never crosses unity has no margin.
-    """
-    import numpy as np
-
-    freqs = np.asarray(freqs, dtype=float)
-    loop = np.asarray(loop, dtype=complex)
-    if len(freqs) < 2 or len(freqs) != len(loop) or not np.all(np.diff(freqs) > 0):
-        raise ngspice.SimError("the loop gain needs two or more rising frequencies, one value each")
-    if not np.all(np.isfinite(loop)):
-        raise ngspice.SimError("the loop gain holds a value that is not finite")
-    phase = np.degrees(np.unwrap(np.angle(loop)))
-    if abs(phase[0]) > 45:
-        raise ngspice.SimError(f"the loop gain's phase at {freqs[0]:g} Hz is {phase[0]:.0f} deg, not near 0")
-    found = [(180 + phase[k] + share * (phase[k + 1] - phase[k]), frequency) for k, share, frequency, _ in unity_crossings(freqs, loop)]
-    if not found:
-        raise ngspice.SimError("the loop gain never crosses unity in the sweep")
-    margin, frequency = min(found)
-    return LoopMargin(float(abs(loop[0])), frequency, float(margin), len(found))
-
-
-def read_loop(path: Path) -> tuple[list[float], list[complex]]:
-    """Frequencies and loop gain from the probe's wrdata file (frequency, real, imaginary)."""
-    freqs, loop = [], []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if not words or not re.match(r"^[-+0-9.]", words[0]):
-            continue
-        if len(words) != 3:
-            raise ngspice.SimError(f"{path}: unreadable line {line.strip()!r}")
-        freqs.append(float(words[0]))
-        loop.append(complex(float(words[1]), float(words[2])))
-    return freqs, loop
-
-
-def cm_probe(spec: Spec, record: Record, cells: Path, run_dir: Path, corner_name: str = "tt", temp: float = 27) -> LoopMargin:
-    """The common-mode loop's margin at one point, broken at vctrl (jabsizer.amp.probes)."""
-    from jabsizer.amp import probes
-
-    corner = next(c for c in spec.corners if c.name == corner_name)
-    point = probes.probe(spec, record, cells, run_dir, corner, temp, loops=("CM",))
-    if point.cm is None:
-        raise ngspice.SimError("; ".join(point.failures))
-    return point.cm
