@@ -80,14 +80,16 @@ figures.  Everything else of the plan stands open on `signoff/pending`.
 
 ## Where things are
 
-    jabsizer/        record.py spec.py kit/ lut.py ngspice.py stack.py plots.py netlist.py spice/
-                     amp/ (levels.py, classab.py sizing, cmloop.py CM loop model, operating.py, probes.py, shifter.py, startup.py, oppoint.py, response.py), benches.py and benchpost.py (transient decks and their figures), layout/ (tech/, templates, cells, export, render) cli.py
+    jabsizer/        in layers (docs/code.md): spec.py record.py kit/ lut.py resistors.py ngspice.py decks.py;
+                     netlist.py and benches.py (cells and bench decks from the record), measure/ (figures);
+                     amp/ (the sizer's blocks: devices, levels, input_stage, cm_loop, startup, sizer);
+                     runs/ (all that simulates a design); layout/ and views/; cli.py; spice/ (templates)
     specs/           the chip's spec file
     designs/         sizing records
     cells/           schematics, generated from designs/ and committed
     signoff/         classab_amp.toml, the locked classab_amp.limits.toml, pending
     tests/           pytest; cases/ own inputs (records, stand-ins for ngspice, test-bug patches); faults/ signoff's fault patches
-    docs/            device tables, DC level plan, equation sizing, predictions, operating point,
+    docs/            the code's layers, device tables, DC level plan, equation sizing, predictions, operating point,
                      CM loop, start-up, loop, step and op benches, cells, review table, run times,
                      studies, pictures
     benches/         ngspice decks: cmstep, iq_mismatch, powerup, step, op and loop (written by

@@ -60,7 +60,7 @@ of MIM (the 2 pF filter and the two 0.2 pF capacitors) and about 900 um2 of
 
 ## The model of the loop
 
-`jabsizer/amp/cmloop.py` builds both halves of the amplifier in its
+`jabsizer/amp/cm_loop.py` builds both halves of the amplifier in its
 closed-loop bench as a linear network of conductances, capacitances and
 transconductances, with every device biased from the device tables at the
 point: the input pair and tail, the loads with x's CM resistors and their
@@ -162,7 +162,7 @@ cross-check only.
 | Output common mode less vcm | within the 20 mV budget | -1.99 to +4.39 mV |
 | Samples whose `.op` disagreed with the transient | | 14 of 40 |
 
-The prediction is `cmloop.output_spread`: a side's gate moved by dV_G is met
+The prediction is `cm_loop.output_spread`: a side's gate moved by dV_G is met
 by its first-stage output, so that both output devices still carry one
 current, and dI = gm_p gm_n dV_G / (gm_p + a gm_n). The `.op` disagreed in 14
 samples, by a non-physical point or by more than 2 % of the output current,

@@ -136,7 +136,7 @@ signoff/classab_amp.toml iq_mismatch --schematic --corner tt`, each at 8d5b243.
 
 | Id | Finding | Test or run that covers it | Step | State |
 |---|---|---|---|---|
-| C1 | the CM loop as sized is unstable | the sizer designs the CM loop from its model at every point (`jabsizer/amp/cmloop.py`); the probe at the 15 points gives 61.5 to 80.7 deg, one crossing each; `test_model_against_the_probe_at_tt_27` holds the model to the probe within 10 deg and 25 % at tt 27 C; the model is further apart at five cold points (`jabsizer:cm_loop:model_apart`) and is not held against the first CMFB (`jabsizer:cm_loop:model_first_cmfb`) | 3 | covered on the schematic; two rows open |
+| C1 | the CM loop as sized is unstable | the sizer designs the CM loop from its model at every point (`jabsizer/amp/cm_loop.py`); the probe at the 15 points gives 61.5 to 80.7 deg, one crossing each; `test_model_against_the_probe_at_tt_27` holds the model to the probe within 10 deg and 25 % at tt 27 C; the model is further apart at five cold points (`jabsizer:cm_loop:model_apart`) and is not held against the first CMFB (`jabsizer:cm_loop:model_first_cmfb`) | 3 | covered on the schematic; two rows open |
 | C2 | the first stage's CM node resonates | 0.2 pF MIM across each local CM resistor, chosen by the sizer; the model holds x's CM impedance with them, and the probe shows one crossing at every point | 3 | covered on the schematic |
 | C3 | a second, positive CM loop inside the plant | the model holds the tail's output resistance and Cf with the 1 GOhm paths; the probe starts at 10 kHz, above that loop's corner, and cmstep, a transient with the reset open, settles at every point (0.34 to 1.0 us to 1 %) | 3 | covered on the schematic |
 | C4 | CM Miller capacitors broke the output current under mismatch | no capacitor on G; the row `iq_out_mismatch` (40 samples, every sample within 35 %): 11.04 % at worst, with the spread predicted first (3.7 % sigma, measured 3.8 and 3.4 %); the Pelgrom rule on the gates' difference is met at tt 27 C (9.5 mV) but not at ss -40 C (14.9 mV, `jabsizer:cm_loop:fine_drop_sigma`) | 3 | row met on the schematic; rule open |
@@ -150,3 +150,32 @@ signoff/classab_amp.toml iq_mismatch --schematic --corner tt`, each at 8d5b243.
 | E2 | the thesis's flat CMFB leaves a large static error | the route chosen keeps its degenerated pair as the fast path and adds the slow path, which holds the static error within 11.8 mV at the 15 points (op at 8d5b243) | 3 | covered |
 | E3 | a CMFB shaped in frequency met every rule at the scale checked | the route taken, with sizes from the sizer's model; the 40-sample row is met; start-up, mismatch away from tt 27 C and the crossings are not shown yet | 3 | taken; parts open with other issues |
 
+
+## The whole-block layout, the sizer's layers, the output NMOS width and the layout's parts
+
+Rows G1 to G5, H1 to H3, J1 to J5 and K1 to K5 of *Design review of the
+plan*, parts "Review of the whole-block layout and the sizer's layers",
+"Measured at review: the output NMOS width", "Review of the flat-Gm change"
+and "Review of the layout in six parts". Only G5 is covered so far. Each open
+row stands on the pending list as `jabsizer:review:ID`.
+
+| Id | Finding | Test or run that covers it | Step | State |
+|---|---|---|---|---|
+| G1 | a fault planted only in the schematic is not seen once the cell has a layout | not built: `halved_miller` and `no_startup` still patch `cells/`, which is right while `classab_amp` has no layout; they move to the record or the layout generator with the resistor and MIM templates, and a test then dry-runs every fault patch with no fuzz | 5 whole-block layout | open |
+| G2 | an rc extraction breaks the device finder and the CI budget | not built: no extraction of `classab_amp` yet | 5 | open |
+| G3 | the device finder finds the output devices in neither netlist form | not built: no iqdev bench and no device finder yet | 3 benches; 5 | open |
+| G4 | `doubled_wn_gm` cannot catch a doubled output NMOS | not built: no Gm-flatness check yet | 6 Gm matching | open |
+| G5 | one-way layers contradict the CM loop's proof under mismatch | the package in layers (*The code*): the writers are pure functions of the record below `amp/`, everything that simulates is in `runs/` above it, and the level plan is proved by `runs/levels.py`; `tests/test_layers.py` walks every import, file and function level, and fails on an import against the layer order, a circle, a private name used outside its module, a module of `amp/` that imports the simulator, or a module in no layer; it passes on the tree, and each of these planted in a scratch copy of the package is found | 3 | covered |
+| H1 | the output NMOS is a gm/ID first cut, not the flat-Gm width | not built: the flat-Gm prediction and both brute forces | 6 | open |
+| H2 | the flattest width depends on the corner and on the first stage | not built: the brute force at three points | 6 | open |
+| H3 | the level plan's gate pole reads high | not built: the gate pole by `.ac` beside the formula | 6 | open |
+| J1 | the prediction's formula leaves out the CMFB | not built: the prediction with the CMFB's condition | 6 | open |
+| J2 | Taylor coefficients at the quiescent point cannot stand for the window | not built: the prediction from large-signal curves over the window | 6 | open |
+| J3 | a wider output NMOS breaks the gate-pole bound | not built: the width search over W, L, R and the follower's current | 6 | open |
+| J4 | the corner report cannot be produced under the end-of-grid rule | not built: the log grid at ss -40 C and ff 85 C | 6 | open |
+| J5 | the two brute forces measured different things | not built: one load and one window in the record for both | 6 | open |
+| K1 | a cell of blocks that writes its own sizes holds each size twice | not built: no cell of blocks yet | 5 | open |
+| K2 | a pair cell for the level shifters renames the Ip devices | not built: no pair cell yet | 5 | open |
+| K3 | a fault that removes a device cannot build once its cell is made of blocks | not built: no cell of blocks yet | 5 | open |
+| K4 | Magic's extraction makes transients about 9 times slower | not built: no signed-off netlist with merged fingers yet | 5 | open |
+| K5 | routes the sizer does not see | not built: no route estimate given to the sizer yet | 5 | open |
