@@ -6,12 +6,11 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from jabsizer.amp import input_stage, levels
-from jabsizer.amp.devices import Devices, mim_side, resistor_length, settle
+from jabsizer.amp.devices import NFET, Devices, mim_side, resistor_length, settle
 from jabsizer.measure.loop import MeasureError, loop_margin
 from jabsizer.record import CmSizes, LevelPlan
 from jabsizer.resistors import Resistors
 
-NFET = "nfet_01v8"
 PFET = "pfet_01v8"
 
 # The sweep of the model, as the tool's probe sweeps the amplifier.

@@ -172,10 +172,15 @@ def rcm_for(first: dict) -> float:
     return round(RCM_RATIO / (first["gds1"] + first["gds_load"]), -4)
 
 
+def feedback(spec: Spec, first: dict) -> tuple[float, float]:
+    """The pair's input capacitance and the feedback factor it leaves."""
+    cin = first["cgs1"] + 2 * first["cgd1"]
+    return cin, spec.cf_f / (spec.cf_f + spec.cs_f + cin)
+
+
 def miller_capacitance(spec: Spec, first: dict, crossover_hz: float) -> float:
     """Cc for the loop crossover at the feedback factor with the pair's own capacitance."""
-    cin = first["cgs1"] + 2 * first["cgd1"]
-    beta = spec.cf_f / (spec.cf_f + spec.cs_f + cin)
+    _, beta = feedback(spec, first)
     return round(beta * first["gm1"] / (2 * math.pi * crossover_hz), 16)
 
 

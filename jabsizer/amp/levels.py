@@ -5,13 +5,12 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from jabsizer.amp.devices import BiasError, Devices, fingers_for, settle
+from jabsizer.amp.devices import NFET, BiasError, Devices, fingers_for, settle
 from jabsizer.lut import LutError, Tables
 from jabsizer.record import LevelPlan as Plan
 from jabsizer.resistors import Resistors
 from jabsizer.spec import Spec
 
-NFET = "nfet_01v8"
 IP_PMOS = "pfet_01v8"
 SHIFT_RESISTOR = "res_high_po"
 SENSE_RESISTOR = "res_xhigh_po"

@@ -128,8 +128,7 @@ def evaluate(spec: Spec, tables: Tables, widths: dict, kit, plan: LevelPlan, des
     follower = levels.follower(at, spec, plan, first["x"], vgs_n, vsg)
 
     # Sum the capacitances of the first-stage output, the output and the NMOS gate.
-    cin = first["cgs1"] + 2 * first["cgd1"]
-    beta = spec.cf_f / (spec.cf_f + spec.cs_f + cin)
+    cin, beta = input_stage.feedback(spec, first)
     c1 = (
         at.total(plan.pmos, "cgs_w", plan.output_pmos_fingers, **out_p)
         + first["cgd1"]

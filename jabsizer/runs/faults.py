@@ -6,9 +6,9 @@ from pathlib import Path
 
 from jabsizer import netlist
 from jabsizer.amp import sizer
-from jabsizer.runs.loop import run_points
 from jabsizer.lut import Tables
 from jabsizer.record import Record, commit_label
+from jabsizer.runs.loop import run_points
 from jabsizer.spec import Spec
 
 HALVED_MILLER_PATCH = "tests/faults/halved_miller.patch"
